@@ -1,0 +1,55 @@
+duiquant modulator bench
+*-----------------------------------------------------------------------
+* modulator.sp  whole modulator, quarter-scale DC input
+*-----------------------------------------------------------------------
+
+.include ../circuits/modulator.spice
+
+*-----------------------------------------------------------------------
+* Supplies
+*-----------------------------------------------------------------------
+
+* Both supplies ramp from 0 V, so the bias and the latches start as in
+* silicon and no operating point is needed.
+vsupply     vdd_source   0  pwl(0 0 10u {vdd})
+rsupply     vdd_source   vdd   2
+vrefsource  vref_source  0  pwl(0 0 10u {vref})
+rref        vref_source  vref  20
+cref        vref         0     1n
+
+*-----------------------------------------------------------------------
+* Clock and input
+*-----------------------------------------------------------------------
+
+* 1.024 MHz from a 1 kOhm driver with 1 ns edges, starting after the ramp
+vclock      clk_source   0  pulse(0 {vdd} 12u 1n 1n 487.28n 976.5625n)
+rclock      clk_source   clk   1k
+
+* +0.3 V differential, a quarter of full scale, from 1 kOhm a side
+vinp        inp_source   0  pwl(0 0 10u {vcm+0.15})
+vinn        inn_source   0  pwl(0 0 10u {vcm-0.15})
+rinp        inp_source   inp   1k
+rinn        inn_source   inn   1k
+
+xdut        vdd 0 vref clk inp inn dout  modulator
+
+* decimator input
+cload       dout         0     20f
+
+*-----------------------------------------------------------------------
+* Analysis
+*-----------------------------------------------------------------------
+
+* 460 periods: ramp, bias and loop settling, then the 384-period window.
+* The maximum step stays at 5 ns, so the run takes minutes, and the step
+* control refines the clock and DAC edges.
+.control
+set num_threads=1
+save v(clk) v(dout) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)
+tran 1n 450u 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata modulator.txt v(clk) v(dout) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)
+.endc
+
+.end

@@ -1,0 +1,167 @@
+noise bench
+*-----------------------------------------------------------------------
+* noise.sp  first integrator with its resistors, input-referred noise
+*-----------------------------------------------------------------------
+
+.include ../circuits/integrator1.spice
+.include ../circuits/integrator2.spice
+.include ../circuits/bias.spice
+.include ../circuits/quantizer.spice
+
+.param servo = 0.1
+
+*-----------------------------------------------------------------------
+* Supplies and bias
+*-----------------------------------------------------------------------
+
+vdd1     vdd1   0  {vdd}
+vdd2     vdd2   0  {vdd}
+vdd3     vdd3   0  {vdd}
+vdd4     vdd4   0  {vdd}
+
+* bias cell on its own supply, so the amplifier's current reads alone
+xbias    vdd3 0 ib1 ib2 vcmo                                bias
+cw_ib1   ib1    0  10f
+cw_ib2   ib2    0  10f
+cw_vcmo  vcmo   0  10f
+
+*-----------------------------------------------------------------------
+* Input and DAC
+*-----------------------------------------------------------------------
+
+* vin is the differential input, split evenly about vcm by noiseless
+* controlled sources
+vincm    incm   0  {vcm}
+vin      vdiff  0  dc 0  ac 1
+einp     inps   incm  vdiff 0   0.5
+einn     inns   incm  vdiff 0  -0.5
+rinp     inps   inp   1k
+rinn     inns   inn   1k
+
+* DAC ends at vref/2 through the driver's 3 kOhm, with a DC-only servo
+* that sets the operating point while C1 is open
+bsense1  sense1 0  v = v(x1p) - v(x1n)
+rsense1  sense1 servo1  1g  noisy=0
+csense1  servo1 0  1
+bdp1     dps1   0  v = {vref/2} + {servo/2}*v(servo1)
+bdn1     dns1   0  v = {vref/2} - {servo/2}*v(servo1)
+rdp1     dps1   dp1   3k
+rdn1     dns1   dn1   3k
+
+bsense2  sense2 0  v = v(x2p) - v(x2n)
+rsense2  sense2 servo2  1g  noisy=0
+csense2  servo2 0  1
+bdp2     dps2   0  v = {vref/2} + {servo/2}*v(servo2)
+bdn2     dns2   0  v = {vref/2} - {servo/2}*v(servo2)
+rdp2     dps2   dp2   3k
+rdn2     dns2   dn2   3k
+
+*-----------------------------------------------------------------------
+* Device under test and load
+*-----------------------------------------------------------------------
+
+xint1    vdd1 0 ib1 vcmo inp inn dp1 dn1 x1p x1n   integrator1
+xint2    vdd2 0 ib2 vcmo x1p x1n dp2 dn2 x2p x2n   integrator2
+
+cw_x1p   x1p    0  10f
+cw_x1n   x1n    0  10f
+cw_x2p   x2p    0  10f
+cw_x2n   x2n    0  10f
+* quantizer input, held in reset with the clock low
+vclock   clk    0  0
+rclock   clk    clkin  1k
+xquant   vdd4 0 clkin x2p x2n q qb                          quantizer
+
+*-----------------------------------------------------------------------
+* Analysis
+*-----------------------------------------------------------------------
+
+.control
+set num_threads=1
+op
+noise v(x1p, x1n) vin dec 20 1 4k 1
+setplot noise2
+
+let in_uvrms = 1e6*inoise_total
+echo "in_uvrms = $&in_uvrms"
+
+* ota1 contributors, integrated 1 Hz to 4 kHz and referred to the
+* integrator input. ngspice ends a variable name at a dot, so each
+* foreach word carries the whole tail of the vector name.
+let ota1_sq = 0
+foreach dev xm1p.msky130_fd_pr__pfet_01v8_lvt xm1n.msky130_fd_pr__pfet_01v8_lvt xm3pa.msky130_fd_pr__nfet_01v8 xm3pb.msky130_fd_pr__nfet_01v8 xm3na.msky130_fd_pr__nfet_01v8 xm3nb.msky130_fd_pr__nfet_01v8 xmtail.msky130_fd_pr__pfet_01v8_lvt xmbias.msky130_fd_pr__pfet_01v8_lvt
+  let contrib = 1e6*inoise_total.m.xint1.xota.$dev
+  let ota1_sq = ota1_sq + contrib^2
+  echo "contributor $dev $&contrib"
+end
+foreach dev xmfix.msky130_fd_pr__pfet_01v8_lvt xmbn.msky130_fd_pr__pfet_01v8_lvt xmrep.msky130_fd_pr__pfet_01v8_lvt xmfa.msky130_fd_pr__nfet_01v8 xmfb.msky130_fd_pr__nfet_01v8 xmrn.msky130_fd_pr__nfet_01v8 xmbnd.msky130_fd_pr__nfet_01v8 xmcta.msky130_fd_pr__nfet_01v8
+  let contrib = 1e6*inoise_total.m.xint1.xota.$dev
+  let ota1_sq = ota1_sq + contrib^2
+  echo "contributor $dev $&contrib"
+end
+foreach dev xmctb.msky130_fd_pr__nfet_01v8 xm5a.msky130_fd_pr__nfet_01v8_lvt xm6a.msky130_fd_pr__nfet_01v8_lvt xm5b.msky130_fd_pr__nfet_01v8_lvt xm6b.msky130_fd_pr__nfet_01v8_lvt xmsd.msky130_fd_pr__pfet_01v8_lvt xmyd.msky130_fd_pr__pfet_01v8_lvt xm7p.msky130_fd_pr__nfet_01v8
+  let contrib = 1e6*inoise_total.m.xint1.xota.$dev
+  let ota1_sq = ota1_sq + contrib^2
+  echo "contributor $dev $&contrib"
+end
+foreach dev xm7n.msky130_fd_pr__nfet_01v8 xm8p.msky130_fd_pr__pfet_01v8_lvt xm8n.msky130_fd_pr__pfet_01v8_lvt xm9a.msky130_fd_pr__nfet_01v8_lvt xm9b.msky130_fd_pr__nfet_01v8_lvt xmt2.msky130_fd_pr__nfet_01v8 xmda.msky130_fd_pr__pfet_01v8_lvt xmdb.msky130_fd_pr__pfet_01v8_lvt
+  let contrib = 1e6*inoise_total.m.xint1.xota.$dev
+  let ota1_sq = ota1_sq + contrib^2
+  echo "contributor $dev $&contrib"
+end
+foreach res xrzp.x0.rbody xrzp.x0.rhead xrzn.x0.rbody xrzn.x0.rhead xrsp1.x0.rbody xrsp1.x0.rhead xrsp2.x0.rbody xrsp2.x0.rhead xrsp3.x0.rbody xrsp3.x0.rhead
+  let contrib = 1e6*inoise_total_r.xint1.xota.$res
+  let ota1_sq = ota1_sq + contrib^2
+  echo "contributor $res $&contrib"
+end
+foreach res xrsp4.x0.rbody xrsp4.x0.rhead xrsn1.x0.rbody xrsn1.x0.rhead xrsn2.x0.rbody xrsn2.x0.rhead xrsn3.x0.rbody xrsn3.x0.rhead xrsn4.x0.rbody xrsn4.x0.rhead
+  let contrib = 1e6*inoise_total_r.xint1.xota.$res
+  let ota1_sq = ota1_sq + contrib^2
+  echo "contributor $res $&contrib"
+end
+let ota1_uvrms = sqrt(ota1_sq)
+* noise gain from the amplifier input to the integrator input is 2
+let ota1_input_uvrms = ota1_uvrms/2
+echo "ota1_uvrms = $&ota1_uvrms"
+echo "ota1_input_uvrms = $&ota1_input_uvrms"
+
+* R1 and Rd1, with their thermal part on its own
+let res_sq = 0
+let res_thermal_sq = 0
+foreach res xr1p1.x0.rbody xr1p1.x0.rhead xr1p2.x0.rbody xr1p2.x0.rhead xr1p3.x0.rbody xr1p3.x0.rhead xr1p4.x0.rbody xr1p4.x0.rhead
+  let res_sq = res_sq + inoise_total_r.xint1.xrc.$res^2
+end
+foreach res xr1n1.x0.rbody xr1n1.x0.rhead xr1n2.x0.rbody xr1n2.x0.rhead xr1n3.x0.rbody xr1n3.x0.rhead xr1n4.x0.rbody xr1n4.x0.rhead
+  let res_sq = res_sq + inoise_total_r.xint1.xrc.$res^2
+end
+foreach res xrdp1.x0.rbody xrdp1.x0.rhead xrdp2.x0.rbody xrdp2.x0.rhead xrdp3.x0.rbody xrdp3.x0.rhead xrdp4.x0.rbody xrdp4.x0.rhead
+  let res_sq = res_sq + inoise_total_r.xint1.xrc.$res^2
+end
+foreach res xrdn1.x0.rbody xrdn1.x0.rhead xrdn2.x0.rbody xrdn2.x0.rhead xrdn3.x0.rbody xrdn3.x0.rhead xrdn4.x0.rbody xrdn4.x0.rhead
+  let res_sq = res_sq + inoise_total_r.xint1.xrc.$res^2
+end
+foreach res xr1p1.x0.rbody_thermal xr1p1.x0.rhead_thermal xr1p2.x0.rbody_thermal xr1p2.x0.rhead_thermal xr1p3.x0.rbody_thermal xr1p3.x0.rhead_thermal xr1p4.x0.rbody_thermal xr1p4.x0.rhead_thermal
+  let res_thermal_sq = res_thermal_sq + inoise_total_r.xint1.xrc.$res^2
+end
+foreach res xr1n1.x0.rbody_thermal xr1n1.x0.rhead_thermal xr1n2.x0.rbody_thermal xr1n2.x0.rhead_thermal xr1n3.x0.rbody_thermal xr1n3.x0.rhead_thermal xr1n4.x0.rbody_thermal xr1n4.x0.rhead_thermal
+  let res_thermal_sq = res_thermal_sq + inoise_total_r.xint1.xrc.$res^2
+end
+foreach res xrdp1.x0.rbody_thermal xrdp1.x0.rhead_thermal xrdp2.x0.rbody_thermal xrdp2.x0.rhead_thermal xrdp3.x0.rbody_thermal xrdp3.x0.rhead_thermal xrdp4.x0.rbody_thermal xrdp4.x0.rhead_thermal
+  let res_thermal_sq = res_thermal_sq + inoise_total_r.xint1.xrc.$res^2
+end
+foreach res xrdn1.x0.rbody_thermal xrdn1.x0.rhead_thermal xrdn2.x0.rbody_thermal xrdn2.x0.rhead_thermal xrdn3.x0.rbody_thermal xrdn3.x0.rhead_thermal xrdn4.x0.rbody_thermal xrdn4.x0.rhead_thermal
+  let res_thermal_sq = res_thermal_sq + inoise_total_r.xint1.xrc.$res^2
+end
+let resistor_uvrms = 1e6*sqrt(res_sq)
+let resistor_thermal_uvrms = 1e6*sqrt(res_thermal_sq)
+echo "resistor_uvrms = $&resistor_uvrms"
+echo "resistor_thermal_uvrms = $&resistor_thermal_uvrms"
+
+* A resistor model that lost its thermal noise would leave the total
+* far too low, so the run fails rather than pass on it.
+if resistor_thermal_uvrms < 10
+  echo "Error: the input and DAC resistors show $&resistor_thermal_uvrms uVrms of thermal noise"
+end
+.endc
+
+.end

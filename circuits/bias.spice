@@ -1,0 +1,77 @@
+*-----------------------------------------------------------------------
+* bias.spice  constant-gm reference, sink currents and VCMO
+*-----------------------------------------------------------------------
+
+.subckt bias vdd vss ib1 ib2 vcmo
+
+*-----------------------------------------------------------------------
+* Constant-gm core
+*-----------------------------------------------------------------------
+
+* Cascodes don't fit at 1.62 V slow and cold, so the mirrors rely on
+* L = 4 um alone, and ib1 moves by about 7 % from 1.62 to 1.98 V.
+xmn1  nbias  nbias  vss    vss  sky130_fd_pr__nfet_01v8  w=4   l=4  nf=1
++     ad=1.16 as=1.16 pd=8.58 ps=8.58
+* eight units against one put about 75 mV across xrdegen, well above the
+* pair's offset
+xmn2  pbias  nbias  degen  vss  sky130_fd_pr__nfet_01v8  w=32  l=4  nf=8
++     ad=9.28 as=9.28 pd=68.64 ps=68.64
+
+xmp1  nbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4  nf=1
++     ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp2  pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4  nf=1
++     ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* about 150 kOhm for 0.5 uA a branch
+xrdegen  degen  vss  vss  sky130_fd_pr__res_high_po_0p35  w=0.35  l=150
+
+*-----------------------------------------------------------------------
+* Start-up
+*-----------------------------------------------------------------------
+
+* start sits high while nbias is low and turns xmkick on, which pulls
+* pbias down until the core runs. The pull-up is gated by nbias, so once
+* the core runs it passes only a few tens of nA, and the 60 um stack keeps
+* that well below what xmsense sinks.
+xmpull1  pull1  nbias  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=20  nf=1
++        ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpull2  pull2  nbias  pull1  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=20  nf=1
++        ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpull3  start  nbias  pull2  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=20  nf=1
++        ad=0.12 as=0.12 pd=1.42 ps=1.42
+* one unit of xmn1, so it sinks the core current against the pull-up
+xmsense  start  nbias  vss    vss  sky130_fd_pr__nfet_01v8  w=4     l=4   nf=1
++        ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* source on vss, not on nbias: tied across the two diodes it would hold
+* them in a low-current state at 1.62 V
+xmkick   pbias  start  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2   nf=1
++        ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+*-----------------------------------------------------------------------
+* Sink outputs
+*-----------------------------------------------------------------------
+
+* four and two units of xmn1
+xmout1  ib1  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=16  l=4  nf=4
++       ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmout2  ib2  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=8   l=4  nf=2
++       ad=2.32 as=2.32 pd=17.16 ps=17.16
+
+*-----------------------------------------------------------------------
+* VCMO divider
+*-----------------------------------------------------------------------
+
+* about 2 MOhm each, 0.45 uA at 1.8 V
+xrtop     vdd   vcmo  vss  sky130_fd_pr__res_high_po_0p35  w=0.35  l=2000
+xrbottom  vcmo  vss   vss  sky130_fd_pr__res_high_po_0p35  w=0.35  l=2000
+
+* wire loads
+cw_nbias  nbias  vss  2f
+cw_pbias  pbias  vss  2f
+cw_degen  degen  vss  2f
+cw_start  start  vss  2f
+cw_pull1  pull1  vss  2f
+cw_pull2  pull2  vss  2f
+
+.ends bias

@@ -1,0 +1,174 @@
+# ---------------------------------------------------------------------------
+# bitstream.py  bitstream sampling, sinc3 mean and supply power
+# ---------------------------------------------------------------------------
+
+"""Figures of the modulator bench, read from the waveforms that its deck writes.
+
+The deck writes one table with ngspice's wrdata (wr_singlescale and wr_vecnames
+set): a header of vector names, then one row per time point. The columns used
+are time, v(clk), v(dout), v(inp), v(inn), v(vdd), v(vref), i(vsupply) and
+i(vrefsource).
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+DECIMATION = 128
+WINDOW_PERIODS = 3 * DECIMATION
+SETTLE_US = 40.0
+
+
+class MeasurementError(Exception):
+    """The waveforms do not hold what a figure needs."""
+
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+
+def read_table(path):
+    """Return {vector name: array} from a wrdata table with a header line."""
+    try:
+        with open(path) as stream:
+            lines = [line for line in stream if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise MeasurementError(f"cannot read the waveform table {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasurementError(f"{path} holds no waveform rows")
+
+    names = [name.lower() for name in lines[0].split()]
+    if "time" not in names:
+        raise MeasurementError(f"{path} has no header with a time column")
+    try:
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise MeasurementError(f"{path} has a row that is not all numbers") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasurementError(f"{path} has rows of another width than its header of {len(names)} names")
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(rows[:, names.index("time")]) <= 0):
+        raise MeasurementError(f"{path} has a time column that does not rise")
+    return dict(zip(names, rows.T))
+
+
+def column(table, name):
+    try:
+        return table[name]
+    except KeyError:
+        raise MeasurementError(f"the waveform table has no column {name}") from None
+
+
+# ---------------------------------------------------------------------------
+# Sampling
+# ---------------------------------------------------------------------------
+
+def crossings(time, signal, level, rising):
+    """Times at which the signal crosses the level in one direction, by linear interpolation."""
+    above = signal >= level
+    index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    before, after = signal[index], signal[index + 1]
+    return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
+
+
+def sample_bits(time, clock, dout, vdd):
+    """The bitstream as +1 and -1, with dout read at each falling clock edge.
+
+    The DAC switches about 15 ns after the rising edge, so the falling edge sits
+    in the middle of a settled bit. A level between the rails there is no bit.
+    """
+    instants = crossings(time, clock, vdd / 2, rising=False)
+    levels = np.interp(instants, time, dout)
+    decided = np.abs(levels - vdd / 2) > 0.25 * vdd
+    if not np.all(decided):
+        first = instants[np.argmin(decided)]
+        raise MeasurementError(f"dout sits between the rails at the clock edge at {first * 1e6:.3f} us")
+    return instants, np.where(levels > vdd / 2, 1.0, -1.0)
+
+
+# ---------------------------------------------------------------------------
+# Sinc3 mean
+# ---------------------------------------------------------------------------
+
+def sinc3_weights(decimation=DECIMATION):
+    """Impulse response of three cascaded boxcars of the decimation length, summing to 1."""
+    box = np.ones(decimation)
+    weights = np.convolve(np.convolve(box, box), box)
+    return weights / weights.sum()
+
+
+def sinc3_mean(bits, decimation=DECIMATION):
+    """Weighted mean of the last 3 * decimation - 2 bits."""
+    weights = sinc3_weights(decimation)
+    if len(bits) < len(weights):
+        raise MeasurementError(f"{len(bits)} bits are fewer than the {len(weights)} that the sinc3 window needs")
+    return float(np.dot(weights, bits[-len(weights):]))
+
+
+# ---------------------------------------------------------------------------
+# Power
+# ---------------------------------------------------------------------------
+
+def average(time, values, start, stop):
+    """Time average of a sampled waveform over [start, stop], by the trapezoid rule."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"the window {start * 1e6:.3f} to {stop * 1e6:.3f} us lies outside the run")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(np.trapezoid(samples, points) / (stop - start))
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def figures(table, full_scale, vdd, window_periods=WINDOW_PERIODS, settle_us=SETTLE_US):
+    """Bitstream mean against the input, and supply power, over the last window_periods settled periods."""
+    time = column(table, "time")
+    instants, bits = sample_bits(time, column(table, "v(clk)"), column(table, "v(dout)"), vdd)
+    if len(bits) < window_periods:
+        raise MeasurementError(f"the run holds {len(bits)} clock periods, fewer than the window of {window_periods}")
+
+    start, stop = instants[-window_periods], instants[-1]
+    if start < settle_us * 1e-6:
+        raise MeasurementError(f"the window starts at {start * 1e6:.1f} us, before the loop has settled at {settle_us:g} us")
+
+    mean = sinc3_mean(bits[-window_periods:])
+    differential = column(table, "v(inp)") - column(table, "v(inn)")
+    target = average(time, differential, start, stop) / full_scale
+    supply = column(table, "v(vdd)") * -column(table, "i(vsupply)")
+    reference = column(table, "v(vref)") * -column(table, "i(vrefsource)")
+    power = average(time, supply + reference, start, stop)
+
+    return {
+        "mean_pct": 100 * mean,
+        "input_pct": 100 * target,
+        "mean_signed_error_pct": 100 * (mean - target),
+        "mean_error_pct": 100 * abs(mean - target),
+        "power_uw": power * 1e6,
+        "window_periods": float(window_periods),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of the modulator bench from its waveform table")
+    parser.add_argument("table", help="wrdata table written by the modulator deck")
+    parser.add_argument("--full-scale", type=float, required=True, help="differential full scale in V (the reference)")
+    parser.add_argument("--vdd", type=float, required=True, help="supply in V, for the logic threshold")
+    arguments = parser.parse_args(argv)
+
+    try:
+        values = figures(read_table(arguments.table), arguments.full_scale, arguments.vdd)
+    except MeasurementError as error:
+        print(f"Error: {error}")
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
