@@ -1,0 +1,53 @@
+duiquant design review
+======================
+
+1. Findings
+-----------
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan, and who worked concrete cases through it by hand
+and with a behavioural loop. Each finding below was shown by a failing case,
+and the plan was fixed before the circuits were drawn. No limit was eased.
+
+The findings, their fixes and what covers each are listed below. A run named
+as ``signoff sim BENCH`` was made with ``signoff sim signoff/duiquant.toml``
+on the first-cut circuits of 2026-12-22. "Open" names the step that will cover
+the rest.
+
+===  ========  ================================  ===================================  ==========================================
+No.  Severity  Failing case                      Fix                                  Covered by
+===  ========  ================================  ===================================  ==========================================
+F1   serious   C1 is open at DC, so the          Inputs at vcm, DAC ends at 0.6 V     amp1, amp2 and noise at every corner print
+               amplifier benches have no         through the driver resistance, a     vg_offset_mv and fail above 10 mV.
+               operating point. With the DAC     DC-only servo for the operating      ``signoff sim amp1 --corner tt --at
+               held at one bit the virtual       point. Gain and GBW from v(out) /    dac_held=1`` was rejected at -40 and 85 C
+               grounds sit 0.6 V apart, and a    v(vg) with the network as load,      (virtual grounds 512 mV apart).
+               return ratio does not give the    phase margin from the return ratio
+               gain rows.                        above 100 kHz, each CMFB loop
+                                                 broken at its own port pair.
+F2   serious   Both integrators clip at 1.62 V   C1 = 3.3 pF, C2 = 3.5 pF,            amp1 and amp2 print out_range_v at every
+               with the passives 29 % low.       R2 = 0.77 MOhm, Rd2 = 1.2 MOhm.      corner (0.69 V a side at ss, 85 C, in
+                                                                                      ``signoff sim amp1 --corner ss``). Open:
+                                                                                      the model's clamp and the crossing runs.
+F3   serious   The noise allowance was set at    Budget at ss and 85 C, ota1 aims     The noise row at 85 C at every corner
+               the nominal resistor, but the     at 5 uV at its input, pair of        (23.4 uVrms at ss). Contributor table in
+               row runs at ss and 85 C.          192 um2 a side, long loads.          the design notes, section 3. Open: the run
+                                                                                      with ff transistors and high resistors.
+F4   minor     Tail headroom of the input pair   Pair in its own n-well tied to the   amp1 prints tail_headroom_mv (137 mV at ss,
+               is tight at 1.62 V, slow and      tail, weak-inversion tail.           -40 C, in ``signoff sim amp1 --corner
+               cold.                                                                  ss``). Open: the ss, 1.62 V, -40 C
+                                                                                      crossing run.
+F5   minor     The quantizer benches could run   quant_delay and quant_offset drive   Both print vcm_v at every corner (0.81 V
+               at vcm = 0.9 V while the          the comparator at VDD/2 of the       at ss).
+               comparator sits at VDD/2.         corner.
+F6   minor     A decision after the delayed      Benches start from a supply ramp,    ``signoff sim quant_delay --corner tt,ss
+               edge is lost, and a symmetric     the model applies the latch's        --at oneoff_uv=0,10``: Q and QB were
+               schematic can hang at mid-rail.   zero-input behaviour.                complementary before CLK fell on every
+                                                                                      edge. Open: the model's zero-input case.
+F7   minor     The DAC resistor delay was        The plan says 42 fF and 8 ns, the    Open: the DAC step into integrator1 comes
+               overstated as 30 ns.              model takes it from a step run.      with the model.
+F8   minor     Smaller corrections: gain of      Plan corrected. The bitstream mean   modulator bench, sinc3 mean of 382 taps
+               the first integrator, plain       is a sinc3-weighted average.         over a 384-period window, runs of 3 to
+               average error, spread cost,                                            8 minutes at typical.
+               run time.
+===  ========  ================================  ===================================  ==========================================
