@@ -132,3 +132,16 @@ reached the rails before the delayed edge, and Q and QB were complementary
 before CLK fell. The trip point is found to about 12 nV, so the case that the
 design review feared needs an input below what the bisection resolves and
 does not appear in this schematic.
+
+5. Known weak points of the first cut
+-------------------------------------
+
+The first amplifier's DC gain is 61.4 dB at ff and 85 C, only 1.4 dB above
+the limit, in the CI run of 2026-12-22 on commit d56c48a. Its output current
+rises with temperature, because the bias is a constant-gm reference whose
+current moves from -26% at ss and -40 C to +31% at ff and 85 C.
+
+The comparator offset of one mismatch sample moved from 1.12 mV to 0.52 mV
+when the bench clock edge went from 0.5 ns to 2 ns, so the latch devices'
+mismatch and the comparator clock's rise time both enter the offset. The
+offset row is reported only.
