@@ -14,12 +14,12 @@ retiming latch clocked from an inverter delay chain takes the decision about
 on how long the comparator took to regenerate.
 
 ```
- INP ─R1─┬──────────┐         ┌─R2─┬──────────┐        ┌──────────── quantizer ─────────────┐
- INN ─R1─┤ ota1 + C1├── x1 ───┤    │ ota2 + C2├── x2 ──┤ StrongARM ─► retiming latch ─► q, qb├─┐
-         │          │         │    │          │        │ CLK ─► buffer ─► delay chain ──┘    │ │
-  dp/dn ─Rd1────────┘  dp/dn ─Rd2──┘          │        └─────────────────────────────────────┘ │
-     ▲                                                                                         │
-     └──────────── dac_driver (inverters on VREF, 0 V or 1.2 V) ◄────────────────────────────┘─► DOUT
+ INP ─R1─┬──────────┐         ┌─R2─┬──────────┐         ┌────────────── quantizer ───────────────┐
+ INN ─R1─┤ ota1 + C1├── x1 ───┤    │ ota2 + C2├── x2 ───┤ StrongARM ─► retiming latch ─► q, qb   ├──┐
+         │          │         │    │          │         │ CLK ─► buffer ─► delay chain ─┘        │  │
+ dp/dn ─Rd1─────────┘  dp/dn ─Rd2──┘          │         └────────────────────────────────────────┘  │
+    ▲                                                                                               │
+    └────────────────── dac_driver (inverters on VREF, 0 V or 1.2 V), DOUT buffer ◄─────────────────┘
 ```
 
 ## 1. Pins
