@@ -31,7 +31,4 @@ xn3  clkd_in  clkb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  nf=1
 xp3  clkd_in  clkb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  nf=1
 +    ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* wire loads
-cw_clkb  clkb  vss  2f
-
 .ends clock_buffer

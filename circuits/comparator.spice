@@ -57,11 +57,4 @@ xonn   outn  rp   vss   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  nf=1
 xopn   outn  rp   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  nf=1
 +      ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* wire loads
-cw_tail  tail  vss  2f
-cw_dip   dip   vss  2f
-cw_din   din   vss  2f
-cw_rn    rn    vss  2f
-cw_rp    rp    vss  2f
-
 .ends comparator

@@ -47,13 +47,4 @@ xn8  out  n7   vss  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1
 xp8  out  n7   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  nf=1
 +    ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* wire loads
-cw_n1  n1  vss  2f
-cw_n2  n2  vss  2f
-cw_n3  n3  vss  2f
-cw_n4  n4  vss  2f
-cw_n5  n5  vss  2f
-cw_n6  n6  vss  2f
-cw_n7  n7  vss  2f
-
 .ends delay_chain

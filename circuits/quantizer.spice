@@ -9,11 +9,4 @@ xcomparator  vdd vss clk_buf  inp inn comp_p comp_n  comparator
 xdelay       vdd vss clkd_in  clk_late          delay_chain
 xlatch       vdd vss clk_late comp_p comp_n q qb  retime_latch
 
-* wire loads
-cw_clk_buf   clk_buf   vss  5f
-cw_clkd_in   clkd_in   vss  5f
-cw_clk_late  clk_late  vss  5f
-cw_comp_p    comp_p    vss  5f
-cw_comp_n    comp_n    vss  5f
-
 .ends quantizer

@@ -55,13 +55,4 @@ xqbn1  qb    rb   sqb   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1
 xqbn2  sqb   q    vss   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  nf=1
 +      ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* wire loads
-cw_tail  tail  vss  2f
-cw_nd    nd    vss  2f
-cw_ndb   ndb   vss  2f
-cw_sb    sb    vss  2f
-cw_rb    rb    vss  2f
-cw_sq    sq    vss  2f
-cw_sqb   sqb   vss  2f
-
 .ends retime_latch
