@@ -4,9 +4,10 @@
 
 CONFIG  := signoff/duiquant.toml
 VENV    := build/venv
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: amp quant-delay modulator check test
+.PHONY: amp quant-delay modulator check test layout layout-quant layout-png
 
 #-----------------------------------------------------------------------
 # Python environment
@@ -35,13 +36,34 @@ modulator: $(VENV)/done
 	signoff sim $(CONFIG) modulator --corner tt --out build/make/modulator
 
 #-----------------------------------------------------------------------
+# Quantizer layout
+#-----------------------------------------------------------------------
+
+# Magic exits 0 after a script error, so the GDS is removed first and
+# must be there afterwards.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/quantizer.gds
+	$(MAGIC) layout/quantizer.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -s build/layout/quantizer.gds || { cat build/layout/magic.log; echo "Error: no GDS from layout/quantizer.tcl"; exit 1; }
+
+# extracted netlist, then DRC, LVS and extraction through signoff
+layout-quant: layout
+	signoff extract signoff/quantizer.toml quantizer
+	signoff run signoff/quantizer.toml --only drc,lvs,pex
+
+layout-png: layout
+	$(PYTHON_EXE) layout/quantizer_png.py build/layout/quantizer.gds doc/quantizer_layout.png
+
+#-----------------------------------------------------------------------
 # Tests and sign-off
 #-----------------------------------------------------------------------
 
 test: $(VENV)/done
 	python3 -m pytest -q tests
 
-check: test
+check: test layout
 	signoff run $(CONFIG)
+	signoff run signoff/quantizer.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
