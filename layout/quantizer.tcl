@@ -313,7 +313,7 @@ via2 -9.3 12.9
 # Retiming latch
 #-----------------------------------------------------------------------
 
-# PMOS tops at 16.22 with gate contacts at 16.54, NMOS bottoms at 20.415
+# PMOS tops at 16.22 with gate contacts at 16.54, NMOS bottoms at 20.865
 # with gate contacts at 20.59. Drawn for the left side (sb, nd, q) and
 # mirrored (rb, ndb, qb).
 foreach {s own other out in} {-1 17.44 17.89 18.79 19.24  1 17.89 17.44 19.24 18.79} {
