@@ -233,7 +233,8 @@ Size                           29.6 um x 23.2 um (area_um2 686.57)
 DRC                            no marker (kit's KLayout deck, Magic full)
 LVS                            56 devices and 7 ports match
 Extracted wiring               119.6 fF (wiring_fF), capacitance only
-Transistors after extraction   65 (two dummies, tail in two fingers)
+Transistors after extraction   65 (input pair in eight fingers, two
+                               dummies, tail in two fingers)
 =============================  ==========================================
 
 The extracted figures of ``quant_delay`` are listed below against the
