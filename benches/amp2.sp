@@ -89,6 +89,7 @@ set num_threads=1
 
 * Operating point
 op
+let vg_cm_op         = (v(vgp) + v(vgn))/2
 let vg_offset_mv     = 1000*abs(v(vgp) - v(vgn))
 let tail_vsd         = v(vdd2) - v(xota2.tail)
 let tail_vdsat       = abs(@m.xota2.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -115,6 +116,7 @@ end
 ac dec 40 1 1g
 let a_dm = (v(yp) - v(yn))/(v(vgp) - v(vgn))
 let a_db = db(a_dm)
+let gain_dc = abs(a_dm[0])
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 
@@ -221,20 +223,28 @@ echo "pm_cm2_deg = $&pm_cm2_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 
 * Output range: the servo walks the output across the rails, and the
-* range ends where the incremental gain is 20 dB below its peak. The
-* tolerances are tightened because vg moves by only microvolts a step.
-* The balanced point itself is left out of the peak, since its
-* derivative comes out low.
-option reltol=1e-7 vntol=1e-12 abstol=1e-15
+* range ends where the incremental gain is 20 dB below the small-signal
+* DC gain, at the first such point on either side of the balanced one.
+* The tolerances are tight because vg moves by only microvolts a step.
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
 dc vsweep -0.25 0.25 0.0025
 let out_dm   = v(yp) - v(yn)
+
+* A sweep point that lost convergence can land on a state that is no
+* DC solution. The virtual grounds' common mode is fixed by the
+* resistors alone, so a point where it moves marks such a state.
+let vg_cm_error_mv = 1000*vecmax(abs((v(vgp) + v(vgn))/2 - op1.vg_cm_op))
+echo "vg_cm_error_mv = $&vg_cm_error_mv"
+if vg_cm_error_mv > 1
+  echo "Error: a point of the output sweep is no DC solution, the virtual grounds moved $&vg_cm_error_mv mV"
+end
+
 let gain_inc = abs(deriv(out_dm)/deriv(v(vgp) - v(vgn)))
-let gain_peak = max(vecmax(gain_inc[0,98]), vecmax(gain_inc[102,200]))
-let gain_rel = gain_inc/gain_peak
+let gain_rel = gain_inc/ac1.gain_dc
 let sweep_lo = 1
 let sweep_hi = -1
-meas dc sweep_lo when gain_rel=0.1 rise=1
-meas dc sweep_hi when gain_rel=0.1 fall=last
+meas dc sweep_lo when gain_rel=0.1 rise=last to=0
+meas dc sweep_hi when gain_rel=0.1 fall=1 from=0
 if sweep_lo > 0.5
   echo "Error: the gain does not fall by 20 dB at the lower end of the sweep"
 end
