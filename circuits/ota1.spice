@@ -34,23 +34,24 @@ xm1n     n1n    inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=96  l=2  nf=1
 * First-stage loads
 *-----------------------------------------------------------------------
 
-* Each load is four stacked units of w=1, l=2x20 on a fixed bias. The
+* Each load is eight stacked units of w=1, l=2x20 on a fixed bias. The
 * input-referred flicker of a load falls with the square of its length,
-* and 20 um is the longest the model covers.
-xm3pa    n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=4
-+        ad=1.16  as=1.16  pd=10.32  ps=10.32
-xm3pb    m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=4
-+        ad=1.16  as=1.16  pd=10.32  ps=10.32
-xm3na    n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=4
-+        ad=1.16  as=1.16  pd=10.32  ps=10.32
-xm3nb    m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=4
-+        ad=1.16  as=1.16  pd=10.32  ps=10.32
+* and 20 um is the longest the model covers. Eight units rather than four
+* keep the upper device saturated with n1 at the output's VGS, ff and hot.
+xm3pa    n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=8   l=20  nf=8
++        ad=2.32  as=2.32  pd=20.64  ps=20.64
+xm3pb    m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=8   l=20  nf=8
++        ad=2.32  as=2.32  pd=20.64  ps=20.64
+xm3na    n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=8   l=20  nf=8
++        ad=2.32  as=2.32  pd=20.64  ps=20.64
+xm3nb    m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=8   l=20  nf=8
++        ad=2.32  as=2.32  pd=20.64  ps=20.64
 
-* reference, one unit at 0.75 uA
-xmfa     vfix   vfix   mf     vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xmfb     mf     vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
+* reference, two units at 0.75 uA
+xmfa     vfix   vfix   mf     vss   sky130_fd_pr__nfet_01v8      w=2   l=20  nf=2
++        ad=0.58  as=0.58  pd=5.16   ps=5.16
+xmfb     mf     vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=2   l=20  nf=2
++        ad=0.58  as=0.58  pd=5.16   ps=5.16
 
 *-----------------------------------------------------------------------
 * First-stage common-mode loop
@@ -105,13 +106,13 @@ xm8p     outp   cmfb2_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=9   l=1  nf=6
 xm8n     outn   cmfb2_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=9   l=1  nf=6
 +        ad=2.61  as=2.61  pd=21.48  ps=21.48
 
-* Miller capacitor 1.7 pF with a 25 kOhm zero resistor, above 1/gm of
+* Miller capacitor 1.3 pF with a 25 kOhm zero resistor, above 1/gm of
 * the output device at every corner, which keeps the zero in the left
 * half-plane
 xrzp     n1p    zp     vss    sky130_fd_pr__res_high_po_0p35  l=24
 xrzn     n1n    zn     vss    sky130_fd_pr__res_high_po_0p35  l=24
-xccp     zp     outp          sky130_fd_pr__cap_mim_m3_1  w=29  l=29
-xccn     zn     outn          sky130_fd_pr__cap_mim_m3_1  w=29  l=29
+xccp     zp     outp          sky130_fd_pr__cap_mim_m3_1  w=25.5  l=25.5
+xccn     zn     outn          sky130_fd_pr__cap_mim_m3_1  w=25.5  l=25.5
 
 *-----------------------------------------------------------------------
 * Output common-mode loop
