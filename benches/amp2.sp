@@ -177,6 +177,9 @@ let gbw_mhz = 10*f20/1e6
 echo "dc_gain_db = $&dc_gain_db"
 echo "gbw_mhz = $&gbw_mhz"
 
+* The unwrapped phase can end a whole turn away, as when the broken loop
+* has right-half-plane poles, so each margin is folded into (-180, 180].
+
 * Differential phase margin at the last crossing above 100 kHz
 setplot ac3
 let t_db = db(t_dm)
@@ -189,6 +192,12 @@ end
 let ph_dm = 0
 meas ac ph_dm find t_ph at=fc_dm
 let pm_deg = 180 + ph_dm
+while pm_deg gt 180
+  let pm_deg = pm_deg - 360
+end
+while pm_deg le -180
+  let pm_deg = pm_deg + 360
+end
 let fc_dm_mhz = fc_dm/1e6
 echo "pm_deg = $&pm_deg"
 echo "fc_dm_mhz = $&fc_dm_mhz"
@@ -205,6 +214,12 @@ end
 let ph_cm1 = 0
 meas ac ph_cm1 find t_ph at=fc_cm1
 let pm_cm1_deg = 180 + ph_cm1
+while pm_cm1_deg gt 180
+  let pm_cm1_deg = pm_cm1_deg - 360
+end
+while pm_cm1_deg le -180
+  let pm_cm1_deg = pm_cm1_deg + 360
+end
 
 setplot ac7
 let t_db = db(t_cm2)
@@ -217,6 +232,12 @@ end
 let ph_cm2 = 0
 meas ac ph_cm2 find t_ph at=fc_cm2
 let pm_cm2_deg = 180 + ph_cm2
+while pm_cm2_deg gt 180
+  let pm_cm2_deg = pm_cm2_deg - 360
+end
+while pm_cm2_deg le -180
+  let pm_cm2_deg = pm_cm2_deg + 360
+end
 let cm_pm_deg = min(ac5.pm_cm1_deg, pm_cm2_deg)
 echo "pm_cm1_deg = $&ac5.pm_cm1_deg"
 echo "pm_cm2_deg = $&pm_cm2_deg"
@@ -235,7 +256,7 @@ let out_dm   = v(yp) - v(yn)
 * resistors alone, so a point where it moves marks such a state.
 let vg_cm_error_mv = 1000*vecmax(abs((v(vgp) + v(vgn))/2 - op1.vg_cm_op))
 echo "vg_cm_error_mv = $&vg_cm_error_mv"
-if vg_cm_error_mv > 1
+if vg_cm_error_mv gt 1
   echo "Error: a point of the output sweep is no DC solution, the virtual grounds moved $&vg_cm_error_mv mV"
 end
 
