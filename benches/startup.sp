@@ -66,9 +66,13 @@ echo "idd_ua = $&idd_end"
 echo "start_v = $&start_end"
 
 * Anything under a quarter of the nominal sink current is taken as a
-* reference that never started.
+* reference that never started. Such a reference fails the row rather
+* than voiding the run, with the 60 us left after the ramp as a lower
+* bound on its settling time.
 if ib1_end lt 0.5 or ib2_end lt 0.25 or vcmo_end lt 0.4*v(vdd)[last]
-  echo "Error: the bias did not start"
+  echo "The bias did not start"
+  let settle = (time[last] - 100u)*1e6
+  echo "settle_us = $&settle"
   quit
 end
 
@@ -86,10 +90,10 @@ if t_settled le 0
 end
 
 * Settling must end 20 us before the run does, so that the final values
-* above are settled ones.
+* above are settled ones. A later end still fails the row, since the
+* time it gives is then a lower bound of at least 40 us.
 if t_settled gt 140u
-  echo "Error: the bias has not settled by 140 us"
-  quit
+  echo "The bias has not settled by 140 us"
 end
 let settle = (t_settled - 100u)*1e6
 if settle lt 0
