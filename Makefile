@@ -6,7 +6,7 @@ CONFIG  := signoff/duiquant.toml
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: amp quant-delay modulator check test
+.PHONY: amp quant-delay modulator crossings check test
 
 #-----------------------------------------------------------------------
 # Python environment
@@ -33,6 +33,32 @@ quant-delay: $(VENV)/done
 # whole circuit on transistors at the typical corner
 modulator: $(VENV)/done
 	signoff sim $(CONFIG) modulator --corner tt --out build/make/modulator
+
+#-----------------------------------------------------------------------
+# Crossings outside CI
+#-----------------------------------------------------------------------
+
+# Each block's shortest bench once at each crossing. The rows' own
+# temperature lists would override a crossing's temperature, so each run
+# sets it again. Runs are independent, so make -j 2 runs two at once.
+CROSSINGS := runs/crossings.toml
+
+crossing_temp_ss_low_cold := -40
+crossing_temp_ff_low_hot  := 85
+crossing_temp_ff_high_hot := 85
+
+CROSSING_RUNS := $(foreach corner,ss_low_cold ff_low_hot ff_high_hot,\
+                   $(foreach bench,amp1 amp2 noise startup quant_delay quant_offset,\
+                     $(bench)@$(corner)))
+CROSSING_RUNS += modulator@ss_low_cold modulator@ff_low_hot
+
+crossings: $(addprefix crossing/,$(CROSSING_RUNS))
+
+crossing/%: $(VENV)/done
+	signoff sim $(CROSSINGS) $(word 1,$(subst @, ,$*)) \
+	    --corner $(word 2,$(subst @, ,$*)) \
+	    --at temp=$(crossing_temp_$(word 2,$(subst @, ,$*))) \
+	    --samples 0 -j 1 --out build/crossings/$*
 
 #-----------------------------------------------------------------------
 # Tests and sign-off
