@@ -104,6 +104,7 @@ set num_threads=1
 op
 let vg_cm_op         = (v(vgp) + v(vgn))/2
 let vg_offset_mv     = 1000*abs(v(vgp) - v(vgn))
+let input_offset_mv  = 1000*(v(vgp) - v(vgn))
 let tail_vsd         = v(vdd1) - v(xota1.tail)
 let tail_vdsat       = abs(@m.xota1.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let tail_headroom_mv = 1000*(tail_vsd - tail_vdsat)
@@ -114,6 +115,7 @@ let output_ua        = 1e6*@m.xota1.xm7p.msky130_fd_pr__nfet_01v8[id]
 let pair_vov_mv      = 1000*(v(xota1.tail) - v(vgp) - abs(@m.xota1.xm1p.msky130_fd_pr__pfet_01v8_lvt[vth]))
 let r1_mohm          = 1e-3*(v(inp) - v(vgp))/(v(inps) - v(inp))
 echo "vg_offset_mv = $&vg_offset_mv"
+echo "input_offset_mv = $&input_offset_mv"
 echo "tail_headroom_mv = $&tail_headroom_mv"
 echo "ota1_ua = $&ota1_ua"
 echo "output_ua = $&output_ua"
