@@ -96,6 +96,257 @@ In the ngspice control language ``>`` and ``|`` are redirection and pipe, so
 ``or``. Vectors made after one transient are lost at the next, so every vector
 that must persist is declared before the first analysis.
 
+2.4 Margins, offset and crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every run named in this subsection was made on 2026-12-22. A crossing run
+``crossing/BENCH@CROSSING`` is the make target of that name, which calls
+``signoff sim runs/crossings.toml BENCH --corner CROSSING --at temp=T
+--samples 0 -j 1`` with the crossing's own temperature T.
+
+2.4.1 Design failures
+^^^^^^^^^^^^^^^^^^^^^
+
+In ``signoff sim signoff/duiquant.toml amp1 --corner tt --samples 8`` on the
+first-cut ota1, sample 6 read out_range_v = 0.27 V against 0.77 to 0.79 V in
+the other seven. The range was right and its reading was wrong. Every point
+of the output sweep needs gmin stepping, and at 0.1725 V both gmin and source
+stepping failed, so ngspice took the point from its transient operating
+point, which ends before the 1 F servo capacitor settles. The virtual
+grounds' common mode sat 27 mV off there, which no DC solution allows, and
+the incremental gain read 14 000 against about 2 800. That spike became the
+peak against which the 20 dB points were read, so the lower end was taken
+only 6 dB below the true gain and the upper end at the false point itself. The bench now reads
+the 20 dB points against the small-signal DC gain of its own AC run, takes
+the first such point on either side of the balanced one, and fails a sweep in
+which the virtual grounds' common mode moves by more than 1 mV. The sweep
+tolerances are reltol=1e-6, vntol=1e-9 and abstol=1e-14, which gave the same
+gain curve as before and no false point. The reference is the AC gain because
+the gain read from the sweep also dips by about 25 % within 0.1 V of balance,
+where the AC gain does not. With the fix the eight samples read 0.774 to
+0.794 V (same command, first-cut ota1). amp2 had the same reading and has
+the same fix.
+
+At ``crossing/amp1@ss_low_cold`` the bench printed a first-stage
+common-mode margin of 451.9 degrees. With that loop broken at its port pair,
+the rest of the amplifier has a pair of right-half-plane poles near 18 kHz,
+so the unwrapped phase rises by 180 degrees and reaches 271.9 degrees at the
+1.74 MHz crossing. The Nyquist plot circles -1 twice counter-clockwise, which
+those two poles require, so the closed loop is stable with 91.9 degrees of
+margin. Each margin is now folded into (-180, 180] degrees. The deck of that
+run, rerun in ngspice with a 20 nA step into cm1x in place of the AC
+analyses, settled to 2 % within 0.26 us with 1.6 % overshoot.
+
+At ff and 85 C the upper device of each first-stage load ran in triode
+(VDS 0.42 V against VDSAT 0.46 V, from an operating point of the amp1 deck
+at that corner), which cut the first stage's gain and left 61.4 dB in CI.
+Each load is now eight units wide instead of four, with the reference
+doubled to match. The upper device then runs with VDS 0.47 V against VDSAT
+0.33 V, its output conductance falls from 2.3 to 0.27 uS, and the DC gain at
+ff and 85 C is 69.0 dB. In strong inversion a load's flicker current depends
+on its length and current and hardly on its width, so the noise moved little
+(section 2.4.2).
+
+ota1's gain-bandwidth was 3.69 MHz at ss and -40 C in CI, 1.8 dB over its
+limit. The Miller capacitor is now 1.3 pF instead of 1.7 pF, which gives
+4.77 MHz there. The differential margin fell from 94.1 to 88.1 degrees at
+that corner and stays above 82 degrees everywhere.
+
+The start-up kick with its source moved back to nbias, the failure of
+section 2.1, no longer fails the start-up row. In the fault run of
+``signoff run signoff/duiquant.toml --only faults`` with that patch, the
+reference settled 1.80 us after the ramp at ss and -40 C and reached half its
+current only as the supply reached 1.62 V. The core described in section 2.1
+stayed at 0.05 uA. The present core, with its 150 um degeneration and the
+nbias-gated pull-up, starts through the two diodes in series once the supply
+nears its final value, only more slowly. The same deck with the ramp ending
+at 1.58 V and 1.55 V, run in ngspice outside signoff, settled 5.2 us and
+14.9 us after the ramp. The planted circuit fault on the bias is now the
+kick with its drain and gate swapped, which leaves the reference off at
+-40 C at every corner.
+
+The start-up bench used to print an error and quit when the reference did
+not start, which voids the run, so such a bias left the row in error rather
+than failed and a planted fault there could not be caught. A reference that
+does not start now fails the row with settle_us = 60, the time left in the
+run after the ramp, as a lower bound. A reference still settling in the last
+20 us of the run now fails the row with its late time rather than voiding
+the run.
+
+At ``crossing/startup@ff_high_hot`` signoff took settle_us = 0.01 as a
+figure missing its unit prefix and left the row not measured. Settling is
+counted from the end of the ramp, so a few nanoseconds is a true reading,
+and the bench entry now lists settle_us as printed.
+
+2.4.2 Amplifier margins
+^^^^^^^^^^^^^^^^^^^^^^^
+
+The aim is 3 dB over every amplifier row at every corner, temperature and
+crossing, that is a DC gain of at least 63 dB and a gain-bandwidth of at
+least 4.24 MHz for ota1, with the phase margins well above their limits.
+The figures at the locked corners below are from ``signoff sim
+signoff/duiquant.toml amp1 amp2 --corner tt,ss,ff -j 2``, and those at the
+crossings from ``crossing/amp1@CROSSING`` and ``crossing/amp2@CROSSING``.
+
+===========  =====  =========  ========  ========  ========  ========  ========
+Corner       Temp   amp1 gain  amp1 GBW  amp1 PM   amp1 CM   amp2 PM   amp2 CM
+             (C)    (dB)       (MHz)     (deg)     PM (deg)  (deg)     PM (deg)
+===========  =====  =========  ========  ========  ========  ========  ========
+Limit               60         3         50        45        45        45
+tt           -40    68.6       6.15      90.6      95.9      108.0     92.3
+tt           85     69.4       6.52      94.6      93.2      113.9     87.6
+ss           -40    67.6       4.77      88.1      96.9      105.1     93.8
+ss           85     69.3       5.23      96.2      95.8      114.9     91.3
+ff           -40    69.4       8.07      90.1      92.6      108.0     87.4
+ff           85     69.0       8.34      91.6      88.2      111.7     82.0
+ss_low_cold  -40    68.1       8.03      82.5      90.9      100.1     84.9
+ff_low_hot   85     68.3       7.83      87.2      88.4      107.4     82.4
+ff_high_hot  85     69.6       5.16      101.6     95.6      120.0     91.7
+===========  =====  =========  ========  ========  ========  ========  ========
+
+The least margins are 7.6 dB of gain and 4.0 dB of gain-bandwidth, both at
+ss and -40 C, 32 degrees on a differential loop and 37 degrees on a
+common-mode loop. ota2 is unchanged, since its rows keep at least 37 degrees
+of margin everywhere. Its gain-bandwidth, which has no row, is 3.18 MHz at
+ss and -40 C.
+
+The changes cost no power. ota1 draws 17.9 uA at tt and -40 C and 25.2 uA at
+85 C against 18.0 and 25.4 uA before (ota1_ua of the amp1 bench), and the
+modulator draws 64.7 uW at tt (``signoff sim signoff/duiquant.toml modulator
+--corner tt --samples 0 -j 1``) against 64.9 uW in CI. The noise row at ss
+and 85 C is 23.41 uV against 23.37 uV in CI, because the wider loads raise
+their own share from 3.05 to 3.24 uV a side at the integrator input
+(``signoff sim signoff/duiquant.toml noise --corner tt,ss,ff -j 2``).
+
+2.4.3 Offset budget
+^^^^^^^^^^^^^^^^^^^
+
+There is no trim, so the bitstream mean carries every offset ahead of the
+first integrator. ota1's input offset moves both virtual grounds, and the
+loop then balances R1 against Rd1, which doubles it at the modulator input.
+Full scale is the 1.2 V reference, so 1 mV there is 0.083 %FS. Offsets of
+the comparator and of ota2 are divided by the DC gain of the integrators
+ahead of them and do not count.
+
+ota1's offset over 16 samples (``signoff sim signoff/duiquant.toml amp1
+--corner tt --samples 16 -j 2``, signed figure input_offset_mv) has a mean of
+-0.05 mV, a standard deviation of 1.38 mV and a largest magnitude of 2.54 mV.
+The first eight samples match the first-cut ota1 within 0.01 mV in
+magnitude, so the input pair sets the offset and the wider loads did not
+change it.
+
+The mismatch of R1 and Rd1 comes from the kit's res_high_po model, whose
+body sheet resistance carries a relative sigma of 0.0206/sqrt(W L), with W
+and L in um. A 0.35 by 300 um segment has 0.20 %, and the four segments of
+each resistor draw independently, which gives 0.10 % a resistor. The head
+term adds about 0.01 %, which is lost in the sum. A draw of 100
+four-segment resistors in ngspice with the kit's mismatch switch on and
+seed 1 gave 0.094 %. At a quarter-scale input R1p carries 0.30 V and R1n
+none, and each Rd1 carries on average the current of its R1, so the four
+resistors give 0.10 % of 0.42 V, or 0.42 mV at the input. The DAC driver's
+output resistance, about 3 kOhm in the benches, adds to 1.2 MOhm, so even a
+10 % mismatch of it moves the mean by under 0.01 %FS.
+
+The budget is listed below.
+
+==========================================  ===========  ==========
+Contributor                                 Sigma (mV)   Sigma (%FS)
+==========================================  ===========  ==========
+ota1 input offset, doubled                  2.76         0.230
+R1 and Rd1 mismatch                         0.42         0.035
+Comparator and ota2                         under 0.01   under 0.001
+Total                                       2.79         0.233
+Three sigma                                 8.38         0.70
+==========================================  ===========  ==========
+
+The typical row allows 1 %FS on each of its four samples, which is 4.3
+sigma, and the nominal error at tt is 0.021 %FS (the modulator run above).
+The last CI run (``signoff run signoff/duiquant.toml`` on commit d56c48a,
+first-cut ota1 with the same input pair) gave 0.0064 to 0.497 %FS over its
+four samples, the worst of them 2.1 sigma out.
+
+2.4.4 Crossings
+^^^^^^^^^^^^^^^
+
+Each block's shortest bench was run once at each crossing that the
+specification's ranges allow. The crossings are set in
+``runs/crossings.toml``, which includes the project's configuration and adds
+three corners with the locked vref and vcm. CI does not run them, and
+``make -j 2 crossings`` reruns all twenty.
+
+===========  =======  =======  ========  ======================
+Crossing     Process  VDD (V)  Temp (C)  Resistors and capacitors
+===========  =======  =======  ========  ======================
+ss_low_cold  ss       1.62     -40       low
+ff_low_hot   ff       1.62     85        low
+ff_high_hot  ff       1.98     85        high
+===========  =======  =======  ========  ======================
+
+The rows' own temperature lists would override a crossing's temperature,
+so every run sets it again with ``--at temp``, and signoff then prints
+``temp=-40.0`` or ``temp=85.0`` after the crossing's name. The results are
+listed below.
+
+============  ===========  ===================  ==========  ======  =====================
+Bench         Crossing     Figure               Limit       Status  Run
+============  ===========  ===================  ==========  ======  =====================
+amp1          ss_low_cold  gain 68.10 dB        60 dB min   met     crossing/amp1@ss_low_cold
+amp1          ss_low_cold  GBW 8.03 MHz         3 MHz min   met     crossing/amp1@ss_low_cold
+amp1          ss_low_cold  PM 82.5 deg          50 deg min  met     crossing/amp1@ss_low_cold
+amp1          ss_low_cold  CM PM 90.9 deg       45 deg min  met     crossing/amp1@ss_low_cold
+amp1          ff_low_hot   gain 68.32 dB        60 dB min   met     crossing/amp1@ff_low_hot
+amp1          ff_low_hot   GBW 7.83 MHz         3 MHz min   met     crossing/amp1@ff_low_hot
+amp1          ff_low_hot   PM 87.2 deg          50 deg min  met     crossing/amp1@ff_low_hot
+amp1          ff_low_hot   CM PM 88.4 deg       45 deg min  met     crossing/amp1@ff_low_hot
+amp1          ff_high_hot  gain 69.57 dB        60 dB min   met     crossing/amp1@ff_high_hot
+amp1          ff_high_hot  GBW 5.16 MHz         3 MHz min   met     crossing/amp1@ff_high_hot
+amp1          ff_high_hot  PM 101.6 deg         50 deg min  met     crossing/amp1@ff_high_hot
+amp1          ff_high_hot  CM PM 95.6 deg       45 deg min  met     crossing/amp1@ff_high_hot
+amp2          ss_low_cold  PM 100.1 deg         45 deg min  met     crossing/amp2@ss_low_cold
+amp2          ss_low_cold  CM PM 84.9 deg       45 deg min  met     crossing/amp2@ss_low_cold
+amp2          ff_low_hot   PM 107.4 deg         45 deg min  met     crossing/amp2@ff_low_hot
+amp2          ff_low_hot   CM PM 82.4 deg       45 deg min  met     crossing/amp2@ff_low_hot
+amp2          ff_high_hot  PM 120.0 deg         45 deg min  met     crossing/amp2@ff_high_hot
+amp2          ff_high_hot  CM PM 91.7 deg       45 deg min  met     crossing/amp2@ff_high_hot
+amp1          ss_low_cold  out_range_v 0.719 V  none        shown   crossing/amp1@ss_low_cold
+amp1          ff_low_hot   out_range_v 0.685 V  none        shown   crossing/amp1@ff_low_hot
+amp1          ff_high_hot  out_range_v 0.861 V  none        shown   crossing/amp1@ff_high_hot
+amp2          ss_low_cold  out_range_v 0.737 V  none        shown   crossing/amp2@ss_low_cold
+amp2          ff_low_hot   out_range_v 0.711 V  none        shown   crossing/amp2@ff_low_hot
+amp2          ff_high_hot  out_range_v 0.889 V  none        shown   crossing/amp2@ff_high_hot
+amp1          ss_low_cold  tail 111.7 mV        none        shown   crossing/amp1@ss_low_cold
+amp2          ss_low_cold  tail 123.1 mV        none        shown   crossing/amp2@ss_low_cold
+noise         ss_low_cold  16.56 uV             25 uV max   met     crossing/noise@ss_low_cold
+noise         ff_low_hot   21.10 uV             25 uV max   met     crossing/noise@ff_low_hot
+noise         ff_high_hot  24.11 uV             25 uV max   met     crossing/noise@ff_high_hot
+startup       ss_low_cold  0 us                 20 us max   met     crossing/startup@ss_low_cold
+startup       ff_low_hot   0 us                 20 us max   met     crossing/startup@ff_low_hot
+startup       ff_high_hot  0.01 us              20 us max   met     crossing/startup@ff_high_hot
+quant_delay   ss_low_cold  6 ps                 100 ps max  met     crossing/quant_delay@ss_low_cold
+quant_delay   ff_low_hot   2 ps                 100 ps max  met     crossing/quant_delay@ff_low_hot
+quant_delay   ff_high_hot  10 ps                100 ps max  met     crossing/quant_delay@ff_high_hot
+quant_offset  ss_low_cold  0.225 mV             none        shown   crossing/quant_offset@ss_low_cold
+quant_offset  ff_low_hot   0.442 mV             none        shown   crossing/quant_offset@ff_low_hot
+quant_offset  ff_high_hot  -0.646 mV            none        shown   crossing/quant_offset@ff_high_hot
+modulator     ss_low_cold  0.041 %FS            2 %FS max   met     crossing/modulator@ss_low_cold
+modulator     ff_low_hot   0.052 %FS            2 %FS max   met     crossing/modulator@ff_low_hot
+============  ===========  ===================  ==========  ======  =====================
+
+The output ranges at 1.62 V with the passives low are 0.69 to 0.74 V a
+side, above the 0.54 and 0.51 V that the design review expects the two
+integrators to swing at that crossing. The tail of the input pair keeps
+111.7 mV at ss, 1.62 V and -40 C with the passives low, against 135.7 mV at
+the locked ss corner, because the low resistors raise the bias current. The
+noise with ff transistors and high resistors at 85 C is 24.11 uV, of which
+the resistors give 22.67 uV, so that crossing is 0.89 uV inside the limit
+and above the 23.41 uV of the locked ss corner.
+
+The quantizer runs are on the schematic and the modulator runs on the
+present modulator deck. Both are first looks, to be rerun once the quantizer
+is extracted and the deck's numerics change. The modulator at these
+crossings also drew 55.2 uW (ss_low_cold) and 72.3 uW (ff_low_hot), and
+quant_offset is the trip point of one run without mismatch.
+
 3. Noise of the first amplifier
 -------------------------------
 
@@ -136,10 +387,24 @@ does not appear in this schematic.
 5. Known weak points of the first cut
 -------------------------------------
 
-The first amplifier's DC gain is 61.4 dB at ff and 85 C, only 1.4 dB above
-the limit, in the CI run of 2026-12-22 on commit d56c48a. Its output current
-rises with temperature, because the bias is a constant-gm reference whose
-current moves from -26% at ss and -40 C to +31% at ff and 85 C.
+The first amplifier keeps at least 7.6 dB of gain margin and 4.0 dB of
+gain-bandwidth margin at every corner, temperature and crossing (section
+2.4.2). Its bias still follows the constant-gm reference, whose current
+moves from -26 % at ss and -40 C to +31 % at ff and 85 C and also with the
+resistor corner, so its gain-bandwidth spans 4.8 to 8.3 MHz.
+
+With ff transistors and high resistors at 85 C the noise is 24.11 uV, only
+0.89 uV inside the limit, and no CI corner covers that case (section
+2.4.4). The resistors give 22.67 uV of it.
+
+At ss, 1.62 V and -40 C with the passives low, the first amplifier with its
+first-stage common-mode loop broken has right-half-plane poles. The margin
+that the bench prints there is read correctly, but on its own it does not
+prove stability, which rests on the closed-loop step of section 2.4.1.
+
+Every point of the amplifier benches' output sweep needs gmin stepping.
+The bench fails a sweep that lands on a false point, so such a point shows
+as an error and never as a wrong range.
 
 The comparator offset of one mismatch sample moved from 1.12 mV to 0.52 mV
 when the bench clock edge went from 0.5 ns to 2 ns, so the latch devices'
