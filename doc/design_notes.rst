@@ -116,16 +116,16 @@ point, which ends before the 1 F servo capacitor settles. The virtual
 grounds' common mode sat 27 mV off there, which no DC solution allows, and
 the incremental gain read 14 000 against about 2 800. That spike became the
 peak against which the 20 dB points were read, so the lower end was taken
-only 6 dB below the true gain and the upper end at the false point itself. The bench now reads
-the 20 dB points against the small-signal DC gain of its own AC run, takes
-the first such point on either side of the balanced one, and fails a sweep in
-which the virtual grounds' common mode moves by more than 1 mV. The sweep
-tolerances are reltol=1e-6, vntol=1e-9 and abstol=1e-14, which gave the same
-gain curve as before and no false point. The reference is the AC gain because
-the gain read from the sweep also dips by about 25 % within 0.1 V of balance,
-where the AC gain does not. With the fix the eight samples read 0.774 to
-0.794 V (same command, first-cut ota1). amp2 had the same reading and has
-the same fix.
+only 6 dB below the true gain and the upper end at the false point itself.
+The bench now reads the 20 dB points against the small-signal DC gain of its
+own AC run, takes the first such point on either side of the balanced one,
+and fails a sweep in which the virtual grounds' common mode moves by more
+than 1 mV. The sweep tolerances are reltol=1e-6, vntol=1e-9 and abstol=1e-14,
+which gave the same gain curve as before and no false point. The reference is
+the AC gain because the gain read from the sweep also dips by about 25 %
+within 0.1 V of balance, where the AC gain does not. With the fix the eight
+samples read 0.774 to 0.794 V (same command, first-cut ota1). amp2 had the
+same reading and has the same fix.
 
 At ``crossing/amp1@ss_low_cold`` the bench printed a first-stage
 common-mode margin of 451.9 degrees. With that loop broken at its port pair,
@@ -153,17 +153,20 @@ limit. The Miller capacitor is now 1.3 pF instead of 1.7 pF, which gives
 that corner and stays above 82 degrees everywhere.
 
 The start-up kick with its source moved back to nbias, the failure of
-section 2.1, no longer fails the start-up row. In the fault run of
-``signoff run signoff/duiquant.toml --only faults`` with that patch, the
-reference settled 1.80 us after the ramp at ss and -40 C and reached half its
-current only as the supply reached 1.62 V. The core described in section 2.1
-stayed at 0.05 uA. The present core, with its 150 um degeneration and the
-nbias-gated pull-up, starts through the two diodes in series once the supply
-nears its final value, only more slowly. The same deck with the ramp ending
-at 1.58 V and 1.55 V, run in ngspice outside signoff, settled 5.2 us and
-14.9 us after the ramp. The planted circuit fault on the bias is now the
-kick with its drain and gate swapped, which leaves the reference off at
--40 C at every corner.
+section 2.1, no longer fails the start-up row. In a fault run with that
+patch (``signoff run signoff/duiquant.toml --only faults``, stopped once
+the patched copy had run), the reference settled 1.80 us after the ramp at
+ss and -40 C and reached half its current only as the supply reached
+1.62 V. The core described in section 2.1 stayed at 0.05 uA. The present
+core, with its 150 um degeneration and the nbias-gated pull-up, starts
+through the two diodes in series once the supply nears its final value,
+only more slowly. The same deck with the ramp ending at 1.58 V and 1.55 V,
+run in ngspice outside signoff, settled 5.2 us and 14.9 us after the ramp.
+The planted circuit fault on the bias is now the kick with its drain and
+gate swapped, which leaves the reference off at -40 C at every corner.
+``signoff run signoff/duiquant.toml --only faults -j 2`` reports it caught
+by the start-up row, with 60 us at tt and -40 C and three of six runs
+outside.
 
 The start-up bench used to print an error and quit when the reference did
 not start, which voids the run, so such a bias left the row in error rather
