@@ -268,6 +268,32 @@ The last CI run (``signoff run signoff/duiquant.toml`` on commit d56c48a,
 first-cut ota1 with the same input pair) gave 0.0064 to 0.497 %FS over its
 four samples, the worst of them 2.1 sigma out.
 
+On the final ota1 the four samples read -0.337, -0.507, +0.028 and
+-0.585 %FS, from the clean copy that ``signoff run signoff/duiquant.toml
+--only faults -j 2`` simulates. Their decks were rerun in ngspice outside
+signoff with the virtual grounds and the DAC nodes saved, as listed below.
+The offset column is the mean of vgp - vgn over the window, doubled and
+taken in %FS with the sign of the mean error.
+
+======  ===========  ===========  ==========  ===================
+Sample  Mean error   From ota1    Late DAC    Late edge, position
+        (%FS)        (%FS)        edges       in the window
+======  ===========  ===========  ==========  ===================
+1       -0.337       -0.339       1           12 %
+2       -0.507       -0.445       1           86 %
+3       +0.028       -0.011       0
+4       -0.585       -0.055       1           50 %
+======  ===========  ===========  ==========  ===================
+
+Each late edge comes about 490 ns after its period's regular DAC edge, just
+after the clock falls, which is the latch flip at precharge that the design
+review traced to the modulator deck's numerics. The sinc3 weight is largest
+in the middle of the window, so the flip of sample 4 adds about 0.53 %FS
+and those of samples 1 and 2 little. Without it the samples follow ota1's
+offset within 0.07 %FS, as the budget expects. The offset budget therefore
+holds, but the typical row's worst sample stays numerical until the deck's
+numerics remove the flips.
+
 2.4.4 Crossings
 ^^^^^^^^^^^^^^^
 
