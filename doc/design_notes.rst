@@ -431,6 +431,11 @@ first-stage common-mode loop broken has right-half-plane poles. The margin
 that the bench prints there is read correctly, but on its own it does not
 prove stability, which rests on the closed-loop step of section 2.4.1.
 
+The worst mismatch sample of the typical bitstream-mean row, 0.585 %FS on
+the final ota1, is mostly one latch flip at precharge, not offset (section
+2.4.3). The row keeps 0.41 %FS of margin only while the deck's numerics
+allow such flips.
+
 Every point of the amplifier benches' output sweep needs gmin stepping.
 The bench fails a sweep that lands on a false point, so such a point shows
 as an error and never as a wrong range.
