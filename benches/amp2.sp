@@ -89,6 +89,7 @@ set num_threads=1
 
 * Operating point
 op
+let vg_cm_op         = (v(vgp) + v(vgn))/2
 let vg_offset_mv     = 1000*abs(v(vgp) - v(vgn))
 let tail_vsd         = v(vdd2) - v(xota2.tail)
 let tail_vdsat       = abs(@m.xota2.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
@@ -115,6 +116,7 @@ end
 ac dec 40 1 1g
 let a_dm = (v(yp) - v(yn))/(v(vgp) - v(vgn))
 let a_db = db(a_dm)
+let gain_dc = abs(a_dm[0])
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 
@@ -175,6 +177,9 @@ let gbw_mhz = 10*f20/1e6
 echo "dc_gain_db = $&dc_gain_db"
 echo "gbw_mhz = $&gbw_mhz"
 
+* The unwrapped phase can end a whole turn away, as when the broken loop
+* has right-half-plane poles, so each margin is folded into (-180, 180].
+
 * Differential phase margin at the last crossing above 100 kHz
 setplot ac3
 let t_db = db(t_dm)
@@ -187,6 +192,12 @@ end
 let ph_dm = 0
 meas ac ph_dm find t_ph at=fc_dm
 let pm_deg = 180 + ph_dm
+while pm_deg gt 180
+  let pm_deg = pm_deg - 360
+end
+while pm_deg le -180
+  let pm_deg = pm_deg + 360
+end
 let fc_dm_mhz = fc_dm/1e6
 echo "pm_deg = $&pm_deg"
 echo "fc_dm_mhz = $&fc_dm_mhz"
@@ -203,6 +214,12 @@ end
 let ph_cm1 = 0
 meas ac ph_cm1 find t_ph at=fc_cm1
 let pm_cm1_deg = 180 + ph_cm1
+while pm_cm1_deg gt 180
+  let pm_cm1_deg = pm_cm1_deg - 360
+end
+while pm_cm1_deg le -180
+  let pm_cm1_deg = pm_cm1_deg + 360
+end
 
 setplot ac7
 let t_db = db(t_cm2)
@@ -215,26 +232,40 @@ end
 let ph_cm2 = 0
 meas ac ph_cm2 find t_ph at=fc_cm2
 let pm_cm2_deg = 180 + ph_cm2
+while pm_cm2_deg gt 180
+  let pm_cm2_deg = pm_cm2_deg - 360
+end
+while pm_cm2_deg le -180
+  let pm_cm2_deg = pm_cm2_deg + 360
+end
 let cm_pm_deg = min(ac5.pm_cm1_deg, pm_cm2_deg)
 echo "pm_cm1_deg = $&ac5.pm_cm1_deg"
 echo "pm_cm2_deg = $&pm_cm2_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 
 * Output range: the servo walks the output across the rails, and the
-* range ends where the incremental gain is 20 dB below its peak. The
-* tolerances are tightened because vg moves by only microvolts a step.
-* The balanced point itself is left out of the peak, since its
-* derivative comes out low.
-option reltol=1e-7 vntol=1e-12 abstol=1e-15
+* range ends where the incremental gain is 20 dB below the small-signal
+* DC gain, at the first such point on either side of the balanced one.
+* The tolerances are tight because vg moves by only microvolts a step.
+option reltol=1e-6 vntol=1e-9 abstol=1e-14
 dc vsweep -0.25 0.25 0.0025
 let out_dm   = v(yp) - v(yn)
+
+* A sweep point that lost convergence can land on a state that is no
+* DC solution. The virtual grounds' common mode is fixed by the
+* resistors alone, so a point where it moves marks such a state.
+let vg_cm_error_mv = 1000*vecmax(abs((v(vgp) + v(vgn))/2 - op1.vg_cm_op))
+echo "vg_cm_error_mv = $&vg_cm_error_mv"
+if vg_cm_error_mv gt 1
+  echo "Error: a point of the output sweep is no DC solution, the virtual grounds moved $&vg_cm_error_mv mV"
+end
+
 let gain_inc = abs(deriv(out_dm)/deriv(v(vgp) - v(vgn)))
-let gain_peak = max(vecmax(gain_inc[0,98]), vecmax(gain_inc[102,200]))
-let gain_rel = gain_inc/gain_peak
+let gain_rel = gain_inc/ac1.gain_dc
 let sweep_lo = 1
 let sweep_hi = -1
-meas dc sweep_lo when gain_rel=0.1 rise=1
-meas dc sweep_hi when gain_rel=0.1 fall=last
+meas dc sweep_lo when gain_rel=0.1 rise=last to=0
+meas dc sweep_hi when gain_rel=0.1 fall=1 from=0
 if sweep_lo > 0.5
   echo "Error: the gain does not fall by 20 dB at the lower end of the sweep"
 end
