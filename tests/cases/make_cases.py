@@ -29,18 +29,21 @@ CASES = {"ideal_loop_quarter.txt": 0.25, "ideal_loop_negative.txt": -0.4}
 
 
 def ideal_loop(level, periods):
-    """Bits of x1 += u - v, x2 += x1 - 2 v, v = sign(x2), the loop with NTF (1 - 1/z)^2."""
+    """Bits of x1 += u - v, x2 += x1 - 2 v, v = sign(x2), the loop with NTF (1 - 1/z)^2.
+
+    The input u is one level or a sequence of periods levels.
+    """
     first, second, bits = 0.0, 0.0, []
-    for _ in range(periods):
+    for sample in np.broadcast_to(np.asarray(level, dtype=float), (periods,)):
         bit = 1.0 if second >= 0 else -1.0
         bits.append(bit)
-        first += level - bit
+        first += sample - bit
         second += first - 2 * bit
     return np.array(bits)
 
 
 def table(bits, level):
-    """Rows of the deck's columns: the clock, and dout moving DAC_DELAY after each rising edge."""
+    """Rows of the deck's columns: the clock, and dout, q and qb moving DAC_DELAY after each rising edge."""
     rows = []
     previous = bits[0]
     for index, bit in enumerate(bits):
@@ -53,9 +56,9 @@ def table(bits, level):
         previous = bit
 
     inp, inn = VCM + level * VREF / 2, VCM - level * VREF / 2
-    lines = ["time v(clk) v(dout) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)"]
+    lines = ["time v(clk) v(dout) v(xdut.q) v(xdut.qb) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)"]
     for time, clock, dout in rows:
-        lines.append(f"{time:.10e} {clock:g} {dout:g} {inp:g} {inn:g} {VDD:g} {VREF:g} "
+        lines.append(f"{time:.10e} {clock:g} {dout:g} {dout:g} {VDD - dout:g} {inp:g} {inn:g} {VDD:g} {VREF:g} "
                      f"{-SUPPLY_CURRENT:g} {-REFERENCE_CURRENT:g}")
     return "\n".join(lines) + "\n"
 
