@@ -4,6 +4,7 @@ duiquant modulator bench
 *-----------------------------------------------------------------------
 
 .include ../circuits/modulator.spice
+.include modulator_numerics.spice
 
 *-----------------------------------------------------------------------
 * Supplies
@@ -45,11 +46,12 @@ cload       dout         0     20f
 * control refines the clock and DAC edges.
 .control
 set num_threads=1
-save v(clk) v(dout) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)
-tran 1n 450u 0 5n
+save v(clk) v(dout) v(xdut.q) v(xdut.qb) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)
+tran 1n 450u 0 $&max_step
 set wr_singlescale
 set wr_vecnames
-wrdata modulator.txt v(clk) v(dout) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)
+set numdgt=15
+wrdata modulator.txt v(clk) v(dout) v(xdut.q) v(xdut.qb) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)
 .endc
 
 .end

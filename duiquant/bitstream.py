@@ -6,14 +6,17 @@
 
 The deck writes one table with ngspice's wrdata (wr_singlescale and wr_vecnames
 set): a header of vector names, then one row per time point. The columns used
-are time, v(clk), v(dout), v(inp), v(inn), v(vdd), v(vref), i(vsupply) and
-i(vrefsource).
+are time, v(clk), v(dout), v(xdut.q), v(xdut.qb), v(inp), v(inn), v(vdd),
+v(vref), i(vsupply) and i(vrefsource).
 """
 
 import argparse
 import sys
 
 import numpy as np
+
+from duiquant import edges
+from duiquant.edges import EdgeError, crossings
 
 DECIMATION = 128
 WINDOW_PERIODS = 3 * DECIMATION
@@ -32,26 +35,49 @@ def read_table(path):
     """Return {vector name: array} from a wrdata table with a header line."""
     try:
         with open(path) as stream:
-            lines = [line for line in stream if line.strip() and not line.startswith("#")]
+            header, skipped = None, 0
+            for line in stream:
+                skipped += 1
+                if line.strip() and not line.startswith("#"):
+                    header = line
+                    break
     except OSError as error:
         raise MeasurementError(f"cannot read the waveform table {path}: {error.strerror}") from None
-    if len(lines) < 3:
+    if header is None:
         raise MeasurementError(f"{path} holds no waveform rows")
 
-    names = [name.lower() for name in lines[0].split()]
+    names = [name.lower() for name in header.split()]
     if "time" not in names:
         raise MeasurementError(f"{path} has no header with a time column")
     try:
-        rows = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+        rows = np.loadtxt(path, comments="#", skiprows=skipped, ndmin=2)
     except ValueError:
-        raise MeasurementError(f"{path} has a row that is not all numbers") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasurementError(diagnose(path, skipped, len(names))) from None
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds no waveform rows")
+    if rows.shape[1] != len(names):
         raise MeasurementError(f"{path} has rows of another width than its header of {len(names)} names")
     if not np.all(np.isfinite(rows)):
         raise MeasurementError(f"{path} holds a value that is not finite")
     if np.any(np.diff(rows[:, names.index("time")]) <= 0):
         raise MeasurementError(f"{path} has a time column that does not rise")
     return dict(zip(names, rows.T))
+
+
+def diagnose(path, skipped, width):
+    """Say which row numpy refused, read line by line."""
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            if number <= skipped or not line.strip() or line.startswith("#"):
+                continue
+            words = line.split()
+            try:
+                [float(word) for word in words]
+            except ValueError:
+                return f"{path} has a row that is not all numbers at line {number}"
+            if len(words) != width:
+                return f"{path} has rows of another width than its header of {width} names at line {number}"
+    return f"{path} cannot be read as a table of numbers"
 
 
 def column(table, name):
@@ -64,14 +90,6 @@ def column(table, name):
 # ---------------------------------------------------------------------------
 # Sampling
 # ---------------------------------------------------------------------------
-
-def crossings(time, signal, level, rising):
-    """Times at which the signal crosses the level in one direction, by linear interpolation."""
-    above = signal >= level
-    index = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
-    before, after = signal[index], signal[index + 1]
-    return time[index] + (level - before) / (after - before) * (time[index + 1] - time[index])
-
 
 def sample_bits(time, clock, dout, vdd):
     """The bitstream as +1 and -1, with dout read at each falling clock edge.
@@ -126,7 +144,10 @@ def average(time, values, start, stop):
 # ---------------------------------------------------------------------------
 
 def figures(table, full_scale, vdd, window_periods=WINDOW_PERIODS, settle_us=SETTLE_US):
-    """Bitstream mean against the input, and supply power, over the last window_periods settled periods."""
+    """Bitstream mean against the input, supply power and edge timing over the last window_periods settled periods.
+
+    Late DOUT edges are counted over the whole settled run, edge spreads over the window.
+    """
     time = column(table, "time")
     instants, bits = sample_bits(time, column(table, "v(clk)"), column(table, "v(dout)"), vdd)
     if len(bits) < window_periods:
@@ -143,6 +164,13 @@ def figures(table, full_scale, vdd, window_periods=WINDOW_PERIODS, settle_us=SET
     reference = column(table, "v(vref)") * -column(table, "i(vrefsource)")
     power = average(time, supply + reference, start, stop)
 
+    late = late_edge_times(table, vdd, settle_us)
+    try:
+        timing = edges.loop_edges(time, column(table, "v(clk)"), column(table, "v(xdut.q)"),
+                                  column(table, "v(xdut.qb)"), column(table, "v(dout)"), vdd, start, stop)
+    except EdgeError as error:
+        raise MeasurementError(str(error)) from None
+
     return {
         "mean_pct": 100 * mean,
         "input_pct": 100 * target,
@@ -150,7 +178,30 @@ def figures(table, full_scale, vdd, window_periods=WINDOW_PERIODS, settle_us=SET
         "mean_error_pct": 100 * abs(mean - target),
         "power_uw": power * 1e6,
         "window_periods": float(window_periods),
+        "late_edges": float(len(late)),
+        "loop_edge_spread_ps": timing["latch"] * 1e12,
+        "dout_rise_spread_ps": timing["dout_rise"] * 1e12,
+        "dout_fall_spread_ps": timing["dout_fall"] * 1e12,
     }
+
+
+def late_edge_times(table, vdd, settle_us=SETTLE_US):
+    """DOUT edges of the settled run that fell late after their clock edge."""
+    try:
+        return edges.late_edges(column(table, "time"), column(table, "v(clk)"), column(table, "v(dout)"),
+                                vdd, settle_us * 1e-6)
+    except EdgeError as error:
+        raise MeasurementError(str(error)) from None
+
+
+def late_edge_error(late):
+    """Print an error and return 1 when any DOUT edge came late."""
+    if len(late) == 0:
+        return 0
+    listed = ", ".join(f"{instant * 1e6:.4f}" for instant in late[:5])
+    print(f"Error: {len(late)} DOUT edges fell more than {edges.LATE_LIMIT * 1e9:.0f} ns after their clock edge "
+          f"(at {listed}{' ...' if len(late) > 5 else ''} us)")
+    return 1
 
 
 def main(argv=None):
@@ -161,13 +212,15 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        values = figures(read_table(arguments.table), arguments.full_scale, arguments.vdd)
+        table = read_table(arguments.table)
+        values = figures(table, arguments.full_scale, arguments.vdd)
+        late = late_edge_times(table, arguments.vdd)
     except MeasurementError as error:
         print(f"Error: {error}")
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    return late_edge_error(late)
 
 
 if __name__ == "__main__":

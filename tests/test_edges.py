@@ -1,0 +1,195 @@
+# ---------------------------------------------------------------------------
+# test_edges.py  tests of the loop edge timing
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from duiquant import bitstream, edges
+from duiquant.edges import EdgeError
+
+PERIOD = 976.5625e-9
+VDD = 1.8
+LATCH_DELAY = 15e-9
+RISE_BUFFER = 0.2e-9
+FALL_BUFFER = 0.03e-9
+SLOPE = 0.1e-9
+CLOCK_EDGE = 1e-9
+
+
+def waveforms(bits, latch_delays, rise_jitter=None, fall_jitter=None, flips=()):
+    """Piecewise-linear clock, q, qb and dout of a loop that decides bits, one a period.
+
+    Q and QB cross latch_delays[i] after the rising clock edge of period i when
+    the bit changes there. DOUT follows through a buffer that is slower rising
+    than falling, each edge moved by its own jitter. A flip (period, delay)
+    turns the latch back at that delay.
+    """
+    rise_jitter = np.zeros(len(bits)) if rise_jitter is None else rise_jitter
+    fall_jitter = np.zeros(len(bits)) if fall_jitter is None else fall_jitter
+    clock = [(0.0, 0.0)]
+    q = [(0.0, VDD * (bits[0] > 0))]
+    dout = [(0.0, VDD * (bits[0] > 0))]
+    events = []
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            events.append((index * PERIOD + latch_delays[index], bits[index] > 0, index))
+    for index, delay in flips:
+        events.append((index * PERIOD + delay, not bits[index] > 0, index))
+    events.sort()
+
+    for index in range(len(bits)):
+        start = index * PERIOD
+        clock += [(start, 0.0), (start + CLOCK_EDGE, VDD), (start + PERIOD / 2, VDD),
+                  (start + PERIOD / 2 + CLOCK_EDGE, 0.0)]
+    level = bits[0] > 0
+    for instant, high, index in events:
+        if high == level:
+            continue
+        q += [(instant - SLOPE, VDD * level), (instant + SLOPE, VDD * high)]
+        buffer = RISE_BUFFER + rise_jitter[index] if high else FALL_BUFFER + fall_jitter[index]
+        dout += [(instant + buffer - SLOPE, VDD * level), (instant + buffer + SLOPE, VDD * high)]
+        level = high
+
+    end = len(bits) * PERIOD
+    clock.append((end, 0.0))
+    q.append((end, VDD * level))
+    dout.append((end, VDD * level))
+    time = np.unique(np.concatenate([[point[0] for point in wave] for wave in (clock, q, dout)]))
+    table = {"time": time}
+    for name, wave in (("v(clk)", clock), ("v(xdut.q)", q), ("v(dout)", dout)):
+        table[name] = np.interp(time, [point[0] for point in wave], [point[1] for point in wave])
+    table["v(xdut.qb)"] = VDD - table["v(xdut.q)"]
+    return table
+
+
+def alternating(periods):
+    return np.where(np.arange(periods) % 2 == 0, 1.0, -1.0)
+
+
+def timing(table, start=0.5e-6, stop=None):
+    stop = table["time"][-1] if stop is None else stop
+    return edges.loop_edges(table["time"], table["v(clk)"], table["v(xdut.q)"], table["v(xdut.qb)"],
+                            table["v(dout)"], VDD, start, stop)
+
+
+def late(table, start=0.5e-6):
+    return edges.late_edges(table["time"], table["v(clk)"], table["v(dout)"], VDD, start)
+
+
+# ---------------------------------------------------------------------------
+# Known answers
+# ---------------------------------------------------------------------------
+
+def test_spread_of_the_latch_crossing():
+    periods = 40
+    delays = LATCH_DELAY + 1e-12 * (np.arange(periods) % 7)
+    result = timing(waveforms(alternating(periods), delays))
+    assert result["latch"] == pytest.approx(6e-12, abs=1e-15)
+    assert result["latch_delay"] == pytest.approx(np.mean(delays[1:]) - CLOCK_EDGE / 2, abs=1e-15)
+    assert result["latch_count"] == periods - 1
+
+
+def test_directions_of_dout_are_timed_apart():
+    periods = 40
+    delays = np.full(periods, LATCH_DELAY)
+    rise = 3e-12 * (np.arange(periods) % 3 == 0)
+    fall = 7e-12 * (np.arange(periods) % 5 == 0)
+    result = timing(waveforms(alternating(periods), delays, rise, fall))
+    assert result["dout_rise"] == pytest.approx(3e-12, abs=1e-15)
+    assert result["dout_fall"] == pytest.approx(7e-12, abs=1e-15)
+    assert result["dout_rise_delay"] - result["dout_fall_delay"] == pytest.approx(RISE_BUFFER - FALL_BUFFER, abs=5e-12)
+    assert result["latch"] == pytest.approx(0, abs=1e-15)
+
+
+def test_swapped_direction_swaps_the_spreads():
+    periods = 40
+    delays = np.full(periods, LATCH_DELAY)
+    rise = 3e-12 * (np.arange(periods) % 3 == 0)
+    fall = 7e-12 * (np.arange(periods) % 5 == 0)
+    result = timing(waveforms(-alternating(periods), delays, fall, rise))
+    assert result["dout_rise"] == pytest.approx(7e-12, abs=1e-15)
+    assert result["dout_fall"] == pytest.approx(3e-12, abs=1e-15)
+
+
+def test_edges_outside_the_window_are_left_out():
+    periods = 40
+    delays = np.full(periods, LATCH_DELAY)
+    delays[3] += 50e-12
+    result = timing(waveforms(alternating(periods), delays), start=5 * PERIOD)
+    assert result["latch"] == pytest.approx(0, abs=1e-15)
+
+
+def test_no_late_edge_in_a_clean_run():
+    assert len(late(waveforms(alternating(20), np.full(20, LATCH_DELAY)))) == 0
+
+
+def test_flip_at_precharge_is_a_late_edge():
+    bits = alternating(20)
+    table = waveforms(bits, np.full(20, LATCH_DELAY), flips=[(7, 505e-9)])
+    found = late(table)
+    assert len(found) == 1
+    assert found[0] == pytest.approx(7 * PERIOD + 505e-9 + (FALL_BUFFER if bits[7] > 0 else RISE_BUFFER), abs=1e-12)
+
+
+@pytest.mark.parametrize("delay, count", [(99e-9, 0), (101e-9, 1)])
+def test_late_limit(delay, count):
+    bits = np.ones(20)
+    table = waveforms(bits, np.full(20, LATCH_DELAY), flips=[(6, delay - RISE_BUFFER)])
+    found = late(table)
+    assert len(found) == count
+
+
+def test_late_edges_before_the_window_are_not_counted():
+    table = waveforms(alternating(20), np.full(20, LATCH_DELAY), flips=[(2, 505e-9)])
+    assert len(late(table, start=4 * PERIOD)) == 0
+    assert len(late(table)) == 1
+
+
+def test_late_flip_stays_out_of_the_spread():
+    table = waveforms(alternating(20), np.full(20, LATCH_DELAY), flips=[(7, 505e-9)])
+    assert timing(table)["latch"] == pytest.approx(0, abs=1e-15)
+
+
+def test_delay_counts_from_the_latest_clock_edge():
+    instants = np.array([0.5, 1.5, 2.0, 3.7])
+    rises = np.array([1.0, 2.0, 3.0])
+    delays = edges.delays_after(rises, instants)
+    assert np.isnan(delays[0])
+    assert delays[1:] == pytest.approx([0.5, 0.0, 0.7])
+
+
+# ---------------------------------------------------------------------------
+# Inputs that must fail
+# ---------------------------------------------------------------------------
+
+def test_clock_without_edges():
+    table = waveforms(alternating(20), np.full(20, LATCH_DELAY))
+    table["v(clk)"] = np.zeros_like(table["time"])
+    with pytest.raises(EdgeError, match="fewer than two rising edges"):
+        late(table)
+
+
+def test_too_few_edges_for_a_spread():
+    table = waveforms(np.ones(20), np.full(20, LATCH_DELAY))
+    with pytest.raises(EdgeError, match="fewer than two"):
+        timing(table)
+
+
+def test_window_before_the_first_clock_edge():
+    table = waveforms(alternating(20), np.full(20, LATCH_DELAY))
+    table["v(clk)"][table["time"] < 3 * PERIOD] = 0.0
+    with pytest.raises(EdgeError, match="before the first clock edge"):
+        late(table, start=PERIOD)
+
+
+def test_missing_latch_column_fails_the_modulator_figures():
+    table = waveforms(alternating(480), np.full(480, LATCH_DELAY))
+    table.update({"v(inp)": np.full_like(table["time"], 1.05), "v(inn)": np.full_like(table["time"], 0.75),
+                  "v(vdd)": np.full_like(table["time"], VDD), "v(vref)": np.full_like(table["time"], 1.2),
+                  "i(vsupply)": np.full_like(table["time"], -4e-5),
+                  "i(vrefsource)": np.full_like(table["time"], -5e-7)})
+    assert bitstream.figures(table, 1.2, VDD)["late_edges"] == 0
+    del table["v(xdut.qb)"]
+    with pytest.raises(bitstream.MeasurementError, match="no column"):
+        bitstream.figures(table, 1.2, VDD)
