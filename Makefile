@@ -6,7 +6,7 @@ CONFIG  := signoff/duiquant.toml
 VENV    := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: amp quant-delay modulator check test
+.PHONY: amp quant-delay modulator modulator-sine check test
 
 #-----------------------------------------------------------------------
 # Python environment
@@ -33,6 +33,11 @@ quant-delay: $(VENV)/done
 # whole circuit on transistors at the typical corner
 modulator: $(VENV)/done
 	signoff sim $(CONFIG) modulator --corner tt --out build/make/modulator
+
+# whole circuit at -6 dBFS and 1 kHz over 8192 bits, about 70 CPU-minutes,
+# outside CI
+modulator-sine: $(VENV)/done
+	signoff sim runs/modulator_sine.toml modulator_sine --corner tt --out build/make/modulator_sine
 
 #-----------------------------------------------------------------------
 # Tests and sign-off

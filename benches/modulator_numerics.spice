@@ -2,5 +2,5 @@
 * modulator_numerics.spice  transient settings of the modulator benches
 *-----------------------------------------------------------------------
 
-.option method=trap reltol=1e-4 trtol=1
-.csparam max_step = 5n
+.option method=trap reltol=3e-4 trtol=1
+.csparam max_step = 20n

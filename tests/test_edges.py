@@ -55,10 +55,13 @@ def waveforms(bits, latch_delays, rise_jitter=None, fall_jitter=None, flips=()):
     clock.append((end, 0.0))
     q.append((end, VDD * level))
     dout.append((end, VDD * level))
-    time = np.unique(np.concatenate([[point[0] for point in wave] for wave in (clock, q, dout)]))
+    # whole femtoseconds, so that a table written with 16 digits keeps its time rising
+    waves = {name: (np.round(np.array([point[0] for point in wave]), 15), [point[1] for point in wave])
+             for name, wave in (("v(clk)", clock), ("v(xdut.q)", q), ("v(dout)", dout))}
+    time = np.unique(np.concatenate([instants for instants, _ in waves.values()]))
     table = {"time": time}
-    for name, wave in (("v(clk)", clock), ("v(xdut.q)", q), ("v(dout)", dout)):
-        table[name] = np.interp(time, [point[0] for point in wave], [point[1] for point in wave])
+    for name, (instants, levels) in waves.items():
+        table[name] = np.interp(time, instants, levels)
     table["v(xdut.qb)"] = VDD - table["v(xdut.q)"]
     return table
 
