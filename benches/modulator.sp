@@ -41,15 +41,16 @@ cload       dout         0     20f
 * Analysis
 *-----------------------------------------------------------------------
 
-* 460 periods: ramp, bias and loop settling, then the 384-period window.
-* The maximum step stays at 5 ns, so the run takes minutes, and the step
-* control refines the clock and DAC edges.
+* 460 periods: ramp, bias and loop settling, then the 384-period window
 .control
 set num_threads=1
 save v(clk) v(dout) v(xdut.q) v(xdut.qb) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)
 tran 1n 450u 0 $&max_step
 set wr_singlescale
 set wr_vecnames
+
+* Time needs every digit. With the ten that signoff sets, rows 1e-14 s apart
+* were written with equal times.
 set numdgt=15
 wrdata modulator.txt v(clk) v(dout) v(xdut.q) v(xdut.qb) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)
 .endc

@@ -46,6 +46,9 @@ save v(clk) v(dout) v(xdut.q) v(xdut.qb)
 tran 1n 8.07m 0 $&max_step
 set wr_singlescale
 set wr_vecnames
+
+* Time needs every digit. With the ten that signoff sets, rows 1e-14 s apart
+* were written with equal times.
 set numdgt=15
 wrdata modulator_sine.txt v(clk) v(dout) v(xdut.q) v(xdut.qb)
 .endc
