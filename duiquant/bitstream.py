@@ -165,11 +165,7 @@ def figures(table, full_scale, vdd, window_periods=WINDOW_PERIODS, settle_us=SET
     power = average(time, supply + reference, start, stop)
 
     late = late_edge_times(table, vdd, settle_us)
-    try:
-        timing = edges.loop_edges(time, column(table, "v(clk)"), column(table, "v(xdut.q)"),
-                                  column(table, "v(xdut.qb)"), column(table, "v(dout)"), vdd, start, stop)
-    except EdgeError as error:
-        raise MeasurementError(str(error)) from None
+    timing = edge_figures(table, vdd, start, stop)
 
     return {
         "mean_pct": 100 * mean,
@@ -179,9 +175,26 @@ def figures(table, full_scale, vdd, window_periods=WINDOW_PERIODS, settle_us=SET
         "power_uw": power * 1e6,
         "window_periods": float(window_periods),
         "late_edges": float(len(late)),
+        **timing,
+    }
+
+
+def edge_figures(table, vdd, start, stop):
+    """Edge spreads, the step across the latch edge and the precharge margin over the window."""
+    time, clock, dout = column(table, "time"), column(table, "v(clk)"), column(table, "v(dout)")
+    q, qb = column(table, "v(xdut.q)"), column(table, "v(xdut.qb)")
+    try:
+        timing = edges.loop_edges(time, clock, q, qb, dout, vdd, start, stop)
+        step = edges.crossing_step(time, q, qb, start, stop)
+        margin = edges.precharge_margin(time, clock, q, qb, vdd, start, stop)
+    except EdgeError as error:
+        raise MeasurementError(str(error)) from None
+    return {
         "loop_edge_spread_ps": timing["latch"] * 1e12,
         "dout_rise_spread_ps": timing["dout_rise"] * 1e12,
         "dout_fall_spread_ps": timing["dout_fall"] * 1e12,
+        "latch_step_ps": step * 1e12,
+        "precharge_margin_v": margin,
     }
 
 

@@ -100,3 +100,35 @@ def loop_edges(time, clock, q, qb, dout, vdd, start, stop, limit=LATE_LIMIT):
         result[name + "_count"] = len(delays)
         result[name + "_delay"] = float(np.mean(delays))
     return result
+
+
+# ---------------------------------------------------------------------------
+# Numerical guards
+# ---------------------------------------------------------------------------
+
+def crossing_step(time, q, qb, start, stop):
+    """Longest time step that holds a Q and QB crossing in the window.
+
+    A step of a nanosecond across the latch edge is the one that let the latch
+    flip back at precharge, so this is the measure of how well the run resolves it.
+    """
+    difference = q - qb
+    index = np.flatnonzero(np.signbit(difference[1:]) != np.signbit(difference[:-1]))
+    index = index[(time[index] >= start) & (time[index + 1] <= stop)]
+    if len(index) == 0:
+        raise EdgeError("the window holds no Q and QB crossing")
+    return float(np.max(time[index + 1] - time[index]))
+
+
+def precharge_margin(time, clock, q, qb, vdd, start, stop, span=60e-9):
+    """Least |Q - QB| in the span after each falling CLK edge of the window, while the latch precharges."""
+    falls = crossings(time, clock, vdd / 2, rising=False)
+    falls = falls[(falls >= start) & (falls + span <= stop)]
+    if len(falls) == 0:
+        raise EdgeError("the window holds no falling clock edge")
+    separation = np.abs(q - qb)
+    least = np.inf
+    for fall in falls:
+        first, last = np.searchsorted(time, [fall, fall + span])
+        least = min(least, float(np.min(separation[first:last + 1])))
+    return least

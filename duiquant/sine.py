@@ -13,9 +13,9 @@ import argparse
 import sys
 
 
-from duiquant import edges, spectrum
-from duiquant.bitstream import MeasurementError, column, late_edge_error, late_edge_times, read_table, sample_bits
-from duiquant.edges import EdgeError
+from duiquant import spectrum
+from duiquant.bitstream import (MeasurementError, column, edge_figures, late_edge_error, late_edge_times, read_table,
+                                sample_bits)
 from duiquant.spectrum import SpectrumError
 
 SETTLE_US = 40.0
@@ -39,20 +39,13 @@ def figures(table, vdd, bits, rate, band, frequency, settle_us=SETTLE_US):
 
     try:
         result = spectrum.measure_bits(stream[-bits:], rate, band, frequency)
-        timing = edges.loop_edges(time, clock, column(table, "v(xdut.q)"), column(table, "v(xdut.qb)"),
-                                  dout, vdd, start, stop)
-    except (SpectrumError, EdgeError) as error:
+    except SpectrumError as error:
         raise MeasurementError(str(error)) from None
 
     late = late_edge_times(table, vdd, settle_us)
     values = spectrum.figures(result)
-    values.update({
-        "record_bits": float(bits),
-        "late_edges": float(len(late)),
-        "loop_edge_spread_ps": timing["latch"] * 1e12,
-        "dout_rise_spread_ps": timing["dout_rise"] * 1e12,
-        "dout_fall_spread_ps": timing["dout_fall"] * 1e12,
-    })
+    values.update({"record_bits": float(bits), "late_edges": float(len(late))})
+    values.update(edge_figures(table, vdd, start, stop))
     return values
 
 

@@ -17,13 +17,14 @@ SLOPE = 0.1e-9
 CLOCK_EDGE = 1e-9
 
 
-def waveforms(bits, latch_delays, rise_jitter=None, fall_jitter=None, flips=()):
+def waveforms(bits, latch_delays, rise_jitter=None, fall_jitter=None, flips=(), dips=()):
     """Piecewise-linear clock, q, qb and dout of a loop that decides bits, one a period.
 
     Q and QB cross latch_delays[i] after the rising clock edge of period i when
     the bit changes there. DOUT follows through a buffer that is slower rising
     than falling, each edge moved by its own jitter. A flip (period, delay)
-    turns the latch back at that delay.
+    turns the latch back at that delay. A dip (period, volts) pulls the high
+    side of the latch down by that much 20 ns after CLK falls.
     """
     rise_jitter = np.zeros(len(bits)) if rise_jitter is None else rise_jitter
     fall_jitter = np.zeros(len(bits)) if fall_jitter is None else fall_jitter
@@ -51,6 +52,11 @@ def waveforms(bits, latch_delays, rise_jitter=None, fall_jitter=None, flips=()):
         dout += [(instant + buffer - SLOPE, VDD * level), (instant + buffer + SLOPE, VDD * high)]
         level = high
 
+    high_side = []
+    for index, depth in dips:
+        middle = index * PERIOD + PERIOD / 2 + 20e-9
+        high_side += [(middle - 5e-9, 0.0), (middle, depth), (middle + 5e-9, 0.0)]
+
     end = len(bits) * PERIOD
     clock.append((end, 0.0))
     q.append((end, VDD * level))
@@ -63,6 +69,14 @@ def waveforms(bits, latch_delays, rise_jitter=None, fall_jitter=None, flips=()):
     for name, (instants, levels) in waves.items():
         table[name] = np.interp(time, instants, levels)
     table["v(xdut.qb)"] = VDD - table["v(xdut.q)"]
+    if high_side:
+        instants = np.round(np.array([point[0] for point in high_side]), 15)
+        time = np.unique(np.concatenate([time, instants]))
+        table = {name: np.interp(time, table["time"], values) for name, values in table.items()}
+        dip = np.interp(time, instants, [point[1] for point in high_side], left=0.0, right=0.0)
+        high = table["v(xdut.q)"] > VDD / 2
+        table["v(xdut.q)"] = np.where(high, table["v(xdut.q)"] - dip, table["v(xdut.q)"])
+        table["v(xdut.qb)"] = np.where(high, table["v(xdut.qb)"], table["v(xdut.qb)"] - dip)
     return table
 
 
@@ -154,6 +168,37 @@ def test_late_flip_stays_out_of_the_spread():
     assert timing(table)["latch"] == pytest.approx(0, abs=1e-15)
 
 
+def test_step_across_the_latch_edge():
+    table = waveforms(alternating(20), np.full(20, LATCH_DELAY))
+    step = edges.crossing_step(table["time"], table["v(xdut.q)"], table["v(xdut.qb)"], 0.5e-6, table["time"][-1])
+    assert step == pytest.approx(2 * SLOPE, abs=1e-15)
+
+
+@pytest.mark.parametrize("coarse", [3, 12])
+def test_coarsest_step_across_the_latch_edge_is_taken(coarse):
+    table = waveforms(alternating(20), np.full(20, LATCH_DELAY))
+    crossing = coarse * PERIOD + LATCH_DELAY
+    keep = (table["time"] <= crossing - 0.6e-9) | (table["time"] >= crossing + 0.6e-9)
+    table = {name: values[keep] for name, values in table.items()}
+    step = edges.crossing_step(table["time"], table["v(xdut.q)"], table["v(xdut.qb)"], 0.5e-6, table["time"][-1])
+    assert step > 1.2e-9
+
+
+@pytest.mark.parametrize("dips", [[(5, 0.04), (9, 0.1)], [(5, 0.1), (9, 0.04)]])
+def test_deepest_precharge_dip_sets_the_margin(dips):
+    table = waveforms(alternating(20), np.full(20, LATCH_DELAY), dips=dips)
+    margin = edges.precharge_margin(table["time"], table["v(clk)"], table["v(xdut.q)"], table["v(xdut.qb)"], VDD,
+                                    0.5e-6, table["time"][-1])
+    assert margin == pytest.approx(VDD - 0.1, abs=1e-9)
+
+
+def test_no_dip_keeps_the_full_margin():
+    table = waveforms(alternating(20), np.full(20, LATCH_DELAY))
+    margin = edges.precharge_margin(table["time"], table["v(clk)"], table["v(xdut.q)"], table["v(xdut.qb)"], VDD,
+                                    0.5e-6, table["time"][-1])
+    assert margin == pytest.approx(VDD, abs=1e-9)
+
+
 def test_delay_counts_from_the_latest_clock_edge():
     instants = np.array([0.5, 1.5, 2.0, 3.7])
     rises = np.array([1.0, 2.0, 3.0])
@@ -184,6 +229,19 @@ def test_window_before_the_first_clock_edge():
     table["v(clk)"][table["time"] < 3 * PERIOD] = 0.0
     with pytest.raises(EdgeError, match="before the first clock edge"):
         late(table, start=PERIOD)
+
+
+def test_window_without_a_latch_edge():
+    table = waveforms(np.ones(20), np.full(20, LATCH_DELAY))
+    with pytest.raises(EdgeError, match="no Q and QB crossing"):
+        edges.crossing_step(table["time"], table["v(xdut.q)"], table["v(xdut.qb)"], 0.5e-6, table["time"][-1])
+
+
+def test_window_without_a_falling_clock_edge():
+    table = waveforms(alternating(20), np.full(20, LATCH_DELAY))
+    with pytest.raises(EdgeError, match="no falling clock edge"):
+        edges.precharge_margin(table["time"], table["v(clk)"], table["v(xdut.q)"], table["v(xdut.qb)"], VDD,
+                               2 * PERIOD + 0.6 * PERIOD, 3 * PERIOD + 0.4 * PERIOD)
 
 
 def test_missing_latch_column_fails_the_modulator_figures():
