@@ -96,6 +96,24 @@ In the ngspice control language ``>`` and ``|`` are redirection and pipe, so
 ``or``. Vectors made after one transient are lost at the next, so every vector
 that must persist is declared before the first analysis.
 
+2.4 Whole-circuit numerics
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the default tolerances (trapezoidal, reltol 1e-3, trtol 7, 5 ns maximum
+step) the modulator deck crossed a latch edge in a single step of up to
+1.4 ns. The Q and QB crossing wandered over 2.06 ns after CLK and its mean
+came out 0.8 ns early, 14.85 ns against 15.67 ns with tighter settings
+(section 6.2). Over the 4096-bit sine of the design review the same steps let
+the latch flip back at precharge seven times. With steps that resolve the
+edge, |Q - QB| dips by only 40 mV at precharge at tt and 34 mV at ss, so the
+latch itself holds and the flips came from the numerics. Both modulator decks
+now take their settings from one include, chosen as in section 6.
+
+Signoff runs ngspice with numdgt=10, so wrdata wrote time to ten digits,
+0.1 ps at 0.33 ms and 1 ps over a sine record. Two rows 1e-14 s apart came
+out with equal times, and the bench's reader refused the table. The decks set
+numdgt=15 before wrdata.
+
 3. Noise of the first amplifier
 -------------------------------
 
@@ -145,3 +163,139 @@ The comparator offset of one mismatch sample moved from 1.12 mV to 0.52 mV
 when the bench clock edge went from 0.5 ns to 2 ns, so the latch devices'
 mismatch and the comparator clock's rise time both enter the offset. The
 offset row is reported only.
+
+6. Whole-circuit numerics
+-------------------------
+
+Both modulator decks, the quarter-scale DC bench in CI and the sine bench
+outside it, take their transient settings from one include,
+``benches/modulator_numerics.spice``. They run trapezoidal integration at
+reltol = 3e-4 and trtol = 1 with a 20 ns maximum step. The clock source's
+corners are the only breakpoints. The delayed clock's edges come 15 to 21 ns
+after those of CLK and move with the corner, so the step control finds them
+through trtol = 1 rather than at a fixed breakpoint. No extra breakpoint was
+tried.
+
+Both benches print the figures below besides their rows. Q and QB are the
+modulator nets q and qb. The window is the 384-period sinc3 window on the DC
+bench and the 8192-bit record on the sine bench.
+
+=====================  ==================================================================
+Figure                 Meaning
+=====================  ==================================================================
+late_edges             DOUT edges more than 100 ns after the preceding rising CLK edge,
+                       over the settled run. Any late edge is an error that fails the run.
+loop_edge_spread_ps    Greatest minus least delay of the Q and QB crossing after CLK,
+                       both directions together, over the window
+dout_rise_spread_ps    The same for DOUT's rising edges alone
+dout_fall_spread_ps    The same for DOUT's falling edges alone
+latch_step_ps          Longest time step that holds a Q and QB crossing
+precharge_margin_v     Least \|Q - QB\| in the 60 ns after each falling CLK edge
+=====================  ==================================================================
+
+DOUT's rising edges come 170 ps after its falling ones at tt because of the
+buffer, and that offset does not depend on the input, so each direction is
+timed on its own.
+
+6.1 Settings tried
+~~~~~~~~~~~~~~~~~~
+
+Each setting was run once on the DC bench with ``signoff sim
+signoff/duiquant.toml modulator --corner tt --samples 0 -j 1 --out
+build/numerics-runs/NAME`` on 2026-12-22, with the include set as listed, and
+the two chosen candidates once more at ss. CPU is the user and system time
+of the whole command on a shared machine, so it moves by about 5% from run to
+run. Time points count over a settled period. The figures were read from each
+run's table by the bench's post script at commit 5416ec7.
+
+The runs are listed below, cheapest first.
+
+======  ======  =====  ========  ======  ======  =======  ======  ======  ======  =========
+Method  reltol  trtol  Max step  Corner  CPU     Points a  Latch   Q/QB    DOUT    DOUT
+                                         (s)     period   step    spread  rise    fall
+                                                          (ps)    (ps)    (ps)    (ps)
+======  ======  =====  ========  ======  ======  =======  ======  ======  ======  =========
+trap    1e-3    7      5 ns      tt      143     252      1402    2062    2008    2060
+trap    1e-3    1      5 ns      tt      201     374      48      38.5    27.2    36.9
+trap    1e-4    7      5 ns      tt      224     406      38      11.4    10.9    9.0
+trap    1e-4    7      20 ns     tt      227     268      39      12.7    10.3    9.6
+trap    3e-4    1      20 ns     tt      229     344      30      8.3     5.1     4.1
+trap    3e-4    1      5 ns      tt      262     482      28      8.9     7.3     3.5
+trap    1e-4    1      20 ns     tt      298     478      23      4.9     2.3     1.5
+trap    1e-4    1      10 ns     tt      313     523      23      5.0     1.9     1.5
+trap    1e-4    1      5 ns      tt      352     615      23      5.3     2.4     1.5
+gear    1e-4    1      5 ns      tt      465     777      16      6.9     4.1     1.3
+trap    3e-4    1      20 ns     ss      237     354      43      16.5    10.2    9.1
+trap    1e-4    1      20 ns     ss      392     495      33      10.0    4.9     4.6
+======  ======  =====  ========  ======  ======  =======  ======  ======  ======  =========
+
+No run had a late edge. At the defaults the design review found seven in
+4096 periods, so runs of 450 us are too short to count them, and the step
+that holds the latch edge stands in as the measure of that hazard. The
+precharge margin was 1.759 to 1.760 V at tt and 1.587 V at ss in every run
+but the first, which stepped over the dip and read 1.789 V. At tt the
+bitstream mean of every run lay within 0.005 %FS of 25.00 %FS and the power
+within 0.03 uW of 64.85 uW.
+
+6.2 Choice
+~~~~~~~~~~
+
+A setting resolves the edges when it crosses the latch edge in steps of tens
+of picoseconds and adds less than 10 ps, a tenth of the specification's
+edge-spread limit, to the spread of the tightest trapezoidal setting
+(reltol 1e-4, trtol 1, 5 ns) at tt and at ss. The defaults add 2.06 ns and
+reltol 1e-3 with trtol 1 adds 33 ps. The three cheapest settings that resolve
+the edges at tt cost the same within the scatter of the CPU time (224 to
+229 s). Of these, reltol 3e-4 with trtol 1 and a 20 ns step crosses the latch
+edge in the shortest steps and adds the least spread (3 ps against 6 and
+7 ps), so it was chosen and run again at ss, the slowest corner. There it
+reads 16.5 ps against 10.0 ps for reltol 1e-4, which adds 6.5 ps. Each
+direction of the Q and QB crossing spreads 10 ps against 5 ps, and the two
+directions sit 6 ps apart at both settings. Gear costs a third more than
+trapezoidal at the same tolerances for no better spread, and a 20 ns maximum
+step gave the same edges as 5 ns with 120 fewer time points a period.
+
+At the chosen setting the DC bench takes 229 s of CPU at tt and 237 s at ss,
+against 143 s at the defaults. It was not run at ff.
+
+6.3 Spectral measurement
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+SNDR is read by ``duiquant.spectrum``, which states its window and bin rules
+in the module and serves the model and the transistor benches alike. The
+window is a periodic 4-term Blackman-Harris. A tone takes its nearest bin and
+4 bins each side, DC takes bins 0 to 3, harmonics are folded into the band and
+counted as distortion, and the floor under every lobe is the mean of the 8
+nearest noise bins. A 1 kHz tone at 1.024 MHz is coherent in any record of
+1024 times a power of two bits.
+
+The record lengths that were weighed for the sine bench are listed below.
+The SNDR column is the mean and standard deviation over 40 record positions
+of an ideal loop with NTF (1 - 1/z)^2 at -6 dBFS, read by the same code with
+the command that follows the table.
+
+=====  =========  ===========  ===============  ==============  ===============
+Bits   1 kHz bin  Noise bins   Harmonics read   SNDR (dB)       CPU at tt
+=====  =========  ===========  ===============  ==============  ===============
+4096   4          refused      none             none            35 min
+8192   8          11           3rd              81.5 +- 1.0     about 70 min
+16384  16         29           2nd to 4th       81.9 +- 0.6     about 140 min
+65536  64         221          2nd to 4th       82.6 +- 0.1     model only
+=====  =========  ===========  ===============  ==============  ===============
+
+::
+
+    python3 -c "import numpy as np; from tests.cases.make_cases import ideal_loop; from duiquant import spectrum
+    t = np.arange(2**17 + 70000) / 1.024e6; bits = ideal_loop(0.5 * np.sin(2 * np.pi * 1e3 * t), len(t))
+    for n in (8192, 16384, 65536):
+        r = [spectrum.measure_bits(bits[s:s + n], 1.024e6, 4e3, 1e3).sndr_db for s in range(1024, 1024 + 40 * 1597, 1597)]
+        print(n, np.mean(r), np.std(r))"
+
+The sine bench takes 8192 bits. At 4096 bits the 1 kHz lobe (bins 0 to 8)
+lies over the DC lobe, so the code refuses the record. 8192 bits read the
+SNDR to about 1 dB, which separates a sound run from one broken by its
+numerics (44 dB in the design review) and shows a loss of a few dB against
+the ideal loop. 16384 bits would double the run for 0.4 dB less scatter. At
+8192 bits the second and fourth harmonics touch the signal and third-harmonic
+lobes, so they stay among the noise bins and count in SNDR without a figure
+of their own.

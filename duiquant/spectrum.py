@@ -13,11 +13,11 @@ amplitude 1 is full scale, 0 dBFS. The rules below fix every figure.
 - Bin power: one-sided and scaled by the window's power, so a sine's power is
   the sum of its lobe and white noise keeps its density.
 - Lobes: a tone takes its nearest bin and 4 bins each side. A coherent tone
-  leaves nothing beyond 3 bins; the fourth holds the skirt of a tone that is
-  off its bin. DC sits on bin 0 and takes bins 0 to 3.
+  leaves nothing beyond 3 bins, and the fourth holds the skirt of a tone that
+  is off its bin. DC sits on bin 0 and takes bins 0 to 3.
 - Signal: the nearest bin to the given frequency, or else the largest in-band
   bin past the DC lobe. Its lobe must clear the DC lobe and lie inside the band.
-- Harmonics 2 and up: the frequency h f folded into 0 to fs/2. A harmonic is
+- Harmonics 2 to 9: the frequency h f folded into 0 to fs/2. A harmonic is
   resolved when its nearest bin is in band and its lobe clears the DC lobe, the
   signal lobe and every lower resolved harmonic. An unresolved one stays among
   the noise bins, or inside the lobe that it overlaps.
@@ -27,11 +27,12 @@ amplitude 1 is full scale, 0 dBFS. The rules below fix every figure.
   the mean of the 8 nearest noise bins, because the floor there cannot be read.
 - Band: a bin counts by the share of its width, (k - 1/2) to (k + 1/2) bins,
   that lies inside 0 to the band edge, so bin 0 counts half.
-- In-band noise is the weighted sum of the floor over the band. A harmonic is
-  the weighted power of its lobe above the floor, and counts as distortion:
-  SNDR is the signal over noise plus harmonics, SNR the signal over noise.
-  A harmonic under the floor reads a little negative and is given no level;
-  the distortion is the sum of the resolved harmonics, not below zero.
+- Figures: in-band noise is the weighted sum of the bin powers over the band
+  with the floor in place of every lobe. A harmonic is the weighted power of
+  its lobe above the floor. Distortion is the sum of the resolved harmonics,
+  taken as zero if it falls below. SNDR is the signal over noise and
+  distortion, SNR the signal over noise. A harmonic under the floor reads a
+  little negative and is given no level.
 - A tone half a bin off its bin leaks about -84 dBc into the band through
   the window's sidelobes, so only a coherent record reads an SNR above about
   75 dB.
@@ -65,7 +66,7 @@ class Harmonic:
 
 @dataclass
 class Spectrum:
-    """Figures of one record; powers are in units of full scale squared."""
+    """Figures of one record, with powers in units of full scale squared."""
 
     points: int
     rate: float
