@@ -5,8 +5,8 @@
 """Timing of the latch and DOUT edges inside the running modulator.
 
 Every edge is timed from the latest rising CLK edge before it. A DOUT edge more
-than LATE_LIMIT after that clock edge is late: the latch changed its mind
-outside its own clock edge, which the loop turns into a wrong bit.
+than LATE_LIMIT after that clock edge is late. The latch then changed its
+decision away from its own clock edge, and the loop feeds back a wrong bit.
 """
 
 import numpy as np
