@@ -7,7 +7,7 @@ VENV    := build/venv
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: amp quant-delay modulator crossings check test layout layout-quant layout-png
+.PHONY: amp quant-delay modulator modulator-sine crossings check test layout layout-quant layout-png
 
 #-----------------------------------------------------------------------
 # Python environment
@@ -23,17 +23,22 @@ $(VENV)/done: requirements.txt
 #-----------------------------------------------------------------------
 
 # both amplifiers at every corner and temperature
-amp: $(VENV)/done
+amp: $(VENV)/done layout
 	signoff sim $(CONFIG) amp1 --out build/make/amp1
 	signoff sim $(CONFIG) amp2 --out build/make/amp2
 
 # latch edge spread at every corner
-quant-delay: $(VENV)/done
+quant-delay: $(VENV)/done layout
 	signoff sim $(CONFIG) quant_delay --out build/make/quant_delay
 
 # whole circuit on transistors at the typical corner
-modulator: $(VENV)/done
+modulator: $(VENV)/done layout
 	signoff sim $(CONFIG) modulator --corner tt --out build/make/modulator
+
+# whole circuit at -6 dBFS and 1 kHz over 8192 bits, about 70 CPU-minutes,
+# outside CI
+modulator-sine: $(VENV)/done layout
+	signoff sim runs/modulator_sine.toml modulator_sine --corner tt --out build/make/modulator_sine
 
 #-----------------------------------------------------------------------
 # Quantizer layout
@@ -75,7 +80,7 @@ CROSSING_RUNS += modulator@ss_low_cold modulator@ff_low_hot
 
 crossings: $(addprefix crossing/,$(CROSSING_RUNS))
 
-crossing/%: $(VENV)/done
+crossing/%: $(VENV)/done layout
 	signoff sim $(CROSSINGS) $(word 1,$(subst @, ,$*)) \
 	    --corner $(word 2,$(subst @, ,$*)) \
 	    --at temp=$(crossing_temp_$(word 2,$(subst @, ,$*))) \
