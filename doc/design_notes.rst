@@ -237,7 +237,8 @@ The figures at the locked corners below are from ``signoff sim
 signoff/duiquant.toml amp1 amp2 --corner tt,ss,ff -j 2``, and those at the
 crossings from ``crossing/amp1@CROSSING`` and ``crossing/amp2@CROSSING``.
 
-===========  =====  =========  ========  ========  ========  ========  =Corner       Temp   amp1 gain  amp1 GBW  amp1 PM   amp1 CM   amp2 PM   amp2 CM
+===========  =====  =========  ========  ========  ========  ========  ========
+Corner       Temp   amp1 gain  amp1 GBW  amp1 PM   amp1 CM   amp2 PM   amp2 CM
              (C)    (dB)       (MHz)     (deg)     PM (deg)  (deg)     PM (deg)
 ===========  =====  =========  ========  ========  ========  ========  ========
 Limit               60         3         50        45        45        45
@@ -420,7 +421,6 @@ present modulator deck. Both are first looks, to be rerun once the quantizer
 is extracted and the deck's numerics change. The modulator at these
 crossings also drew 55.2 uW (ss_low_cold) and 72.3 uW (ff_low_hot), and
 quant_offset is the trip point of one run without mismatch.
-=======
 2.6 Whole-circuit numerics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -541,7 +541,8 @@ The drawn cell is listed below, from ``make layout-quant`` on 2026-12-22
 (``signoff extract signoff/quantizer.toml quantizer``, then ``signoff run
 signoff/quantizer.toml --only drc,lvs,pex``). Antenna rules were not run.
 
-=============================  ===================================Quantity                       Value
+=============================  ==========================================
+Quantity                       Value
 =============================  ==========================================
 Size                           29.6 um x 23.2 um (area_um2 686.57)
 DRC                            no marker (kit's KLayout deck, Magic full)
@@ -607,7 +608,6 @@ twice: by LVS, and by the extracted edge_spread row at 173 to 1499 ps.
 With ``signoff sim signoff/duiquant.toml amp2 --corner tt`` on the same
 day the amplifier bench ran clean with the extracted quantizer as its
 load (phase margin 107.9 and 113.8 degrees).
-=======
 7. Whole-circuit numerics
 -------------------------
 
