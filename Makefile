@@ -4,6 +4,7 @@
 
 CONFIG  := signoff/duiquant.toml
 VENV    := build/venv
+LAYOUT  := build/layout/quantizer.gds
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -23,21 +24,21 @@ $(VENV)/done: requirements.txt
 #-----------------------------------------------------------------------
 
 # both amplifiers at every corner and temperature
-amp: $(VENV)/done layout
+amp: $(VENV)/done $(LAYOUT)
 	signoff sim $(CONFIG) amp1 --out build/make/amp1
 	signoff sim $(CONFIG) amp2 --out build/make/amp2
 
 # latch edge spread at every corner
-quant-delay: $(VENV)/done layout
+quant-delay: $(VENV)/done $(LAYOUT)
 	signoff sim $(CONFIG) quant_delay --out build/make/quant_delay
 
 # whole circuit on transistors at the typical corner
-modulator: $(VENV)/done layout
+modulator: $(VENV)/done $(LAYOUT)
 	signoff sim $(CONFIG) modulator --corner tt --out build/make/modulator
 
 # whole circuit at -6 dBFS and 1 kHz over 8192 bits, about 70 CPU-minutes,
 # outside CI
-modulator-sine: $(VENV)/done layout
+modulator-sine: $(VENV)/done $(LAYOUT)
 	signoff sim runs/modulator_sine.toml modulator_sine --corner tt --out build/make/modulator_sine
 
 #-----------------------------------------------------------------------
@@ -46,11 +47,21 @@ modulator-sine: $(VENV)/done layout
 
 # Magic exits 0 after a script error, so the GDS is removed first and
 # must be there afterwards.
-layout:
+define draw_layout
 	mkdir -p build/layout
-	rm -f build/layout/quantizer.gds
+	rm -f $(LAYOUT)
 	$(MAGIC) layout/quantizer.tcl </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@test -s build/layout/quantizer.gds || { cat build/layout/magic.log; echo "Error: no GDS from layout/quantizer.tcl"; exit 1; }
+	@test -s $(LAYOUT) || { cat build/layout/magic.log; echo "Error: no GDS from layout/quantizer.tcl"; exit 1; }
+endef
+
+# always redrawn, for CI and the planted layout fault
+layout:
+	$(draw_layout)
+
+# redrawn only after the script changes, so that benches running side by
+# side never see the GDS removed under them
+$(LAYOUT): layout/quantizer.tcl
+	$(draw_layout)
 
 # extracted netlist, then DRC, LVS and extraction through signoff
 layout-quant: layout
@@ -80,7 +91,7 @@ CROSSING_RUNS += modulator@ss_low_cold modulator@ff_low_hot
 
 crossings: $(addprefix crossing/,$(CROSSING_RUNS))
 
-crossing/%: $(VENV)/done layout
+crossing/%: $(VENV)/done $(LAYOUT)
 	signoff sim $(CROSSINGS) $(word 1,$(subst @, ,$*)) \
 	    --corner $(word 2,$(subst @, ,$*)) \
 	    --at temp=$(crossing_temp_$(word 2,$(subst @, ,$*))) \
