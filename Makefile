@@ -34,7 +34,7 @@ quant-delay: $(VENV)/done
 modulator: $(VENV)/done
 	signoff sim $(CONFIG) modulator --corner tt --out build/make/modulator
 
-# whole circuit at -6 dBFS and 1 kHz over 8192 bits, about 70 CPU-minutes,
+# whole circuit at -6 dBFS and 1 kHz over 8192 bits, about 90 CPU-minutes,
 # outside CI
 modulator-sine: $(VENV)/done
 	signoff sim runs/modulator_sine.toml modulator_sine --corner tt --out build/make/modulator_sine

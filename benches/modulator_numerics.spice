@@ -4,7 +4,8 @@
 
 * With the default reltol and trtol the step control stepped across the
 * delayed clock's edges, so DOUT edges wandered by 2 ns and the latch
-* flipped back at precharge. trtol=1 with reltol=3e-4 holds them to under
-* 10 ps. The quiet half-periods need no step below 20 ns.
-.option method=trap reltol=3e-4 trtol=1
+* flipped back at precharge. trtol=1 holds the edges to a few ps. reltol
+* stays at 1e-4 because 3e-4 raised the in-band floor of a sine by 4 dB.
+* The quiet half-periods need no step below 20 ns.
+.option method=trap reltol=1e-4 trtol=1
 .csparam max_step = 20n
