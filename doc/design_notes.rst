@@ -103,11 +103,18 @@ At the default tolerances (trapezoidal, reltol 1e-3, trtol 7, 5 ns maximum
 step) the modulator deck crossed a latch edge in a single step of up to
 1.4 ns. The Q and QB crossing wandered over 2.06 ns after CLK and its mean
 came out 0.8 ns early, 14.85 ns against 15.67 ns with tighter settings
-(section 6.2). Over the 4096-bit sine of the design review the same steps let
+(section 6.1). Over the 4096-bit sine of the design review the same steps let
 the latch flip back at precharge seven times. With steps that resolve the
 edge, |Q - QB| dips by only 40 mV at precharge at tt and 34 mV at ss, so the
 latch itself holds and the flips came from the numerics. Both modulator decks
 now take their settings from one include, chosen as in section 6.
+
+The first choice, reltol 3e-4 with trtol 1, resolved the edges on the DC
+bench but read 78.4 dB SNDR on the sine, against 82.3 dB at reltol 1e-4 on the
+same deck. The in-band floor rose by 4 dB, most of it in the lower half of
+the band, where the shaped quantization noise is lowest. The loop filter's
+virtual grounds are solved only to reltol at each step, and that error is
+integrated like input noise. The decks now run at reltol 1e-4 (section 6.2).
 
 Signoff runs ngspice with numdgt=10, so wrdata wrote time to ten digits,
 0.1 ps at 0.33 ms and 1 ps over a sine record. Two rows 1e-14 s apart came
@@ -170,7 +177,7 @@ offset row is reported only.
 Both modulator decks, the quarter-scale DC bench in CI and the sine bench
 outside it, take their transient settings from one include,
 ``benches/modulator_numerics.spice``. They run trapezoidal integration at
-reltol = 3e-4 and trtol = 1 with a 20 ns maximum step. The clock source's
+reltol = 1e-4 and trtol = 1 with a 20 ns maximum step. The clock source's
 corners are the only breakpoints. The delayed clock's edges come 15 to 21 ns
 after those of CLK and move with the corner, so the step control finds them
 through trtol = 1 rather than at a fixed breakpoint. No extra breakpoint was
@@ -203,39 +210,41 @@ timed on its own.
 Each setting was run once on the DC bench with ``signoff sim
 signoff/duiquant.toml modulator --corner tt --samples 0 -j 1 --out
 build/numerics-runs/NAME`` on 2026-12-22, with the include set as listed, and
-the two chosen candidates once more at ss. CPU is the user and system time
-of the whole command on a shared machine, so it moves by about 5% from run to
-run. Time points count over a settled period. The figures were read from each
-run's table by the bench's post script at commit 5416ec7.
+three of them once more at ss (``--corner ss``). CPU is the user and system
+time of the whole command on a shared machine, so it moves by about 5% from
+run to run. Time points count over a settled period. The figures were read
+from each run's table by the bench's post script at commit 5416ec7.
 
-The runs are listed below, cheapest first.
+The runs are listed below, cheapest first at each corner.
 
-======  ======  =====  ========  ======  ======  =======  ======  ======  ======  =========
-Method  reltol  trtol  Max step  Corner  CPU     Points a  Latch   Q/QB    DOUT    DOUT
-                                         (s)     period   step    spread  rise    fall
-                                                          (ps)    (ps)    (ps)    (ps)
-======  ======  =====  ========  ======  ======  =======  ======  ======  ======  =========
-trap    1e-3    7      5 ns      tt      143     252      1402    2062    2008    2060
-trap    1e-3    1      5 ns      tt      201     374      48      38.5    27.2    36.9
-trap    1e-4    7      5 ns      tt      224     406      38      11.4    10.9    9.0
-trap    1e-4    7      20 ns     tt      227     268      39      12.7    10.3    9.6
-trap    3e-4    1      20 ns     tt      229     344      30      8.3     5.1     4.1
-trap    3e-4    1      5 ns      tt      262     482      28      8.9     7.3     3.5
-trap    1e-4    1      20 ns     tt      298     478      23      4.9     2.3     1.5
-trap    1e-4    1      10 ns     tt      313     523      23      5.0     1.9     1.5
-trap    1e-4    1      5 ns      tt      352     615      23      5.3     2.4     1.5
-gear    1e-4    1      5 ns      tt      465     777      16      6.9     4.1     1.3
-trap    3e-4    1      20 ns     ss      237     354      43      16.5    10.2    9.1
-trap    1e-4    1      20 ns     ss      392     495      33      10.0    4.9     4.6
-======  ======  =====  ========  ======  ======  =======  ======  ======  ======  =========
+======  ======  =====  ========  ======  ===  ========  =====  ======  ====  ====
+Method  reltol  trtol  Max step  Corner  CPU  Points    Latch  Q/QB    DOUT  DOUT
+                                         (s)  a period  step   spread  rise  fall
+                                                        (ps)   (ps)    (ps)  (ps)
+======  ======  =====  ========  ======  ===  ========  =====  ======  ====  ====
+trap    1e-3    7      5 ns      tt      143  252       1402   2062    2008  2060
+trap    1e-3    1      5 ns      tt      201  374       48     38.5    27.2  36.9
+trap    1e-4    7      5 ns      tt      224  406       38     11.4    10.9  9.0
+trap    1e-4    7      20 ns     tt      227  268       39     12.7    10.3  9.6
+trap    3e-4    1      20 ns     tt      229  344       30     8.3     5.1   4.1
+trap    3e-4    1      5 ns      tt      262  482       28     8.9     7.3   3.5
+trap    1e-4    1      20 ns     tt      298  478       23     4.9     2.3   1.5
+trap    1e-4    1      10 ns     tt      313  523       23     5.0     1.9   1.5
+trap    1e-4    1      5 ns      tt      352  615       23     5.3     2.4   1.5
+gear    1e-4    1      5 ns      tt      465  777       16     6.9     4.1   1.3
+trap    1e-4    7      20 ns     ss      190  276       62     36.9    30.6  28.4
+trap    3e-4    1      20 ns     ss      237  354       43     16.5    10.2  9.1
+trap    1e-4    1      20 ns     ss      392  495       33     10.0    4.9   4.6
+======  ======  =====  ========  ======  ===  ========  =====  ======  ====  ====
 
 No run had a late edge. At the defaults the design review found seven in
 4096 periods, so runs of 450 us are too short to count them, and the step
 that holds the latch edge stands in as the measure of that hazard. The
-precharge margin was 1.759 to 1.760 V at tt and 1.587 V at ss in every run
-but the first, which stepped over the dip and read 1.789 V. At tt the
-bitstream mean of every run lay within 0.005 %FS of 25.00 %FS and the power
-within 0.03 uW of 64.85 uW.
+precharge margin was 1.759 to 1.760 V at tt and 1.586 to 1.587 V at ss in
+every run but the first, which stepped over the dip and read 1.789 V. At tt
+the bitstream mean of every run lay within 0.005 %FS of 25.00 %FS and the
+power within 0.03 uW of 64.85 uW, so the DC rows do not depend on these
+settings.
 
 6.2 Choice
 ~~~~~~~~~~
@@ -243,19 +252,17 @@ within 0.03 uW of 64.85 uW.
 A setting resolves the edges when it crosses the latch edge in steps of tens
 of picoseconds and adds less than 10 ps, a tenth of the specification's
 edge-spread limit, to the spread of the tightest trapezoidal setting
-(reltol 1e-4, trtol 1, 5 ns) at tt and at ss. The defaults add 2.06 ns and
-reltol 1e-3 with trtol 1 adds 33 ps. The three cheapest settings that resolve
-the edges at tt cost the same within the scatter of the CPU time (224 to
-229 s). Of these, reltol 3e-4 with trtol 1 and a 20 ns step crosses the latch
-edge in the shortest steps and adds the least spread (3 ps against 6 and
-7 ps), so it was chosen and run again at ss, the slowest corner. There it
-reads 16.5 ps against 10.0 ps for reltol 1e-4, which adds 6.5 ps. Each
-direction of the Q and QB crossing spreads 10 ps against 5 ps, and the two
-directions sit 6 ps apart at both settings. Gear costs a third more than
-trapezoidal at the same tolerances for no better spread, and a 20 ns maximum
-step gave the same edges as 5 ns with 120 fewer time points a period.
+(reltol 1e-4, trtol 1) at tt and at ss. The defaults add 2.06 ns and
+reltol 1e-3 with trtol 1 adds 33 ps at tt. reltol 1e-4 with the default trtol
+adds 27 ps at ss. reltol 3e-4 with trtol 1 and a 20 ns step resolves the
+edges at both corners and was the first choice, but its sine run read 4 dB
+more in-band noise than the same run at reltol 1e-4 (section 6.4), so it
+does not resolve the loop filter. Of the settings at reltol 1e-4 and trtol 1,
+the 20 ns maximum step is the cheapest and gave the same edges as 5 ns with
+140 fewer time points a period. Gear costs a third more than trapezoidal at
+the same tolerances for no better spread.
 
-At the chosen setting the DC bench takes 229 s of CPU at tt and 237 s at ss,
+At the chosen setting the DC bench takes 298 s of CPU at tt and 392 s at ss,
 against 143 s at the defaults. It was not run at ff.
 
 6.3 Spectral measurement
@@ -272,14 +279,15 @@ nearest noise bins. A 1 kHz tone at 1.024 MHz is coherent in any record of
 The record lengths that were weighed for the sine bench are listed below.
 The SNDR column is the mean and standard deviation over 40 record positions
 of an ideal loop with NTF (1 - 1/z)^2 at -6 dBFS, read by the same code with
-the command that follows the table.
+the command that follows the table. The CPU column scales the run of
+section 6.4.
 
 =====  =========  ===========  ===============  ==============  ===============
 Bits   1 kHz bin  Noise bins   Harmonics read   SNDR (dB)       CPU at tt
 =====  =========  ===========  ===============  ==============  ===============
-4096   4          refused      none             none            35 min
-8192   8          11           3rd              81.5 +- 1.0     about 70 min
-16384  16         29           2nd to 4th       81.9 +- 0.6     about 140 min
+4096   4          refused      none             none            about 45 min
+8192   8          11           3rd              81.5 +- 1.0     88 min
+16384  16         29           2nd to 4th       81.9 +- 0.6     about 175 min
 65536  64         221          2nd to 4th       82.6 +- 0.1     model only
 =====  =========  ===========  ===============  ==============  ===============
 
@@ -294,8 +302,55 @@ Bits   1 kHz bin  Noise bins   Harmonics read   SNDR (dB)       CPU at tt
 The sine bench takes 8192 bits. At 4096 bits the 1 kHz lobe (bins 0 to 8)
 lies over the DC lobe, so the code refuses the record. 8192 bits read the
 SNDR to about 1 dB, which separates a sound run from one broken by its
-numerics (44 dB in the design review) and shows a loss of a few dB against
-the ideal loop. 16384 bits would double the run for 0.4 dB less scatter. At
-8192 bits the second and fourth harmonics touch the signal and third-harmonic
-lobes, so they stay among the noise bins and count in SNDR without a figure
-of their own.
+numerics (44 dB in the design review, 78.4 dB at reltol 3e-4) and shows a
+loss of a few dB against the ideal loop. 16384 bits would double the run for
+0.4 dB less scatter. At 8192 bits the second and fourth harmonics touch the
+signal and third-harmonic lobes, so they stay among the noise bins and count
+in SNDR without a figure of their own.
+
+6.4 Sine run
+~~~~~~~~~~~~
+
+The whole circuit was run at tt with a -6 dBFS (0.6 V differential peak),
+1 kHz sine by ``signoff sim runs/modulator_sine.toml modulator_sine --corner
+tt --samples 0 -j 1 --out build/numerics-runs/NAME`` on 2026-12-22, with the
+sine deck of commit c84f65d (later commits change only its comments) and the
+include set as listed. ``make modulator-sine`` makes the same run at the
+committed setting. The record is the last 8192 of 8251 bits and starts at
+70 us. The results of both runs
+are listed below, with an ideal loop with NTF (1 - 1/z)^2 on the same 8192
+clock instants for comparison.
+
+=====================  ==================  ==================  ==============
+Figure                 reltol 1e-4         reltol 3e-4         Ideal loop
+                       (chosen)            (first choice)
+=====================  ==================  ==================  ==============
+SNDR                   82.3 dB             78.4 dB             81.4 dB
+SNR                    82.3 dB             78.4 dB             83.5 dB
+Signal                 -6.02 dBFS          -6.02 dBFS          -6.02 dBFS
+In-band noise          -88.4 dBFS          -84.5 dBFS          -89.6 dBFS
+Third harmonic         under the floor     under the floor     -85.6 dBc
+late_edges             0                   0                   --
+loop_edge_spread_ps    5.6                 10.2                --
+dout_rise_spread_ps    2.7                 7.7                 --
+dout_fall_spread_ps    2.4                 7.1                 --
+latch_step_ps          23                  31                  --
+precharge_margin_v     1.760               1.760               --
+Time points            3.91 million        2.82 million        --
+CPU                    88.5 min            68.6 min            --
+=====================  ==================  ==================  ==============
+
+At reltol 1e-4 the whole circuit on transistors reads 82.3 dB, within the
+1 dB scatter of an 8192-bit record of the ideal loop, with no late edge in
+8192 periods and each DOUT direction within 3 ps. The record at reltol 3e-4
+has 4.8 dB more noise in bins 13 to 20 and 1 to 2 dB more near the band edge,
+so the difference is a floor added by the numerics, not shaped quantization
+noise. No run at reltol 3e-5 was made, so the remaining numerical share of
+the 82.3 dB is bounded only by its agreement with the ideal loop. The ideal
+column comes from the command below.
+
+::
+
+    python3 -c "import numpy as np; from tests.cases.make_cases import ideal_loop; from duiquant import spectrum
+    t = 12e-6 + np.arange(8251) / 1.024e6; bits = ideal_loop(0.5 * np.sin(2 * np.pi * 1e3 * t), len(t))[-8192:]
+    print(spectrum.figures(spectrum.measure_bits(bits, 1.024e6, 4e3, 1e3)))"
