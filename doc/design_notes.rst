@@ -211,8 +211,10 @@ Each setting was run once on the DC bench with ``signoff sim
 signoff/duiquant.toml modulator --corner tt --samples 0 -j 1 --out
 build/numerics-runs/NAME`` on 2026-12-22, with the include set as listed, and
 three of them once more at ss (``--corner ss``). CPU is the user and system
-time of the whole command on a shared machine, so it moves by about 5% from
-run to run. Time points count over a settled period. The figures were read
+time of the whole command on a machine shared with other runs. Repeats of the
+chosen setting at commit 1a5138f took 289 s at tt and 309 s at ss against the
+298 s and 392 s listed, so CPU times closer than about a quarter do not rank
+two settings. Time points count over a settled period. The figures were read
 from each run's table by the bench's post script at commit 5416ec7.
 
 The runs are listed below, cheapest first at each corner.
@@ -258,12 +260,13 @@ adds 27 ps at ss. reltol 3e-4 with trtol 1 and a 20 ns step resolves the
 edges at both corners and was the first choice, but its sine run read 4 dB
 more in-band noise than the same run at reltol 1e-4 (section 6.4), so it
 does not resolve the loop filter. Of the settings at reltol 1e-4 and trtol 1,
-the 20 ns maximum step is the cheapest and gave the same edges as 5 ns with
-140 fewer time points a period. Gear costs a third more than trapezoidal at
-the same tolerances for no better spread.
+the 20 ns maximum step gave the same edges as 5 ns with the fewest time
+points, 478 a period against 615, which is the cost that does not depend on
+the machine's load. Gear takes 777 points a period at the same tolerances
+for no better spread.
 
-At the chosen setting the DC bench takes 298 s of CPU at tt and 392 s at ss,
-against 143 s at the defaults. It was not run at ff.
+At the chosen setting the DC bench takes 289 to 298 s of CPU at tt and 309
+to 392 s at ss, against 143 s at the defaults. It was not run at ff.
 
 6.3 Spectral measurement
 ~~~~~~~~~~~~~~~~~~~~~~~~
