@@ -105,7 +105,7 @@ step) the modulator deck crossed a latch edge in a single step of up to
 came out 0.8 ns early, 14.85 ns against 15.67 ns with tighter settings
 (section 6.1). Over the 4096-bit sine of the design review the same steps let
 the latch flip back at precharge seven times. With steps that resolve the
-edge, |Q - QB| dips by only 40 mV at precharge at tt and 34 mV at ss, so the
+edge, \|Q - QB\| dips by only 40 mV at precharge at tt and 34 mV at ss, so the
 latch itself holds and the flips came from the numerics. Both modulator decks
 now take their settings from one include, chosen as in section 6.
 
