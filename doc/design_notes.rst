@@ -7,16 +7,16 @@ duiquant design notes
 Every schematic is simulated with the junction areas of its MOSFETs (ad, as,
 pd and ps) and with estimated wire loads. The wire loads are plain capacitors
 named ``cw_<net>`` and are the only ideal elements in the circuits. They follow
-one rule.
+the rule below. The quantizer is drawn, so its files carry no wire loads and
+every bench simulates its extracted netlist (section 6).
 
-==========================================================  ========
-Net                                                         Load
-==========================================================  ========
-Internal signal net of a leaf cell                          2 fF
-Net between sub-blocks of a leaf cell (comparator to latch)  5 fF
-Net between blocks at the integrator and modulator level    10 fF
-Supply                                                      none
-==========================================================  ========
+=============================================================  ========
+Net                                                            Load
+=============================================================  ========
+Internal signal net of a schematic leaf cell                   2 fF
+Net between blocks at the integrator and modulator level       10 fF
+Supply                                                         none
+=============================================================  ========
 
 The sky130 device models that signoff loads stop at a channel length of
 20.2 um, so longer devices are drawn as series stacks of 20 um devices.
@@ -142,16 +142,14 @@ judged on the schematic, which an analog configuration does not accept.
 The driver is no cell of that configuration now, so the deck's own
 include of its schematic is simulated and the quantizer alone is
 extracted.
-2.5 Margins, offset and crossings
+2.5 Amplifier benches and margins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every run named in this subsection was made on 2026-12-22. A crossing run
-``crossing/BENCH@CROSSING`` is the make target of that name, which calls
-``signoff sim runs/crossings.toml BENCH --corner CROSSING --at temp=T
---samples 0 -j 1`` with the crossing's own temperature T.
-
-2.5.1 Design failures
-^^^^^^^^^^^^^^^^^^^^^
+Every run named in this subsection and in sections 8 to 10 was made on
+2026-12-22. A crossing run ``crossing/BENCH@CROSSING`` is the make target of
+that name, which calls ``signoff sim runs/crossings.toml BENCH --corner
+CROSSING --at temp=T --samples 0 -j 1`` with the crossing's own temperature
+T.
 
 In ``signoff sim signoff/duiquant.toml amp1 --corner tt --samples 8`` on the
 first-cut ota1, sample 6 read out_range_v = 0.27 V against 0.77 to 0.79 V in
@@ -191,7 +189,7 @@ doubled to match. The upper device then runs with VDS 0.47 V against VDSAT
 0.33 V, its output conductance falls from 2.3 to 0.27 uS, and the DC gain at
 ff and 85 C is 69.0 dB. In strong inversion a load's flicker current depends
 on its length and current and hardly on its width, so the noise moved little
-(section 2.5.2).
+(section 8).
 
 ota1's gain-bandwidth was 3.69 MHz at ss and -40 C in CI, 1.8 dB over its
 limit. The Miller capacitor is now 1.3 pF instead of 1.7 pF, which gives
@@ -227,200 +225,6 @@ figure missing its unit prefix and left the row not measured. Settling is
 counted from the end of the ramp, so a few nanoseconds is a true reading,
 and the bench entry now lists settle_us as printed.
 
-2.5.2 Amplifier margins
-^^^^^^^^^^^^^^^^^^^^^^^
-
-The aim is 3 dB over every amplifier row at every corner, temperature and
-crossing, that is a DC gain of at least 63 dB and a gain-bandwidth of at
-least 4.24 MHz for ota1, with the phase margins well above their limits.
-The figures at the locked corners below are from ``signoff sim
-signoff/duiquant.toml amp1 amp2 --corner tt,ss,ff -j 2``, and those at the
-crossings from ``crossing/amp1@CROSSING`` and ``crossing/amp2@CROSSING``.
-
-===========  =====  =========  ========  ========  ========  ========  ========
-Corner       Temp   amp1 gain  amp1 GBW  amp1 PM   amp1 CM   amp2 PM   amp2 CM
-             (C)    (dB)       (MHz)     (deg)     PM (deg)  (deg)     PM (deg)
-===========  =====  =========  ========  ========  ========  ========  ========
-Limit               60         3         50        45        45        45
-tt           -40    68.6       6.15      90.6      95.9      108.0     92.3
-tt           85     69.4       6.52      94.6      93.2      113.9     87.6
-ss           -40    67.6       4.77      88.1      96.9      105.1     93.8
-ss           85     69.3       5.23      96.2      95.8      114.9     91.3
-ff           -40    69.4       8.07      90.1      92.6      108.0     87.4
-ff           85     69.0       8.34      91.6      88.2      111.7     82.0
-ss_low_cold  -40    68.1       8.03      82.5      90.9      100.1     84.9
-ff_low_hot   85     68.3       7.83      87.2      88.4      107.4     82.4
-ff_high_hot  85     69.6       5.16      101.6     95.6      120.0     91.7
-===========  =====  =========  ========  ========  ========  ========  ========
-
-The least margins are 7.6 dB of gain and 4.0 dB of gain-bandwidth, both at
-ss and -40 C, 32 degrees on a differential loop and 37 degrees on a
-common-mode loop. ota2 is unchanged, since its rows keep at least 37 degrees
-of margin everywhere. Its gain-bandwidth, which has no row, is 3.18 MHz at
-ss and -40 C.
-
-The changes cost no power. ota1 draws 17.9 uA at tt and -40 C and 25.2 uA at
-85 C against 18.0 and 25.4 uA before (ota1_ua of the amp1 bench), and the
-modulator draws 64.7 uW at tt (``signoff sim signoff/duiquant.toml modulator
---corner tt --samples 0 -j 1``) against 64.9 uW in CI. The noise row at ss
-and 85 C is 23.41 uV against 23.37 uV in CI, because the wider loads raise
-their own share from 3.05 to 3.24 uV a side at the integrator input
-(``signoff sim signoff/duiquant.toml noise --corner tt,ss,ff -j 2``).
-
-2.5.3 Offset budget
-^^^^^^^^^^^^^^^^^^^
-
-There is no trim, so the bitstream mean carries every offset ahead of the
-first integrator. ota1's input offset moves both virtual grounds, and the
-loop then balances R1 against Rd1, which doubles it at the modulator input.
-Full scale is the 1.2 V reference, so 1 mV there is 0.083 %FS. Offsets of
-the comparator and of ota2 are divided by the DC gain of the integrators
-ahead of them and do not count.
-
-ota1's offset over 16 samples (``signoff sim signoff/duiquant.toml amp1
---corner tt --samples 16 -j 2``, signed figure input_offset_mv) has a mean of
--0.05 mV, a standard deviation of 1.38 mV and a largest magnitude of 2.54 mV.
-The first eight samples match the first-cut ota1 within 0.01 mV in
-magnitude, so the input pair sets the offset and the wider loads did not
-change it.
-
-The mismatch of R1 and Rd1 comes from the kit's res_high_po model, whose
-body sheet resistance carries a relative sigma of 0.0206/sqrt(W L), with W
-and L in um. A 0.35 by 300 um segment has 0.20 %, and the four segments of
-each resistor draw independently, which gives 0.10 % a resistor. The head
-term adds about 0.01 %, which is lost in the sum. A draw of 100
-four-segment resistors in ngspice with the kit's mismatch switch on and
-seed 1 gave 0.094 %. At a quarter-scale input R1p carries 0.30 V and R1n
-none, and each Rd1 carries on average the current of its R1, so the four
-resistors give 0.10 % of 0.42 V, or 0.42 mV at the input. The DAC driver's
-output resistance, about 3 kOhm in the benches, adds to 1.2 MOhm, so even a
-10 % mismatch of it moves the mean by under 0.01 %FS.
-
-The budget is listed below.
-
-==========================================  ===========  ==========
-Contributor                                 Sigma (mV)   Sigma (%FS)
-==========================================  ===========  ==========
-ota1 input offset, doubled                  2.76         0.230
-R1 and Rd1 mismatch                         0.42         0.035
-Comparator and ota2                         under 0.01   under 0.001
-Total                                       2.79         0.233
-Three sigma                                 8.38         0.70
-==========================================  ===========  ==========
-
-The typical row allows 1 %FS on each of its four samples, which is 4.3
-sigma, and the nominal error at tt is 0.021 %FS (the modulator run above).
-The last CI run (``signoff run signoff/duiquant.toml`` on commit d56c48a,
-first-cut ota1 with the same input pair) gave 0.0064 to 0.497 %FS over its
-four samples, the worst of them 2.1 sigma out.
-
-On the final ota1 the four samples read -0.337, -0.507, +0.028 and
--0.585 %FS, from the clean copy that ``signoff run signoff/duiquant.toml
---only faults -j 2`` simulates. Their decks were rerun in ngspice outside
-signoff with the virtual grounds and the DAC nodes saved, as listed below.
-The offset column is the mean of vgp - vgn over the window, doubled and
-taken in %FS with the sign of the mean error.
-
-======  ===========  ===========  ==========  ===================
-Sample  Mean error   From ota1    Late DAC    Late edge, position
-        (%FS)        (%FS)        edges       in the window
-======  ===========  ===========  ==========  ===================
-1       -0.337       -0.339       1           12 %
-2       -0.507       -0.445       1           86 %
-3       +0.028       -0.011       0
-4       -0.585       -0.055       1           50 %
-======  ===========  ===========  ==========  ===================
-
-Each late edge comes about 490 ns after its period's regular DAC edge, just
-after the clock falls, which is the latch flip at precharge that the design
-review traced to the modulator deck's numerics. The sinc3 weight is largest
-in the middle of the window, so the flip of sample 4 adds about 0.53 %FS
-and those of samples 1 and 2 little. Without it the samples follow ota1's
-offset within 0.07 %FS, as the budget expects. The offset budget therefore
-holds, but the typical row's worst sample stays numerical until the deck's
-numerics remove the flips.
-
-2.5.4 Crossings
-^^^^^^^^^^^^^^^
-
-Each block's shortest bench was run once at each crossing that the
-specification's ranges allow. The crossings are set in
-``runs/crossings.toml``, which includes the project's configuration and adds
-three corners with the locked vref and vcm. CI does not run them, and
-``make -j 2 crossings`` reruns all twenty.
-
-===========  =======  =======  ========  ======================
-Crossing     Process  VDD (V)  Temp (C)  Resistors and capacitors
-===========  =======  =======  ========  ======================
-ss_low_cold  ss       1.62     -40       low
-ff_low_hot   ff       1.62     85        low
-ff_high_hot  ff       1.98     85        high
-===========  =======  =======  ========  ======================
-
-The rows' own temperature lists would override a crossing's temperature,
-so every run sets it again with ``--at temp``, and signoff then prints
-``temp=-40.0`` or ``temp=85.0`` after the crossing's name. The results are
-listed below.
-
-============  ===========  ===================  ==========  ======  =====================
-Bench         Crossing     Figure               Limit       Status  Run
-============  ===========  ===================  ==========  ======  =====================
-amp1          ss_low_cold  gain 68.10 dB        60 dB min   met     crossing/amp1@ss_low_cold
-amp1          ss_low_cold  GBW 8.03 MHz         3 MHz min   met     crossing/amp1@ss_low_cold
-amp1          ss_low_cold  PM 82.5 deg          50 deg min  met     crossing/amp1@ss_low_cold
-amp1          ss_low_cold  CM PM 90.9 deg       45 deg min  met     crossing/amp1@ss_low_cold
-amp1          ff_low_hot   gain 68.32 dB        60 dB min   met     crossing/amp1@ff_low_hot
-amp1          ff_low_hot   GBW 7.83 MHz         3 MHz min   met     crossing/amp1@ff_low_hot
-amp1          ff_low_hot   PM 87.2 deg          50 deg min  met     crossing/amp1@ff_low_hot
-amp1          ff_low_hot   CM PM 88.4 deg       45 deg min  met     crossing/amp1@ff_low_hot
-amp1          ff_high_hot  gain 69.57 dB        60 dB min   met     crossing/amp1@ff_high_hot
-amp1          ff_high_hot  GBW 5.16 MHz         3 MHz min   met     crossing/amp1@ff_high_hot
-amp1          ff_high_hot  PM 101.6 deg         50 deg min  met     crossing/amp1@ff_high_hot
-amp1          ff_high_hot  CM PM 95.6 deg       45 deg min  met     crossing/amp1@ff_high_hot
-amp2          ss_low_cold  PM 100.1 deg         45 deg min  met     crossing/amp2@ss_low_cold
-amp2          ss_low_cold  CM PM 84.9 deg       45 deg min  met     crossing/amp2@ss_low_cold
-amp2          ff_low_hot   PM 107.4 deg         45 deg min  met     crossing/amp2@ff_low_hot
-amp2          ff_low_hot   CM PM 82.4 deg       45 deg min  met     crossing/amp2@ff_low_hot
-amp2          ff_high_hot  PM 120.0 deg         45 deg min  met     crossing/amp2@ff_high_hot
-amp2          ff_high_hot  CM PM 91.7 deg       45 deg min  met     crossing/amp2@ff_high_hot
-amp1          ss_low_cold  out_range_v 0.719 V  none        shown   crossing/amp1@ss_low_cold
-amp1          ff_low_hot   out_range_v 0.685 V  none        shown   crossing/amp1@ff_low_hot
-amp1          ff_high_hot  out_range_v 0.861 V  none        shown   crossing/amp1@ff_high_hot
-amp2          ss_low_cold  out_range_v 0.737 V  none        shown   crossing/amp2@ss_low_cold
-amp2          ff_low_hot   out_range_v 0.711 V  none        shown   crossing/amp2@ff_low_hot
-amp2          ff_high_hot  out_range_v 0.889 V  none        shown   crossing/amp2@ff_high_hot
-amp1          ss_low_cold  tail 111.7 mV        none        shown   crossing/amp1@ss_low_cold
-amp2          ss_low_cold  tail 123.1 mV        none        shown   crossing/amp2@ss_low_cold
-noise         ss_low_cold  16.56 uV             25 uV max   met     crossing/noise@ss_low_cold
-noise         ff_low_hot   21.10 uV             25 uV max   met     crossing/noise@ff_low_hot
-noise         ff_high_hot  24.11 uV             25 uV max   met     crossing/noise@ff_high_hot
-startup       ss_low_cold  0 us                 20 us max   met     crossing/startup@ss_low_cold
-startup       ff_low_hot   0 us                 20 us max   met     crossing/startup@ff_low_hot
-startup       ff_high_hot  0.01 us              20 us max   met     crossing/startup@ff_high_hot
-quant_delay   ss_low_cold  6 ps                 100 ps max  met     crossing/quant_delay@ss_low_cold
-quant_delay   ff_low_hot   2 ps                 100 ps max  met     crossing/quant_delay@ff_low_hot
-quant_delay   ff_high_hot  10 ps                100 ps max  met     crossing/quant_delay@ff_high_hot
-quant_offset  ss_low_cold  0.225 mV             none        shown   crossing/quant_offset@ss_low_cold
-quant_offset  ff_low_hot   0.442 mV             none        shown   crossing/quant_offset@ff_low_hot
-quant_offset  ff_high_hot  -0.646 mV            none        shown   crossing/quant_offset@ff_high_hot
-modulator     ss_low_cold  0.041 %FS            2 %FS max   met     crossing/modulator@ss_low_cold
-modulator     ff_low_hot   0.052 %FS            2 %FS max   met     crossing/modulator@ff_low_hot
-============  ===========  ===================  ==========  ======  =====================
-
-The output ranges at 1.62 V with the passives low are 0.69 to 0.74 V a
-side, above the 0.54 and 0.51 V that the design review expects the two
-integrators to swing at that crossing. The tail of the input pair keeps
-111.7 mV at ss, 1.62 V and -40 C with the passives low, against 135.7 mV at
-the locked ss corner, because the low resistors raise the bias current. The
-noise with ff transistors and high resistors at 85 C is 24.11 uV, of which
-the resistors give 22.67 uV, so that crossing is 0.89 uV inside the limit
-and above the 23.41 uV of the locked ss corner.
-
-The quantizer runs are on the schematic and the modulator runs on the
-present modulator deck. Both are first looks, to be rerun once the quantizer
-is extracted and the deck's numerics change. The modulator at these
-crossings also drew 55.2 uW (ss_low_cold) and 72.3 uW (ff_low_hot), and
-quant_offset is the trip point of one run without mismatch.
 2.6 Whole-circuit numerics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -451,20 +255,21 @@ numdgt=15 before wrdata.
 
 The input-referred noise of the first integrator is an estimate from .noise
 on the schematic, integrated from 1 Hz to 4 kHz. At ss and 85 C it is
-23.4 uVrms, of which the input and DAC resistors give 21.9 uVrms and ota1
-gives 8.1 uVrms (4.0 uV at its own input). The contributors of ota1 at that
-corner are listed below, referred to the integrator input, from
-``signoff sim signoff/duiquant.toml noise --corner ss``.
+23.41 uVrms, of which the input and DAC resistors give 21.92 uVrms and ota1
+gives 8.17 uVrms (4.09 uV at its own input). The contributors of ota1 at that
+corner are listed below, referred to the integrator input, from ``signoff sim
+signoff/duiquant.toml noise --corner ss --at temp=85 --samples 0 -j 1`` on
+2026-12-22, with the wider first-stage loads of section 2.5.
 
 ====================  ======================  ===================
 Device                Role                    Noise (uVrms each)
 ====================  ======================  ===================
-xm1p, xm1n            input pair              4.75
-xm3pa, xm3na          first-stage load, top   2.69
-xm3pb, xm3nb          first-stage load, foot  1.43
-xm7p, xm7n            output NMOS             0.95
-xm8p, xm8n            output PMOS             0.18
-all others            tail, CMFB, bias        under 0.001
+xm1p, xm1n            input pair              4.74
+xm3pa, xm3na          first-stage load, top   2.85
+xm3pb, xm3nb          first-stage load, foot  1.55
+xm7p, xm7n            output NMOS             0.61
+xm8p, xm8n            output PMOS             0.12
+all others            tail, CMFB, bias        under 0.002
 ====================  ======================  ===================
 
 The tail and both CMFB loops carry only common-mode noise, which the
@@ -475,35 +280,37 @@ differential output rejects.
 
 A decision that arrives after the delayed edge would leave the retiming latch
 to resolve on its own. The quantizer was run at its trip point plus 0 uV and
-plus 10 uV from a supply ramp, with
-``signoff sim signoff/duiquant.toml quant_delay --corner tt,ss --at
-oneoff_uv=0,10``. On all three edges of every case the comparator outputs had
-reached the rails before the delayed edge, and Q and QB were complementary
-before CLK fell. The trip point is found to about 12 nV, so the case that the
-design review feared needs an input below what the bisection resolves and
-does not appear in this schematic.
+plus 10 uV from a supply ramp, with ``signoff sim signoff/duiquant.toml
+quant_delay --corner tt,ss --at oneoff_uv=0,10``, first on the schematic and
+again on the extracted core on 2026-12-22. On all three edges of every case
+the comparator outputs had reached the rails before the delayed edge, and Q
+and QB were complementary before CLK fell. The trip point is found to about
+12 nV, so the case that the design review feared needs an input below what
+the bisection resolves and appears in neither netlist. The edge_spread row
+prints "not measured" in these runs, because the zero-input case prints no
+spread.
 
 5. Known weak points of the first cut
 -------------------------------------
 
 The first amplifier keeps at least 7.6 dB of gain margin and 4.0 dB of
 gain-bandwidth margin at every corner, temperature and crossing (section
-2.5.2). Its bias still follows the constant-gm reference, whose current
+8). Its bias still follows the constant-gm reference, whose current
 moves from -26 % at ss and -40 C to +31 % at ff and 85 C and also with the
 resistor corner, so its gain-bandwidth spans 4.8 to 8.3 MHz.
 
 With ff transistors and high resistors at 85 C the noise is 24.11 uV, only
 0.89 uV inside the limit, and no CI corner covers that case (section
-2.5.4). The resistors give 22.67 uV of it.
+10). The resistors give 22.67 uV of it.
 
 At ss, 1.62 V and -40 C with the passives low, the first amplifier with its
 first-stage common-mode loop broken has right-half-plane poles. The margin
 that the bench prints there is read correctly, but on its own it does not
-prove stability, which rests on the closed-loop step of section 2.5.1.
+prove stability, which rests on the closed-loop step of section 2.5.
 
 The worst mismatch sample of the typical bitstream-mean row, 0.585 %FS on
 the final ota1, is mostly one latch flip at precharge, not offset (section
-2.5.3). The row keeps 0.41 %FS of margin only while the deck's numerics
+9). The row keeps 0.41 %FS of margin only while the deck's numerics
 allow such flips.
 
 Every point of the amplifier benches' output sweep needs gmin stepping.
@@ -801,3 +608,204 @@ column comes from the command below.
     python3 -c "import numpy as np; from tests.cases.make_cases import ideal_loop; from duiquant import spectrum
     t = 12e-6 + np.arange(8251) / 1.024e6; bits = ideal_loop(0.5 * np.sin(2 * np.pi * 1e3 * t), len(t))[-8192:]
     print(spectrum.figures(spectrum.measure_bits(bits, 1.024e6, 4e3, 1e3)))"
+
+
+8. Amplifier margins
+--------------------
+
+The aim is 3 dB over every amplifier row at every corner, temperature and
+crossing, that is a DC gain of at least 63 dB and a gain-bandwidth of at
+least 4.24 MHz for ota1, with the phase margins well above their limits.
+The figures at the locked corners below are from ``signoff sim
+signoff/duiquant.toml amp1 amp2 --corner tt,ss,ff -j 2``, and those at the
+crossings from ``crossing/amp1@CROSSING`` and ``crossing/amp2@CROSSING``.
+
+===========  =====  =========  ========  ========  ========  ========  ========
+Corner       Temp   amp1 gain  amp1 GBW  amp1 PM   amp1 CM   amp2 PM   amp2 CM
+             (C)    (dB)       (MHz)     (deg)     PM (deg)  (deg)     PM (deg)
+===========  =====  =========  ========  ========  ========  ========  ========
+Limit               60         3         50        45        45        45
+tt           -40    68.6       6.15      90.6      95.9      108.0     92.3
+tt           85     69.4       6.52      94.6      93.2      113.9     87.6
+ss           -40    67.6       4.77      88.1      96.9      105.1     93.8
+ss           85     69.3       5.23      96.2      95.8      114.9     91.3
+ff           -40    69.4       8.07      90.1      92.6      108.0     87.4
+ff           85     69.0       8.34      91.6      88.2      111.7     82.0
+ss_low_cold  -40    68.1       8.03      82.5      90.9      100.1     84.9
+ff_low_hot   85     68.3       7.83      87.2      88.4      107.4     82.4
+ff_high_hot  85     69.6       5.16      101.6     95.6      120.0     91.7
+===========  =====  =========  ========  ========  ========  ========  ========
+
+The least margins are 7.6 dB of gain and 4.0 dB of gain-bandwidth, both at
+ss and -40 C, 32 degrees on a differential loop and 37 degrees on a
+common-mode loop. ota2 is unchanged, since its rows keep at least 37 degrees
+of margin everywhere. Its gain-bandwidth, which has no row, is 3.18 MHz at
+ss and -40 C.
+
+The changes cost no power. ota1 draws 17.9 uA at tt and -40 C and 25.2 uA at
+85 C against 18.0 and 25.4 uA before (ota1_ua of the amp1 bench), and the
+modulator draws 64.7 uW at tt (``signoff sim signoff/duiquant.toml modulator
+--corner tt --samples 0 -j 1``) against 64.9 uW in CI. The noise row at ss
+and 85 C is 23.41 uV against 23.37 uV in CI, because the wider loads raise
+their own share from 3.05 to 3.24 uV a side at the integrator input
+(``signoff sim signoff/duiquant.toml noise --corner tt,ss,ff -j 2``).
+
+9. DC offset budget
+-------------------
+
+There is no trim, so the bitstream mean carries every offset ahead of the
+first integrator. ota1's input offset moves both virtual grounds, and the
+loop then balances R1 against Rd1, which doubles it at the modulator input.
+Full scale is the 1.2 V reference, so 1 mV there is 0.083 %FS. Offsets of
+the comparator and of ota2 are divided by the DC gain of the integrators
+ahead of them and do not count.
+
+ota1's offset over 16 samples (``signoff sim signoff/duiquant.toml amp1
+--corner tt --samples 16 -j 2``, signed figure input_offset_mv) has a mean of
+-0.05 mV, a standard deviation of 1.38 mV and a largest magnitude of 2.54 mV.
+The first eight samples match the first-cut ota1 within 0.01 mV in
+magnitude, so the input pair sets the offset and the wider loads did not
+change it.
+
+The mismatch of R1 and Rd1 comes from the kit's res_high_po model, whose
+body sheet resistance carries a relative sigma of 0.0206/sqrt(W L), with W
+and L in um. A 0.35 by 300 um segment has 0.20 %, and the four segments of
+each resistor draw independently, which gives 0.10 % a resistor. The head
+term adds about 0.01 %, which is lost in the sum. A draw of 100
+four-segment resistors in ngspice with the kit's mismatch switch on and
+seed 1 gave 0.094 %. At a quarter-scale input R1p carries 0.30 V and R1n
+none, and each Rd1 carries on average the current of its R1, so the four
+resistors give 0.10 % of 0.42 V, or 0.42 mV at the input. The DAC driver's
+output resistance, about 3 kOhm in the benches, adds to 1.2 MOhm, so even a
+10 % mismatch of it moves the mean by under 0.01 %FS.
+
+The budget is listed below.
+
+==========================================  ===========  ==========
+Contributor                                 Sigma (mV)   Sigma (%FS)
+==========================================  ===========  ==========
+ota1 input offset, doubled                  2.76         0.230
+R1 and Rd1 mismatch                         0.42         0.035
+Comparator and ota2                         under 0.01   under 0.001
+Total                                       2.79         0.233
+Three sigma                                 8.38         0.70
+==========================================  ===========  ==========
+
+The typical row allows 1 %FS on each of its four samples, which is 4.3
+sigma, and the nominal error at tt is 0.021 %FS (the modulator run above).
+The last CI run (``signoff run signoff/duiquant.toml`` on commit d56c48a,
+first-cut ota1 with the same input pair) gave 0.0064 to 0.497 %FS over its
+four samples, the worst of them 2.1 sigma out.
+
+On the final ota1 the four samples read -0.337, -0.507, +0.028 and
+-0.585 %FS, from the clean copy that ``signoff run signoff/duiquant.toml
+--only faults -j 2`` simulates. Their decks were rerun in ngspice outside
+signoff with the virtual grounds and the DAC nodes saved, as listed below.
+The offset column is the mean of vgp - vgn over the window, doubled and
+taken in %FS with the sign of the mean error.
+
+======  ===========  ===========  ==========  ===================
+Sample  Mean error   From ota1    Late DAC    Late edge, position
+        (%FS)        (%FS)        edges       in the window
+======  ===========  ===========  ==========  ===================
+1       -0.337       -0.339       1           12 %
+2       -0.507       -0.445       1           86 %
+3       +0.028       -0.011       0
+4       -0.585       -0.055       1           50 %
+======  ===========  ===========  ==========  ===================
+
+Each late edge comes about 490 ns after its period's regular DAC edge, just
+after the clock falls, which is the latch flip at precharge that the design
+review traced to the modulator deck's numerics. The sinc3 weight is largest
+in the middle of the window, so the flip of sample 4 adds about 0.53 %FS
+and those of samples 1 and 2 little. Without it the samples follow ota1's
+offset within 0.07 %FS, as the budget expects. The offset budget therefore
+holds, but the typical row's worst sample stays numerical until the deck's
+numerics remove the flips.
+
+10. Crossings
+-------------
+
+Each block's shortest bench was run once at each crossing that the
+specification's ranges allow. The crossings are set in
+``runs/crossings.toml``, which includes the project's configuration and adds
+three corners with the locked vref and vcm. CI does not run them, and
+``make -j 2 crossings`` reruns all twenty.
+
+===========  =======  =======  ========  ======================
+Crossing     Process  VDD (V)  Temp (C)  Resistors and capacitors
+===========  =======  =======  ========  ======================
+ss_low_cold  ss       1.62     -40       low
+ff_low_hot   ff       1.62     85        low
+ff_high_hot  ff       1.98     85        high
+===========  =======  =======  ========  ======================
+
+The rows' own temperature lists would override a crossing's temperature,
+so every run sets it again with ``--at temp``, and signoff then prints
+``temp=-40.0`` or ``temp=85.0`` after the crossing's name. The results are
+listed below.
+
+============  ===========  ===================  ==========  ======  =====================
+Bench         Crossing     Figure               Limit       Status  Run
+============  ===========  ===================  ==========  ======  =====================
+amp1          ss_low_cold  gain 68.10 dB        60 dB min   met     crossing/amp1@ss_low_cold
+amp1          ss_low_cold  GBW 8.03 MHz         3 MHz min   met     crossing/amp1@ss_low_cold
+amp1          ss_low_cold  PM 82.5 deg          50 deg min  met     crossing/amp1@ss_low_cold
+amp1          ss_low_cold  CM PM 90.9 deg       45 deg min  met     crossing/amp1@ss_low_cold
+amp1          ff_low_hot   gain 68.32 dB        60 dB min   met     crossing/amp1@ff_low_hot
+amp1          ff_low_hot   GBW 7.83 MHz         3 MHz min   met     crossing/amp1@ff_low_hot
+amp1          ff_low_hot   PM 87.2 deg          50 deg min  met     crossing/amp1@ff_low_hot
+amp1          ff_low_hot   CM PM 88.4 deg       45 deg min  met     crossing/amp1@ff_low_hot
+amp1          ff_high_hot  gain 69.57 dB        60 dB min   met     crossing/amp1@ff_high_hot
+amp1          ff_high_hot  GBW 5.16 MHz         3 MHz min   met     crossing/amp1@ff_high_hot
+amp1          ff_high_hot  PM 101.6 deg         50 deg min  met     crossing/amp1@ff_high_hot
+amp1          ff_high_hot  CM PM 95.6 deg       45 deg min  met     crossing/amp1@ff_high_hot
+amp2          ss_low_cold  PM 100.1 deg         45 deg min  met     crossing/amp2@ss_low_cold
+amp2          ss_low_cold  CM PM 84.9 deg       45 deg min  met     crossing/amp2@ss_low_cold
+amp2          ff_low_hot   PM 107.4 deg         45 deg min  met     crossing/amp2@ff_low_hot
+amp2          ff_low_hot   CM PM 82.4 deg       45 deg min  met     crossing/amp2@ff_low_hot
+amp2          ff_high_hot  PM 120.0 deg         45 deg min  met     crossing/amp2@ff_high_hot
+amp2          ff_high_hot  CM PM 91.7 deg       45 deg min  met     crossing/amp2@ff_high_hot
+amp1          ss_low_cold  out_range_v 0.719 V  none        shown   crossing/amp1@ss_low_cold
+amp1          ff_low_hot   out_range_v 0.685 V  none        shown   crossing/amp1@ff_low_hot
+amp1          ff_high_hot  out_range_v 0.861 V  none        shown   crossing/amp1@ff_high_hot
+amp2          ss_low_cold  out_range_v 0.737 V  none        shown   crossing/amp2@ss_low_cold
+amp2          ff_low_hot   out_range_v 0.711 V  none        shown   crossing/amp2@ff_low_hot
+amp2          ff_high_hot  out_range_v 0.889 V  none        shown   crossing/amp2@ff_high_hot
+amp1          ss_low_cold  tail 111.7 mV        none        shown   crossing/amp1@ss_low_cold
+amp2          ss_low_cold  tail 123.1 mV        none        shown   crossing/amp2@ss_low_cold
+noise         ss_low_cold  16.56 uV             25 uV max   met     crossing/noise@ss_low_cold
+noise         ff_low_hot   21.10 uV             25 uV max   met     crossing/noise@ff_low_hot
+noise         ff_high_hot  24.11 uV             25 uV max   met     crossing/noise@ff_high_hot
+startup       ss_low_cold  0 us                 20 us max   met     crossing/startup@ss_low_cold
+startup       ff_low_hot   0 us                 20 us max   met     crossing/startup@ff_low_hot
+startup       ff_high_hot  0.01 us              20 us max   met     crossing/startup@ff_high_hot
+quant_delay   ss_low_cold  13 ps                100 ps max  met     crossing/quant_delay@ss_low_cold
+quant_delay   ff_low_hot   11 ps                100 ps max  met     crossing/quant_delay@ff_low_hot
+quant_delay   ff_high_hot  2 ps                 100 ps max  met     crossing/quant_delay@ff_high_hot
+quant_offset  ss_low_cold  -0.009 mV            none        shown   crossing/quant_offset@ss_low_cold
+quant_offset  ff_low_hot   0.336 mV             none        shown   crossing/quant_offset@ff_low_hot
+quant_offset  ff_high_hot  0.918 mV             none        shown   crossing/quant_offset@ff_high_hot
+modulator     ss_low_cold  0.039 %FS            2 %FS max   met     crossing/modulator@ss_low_cold
+modulator     ff_low_hot   0.025 %FS            2 %FS max   met     crossing/modulator@ff_low_hot
+============  ===========  ===================  ==========  ======  =====================
+
+The output ranges at 1.62 V with the passives low are 0.69 to 0.74 V a
+side, above the 0.54 and 0.51 V that the design review expects the two
+integrators to swing at that crossing. The tail of the input pair keeps
+111.7 mV at ss, 1.62 V and -40 C with the passives low, against 135.7 mV at
+the locked ss corner, because the low resistors raise the bias current. The
+noise with ff transistors and high resistors at 85 C is 24.11 uV, of which
+the resistors give 22.67 uV, so that crossing is 0.89 uV inside the limit
+and above the 23.41 uV of the locked ss corner.
+
+Every run in the table was made once more on the final circuits, with the
+extracted quantizer in every bench that holds it and the modulator at the
+numerics of section 7, and the table holds those runs. The amplifier, noise
+and start-up figures came out the same as on the schematic quantizer. The
+quant_offset figure is the trip point of one run without mismatch. At
+ss_low_cold the delayed clock arrives 20.9 ns after CLK, 9.1 times the
+slowest 2 mV decision (2.29 ns), and at ff_low_hot 18.4 ns, 20.9 times
+0.88 ns. The modulator at these crossings drew 55.2 uW (ss_low_cold) and
+72.3 uW (ff_low_hot), had no late edge, and held the Q and QB crossing to
+12.5 and 6.3 ps (loop_edge_spread_ps).

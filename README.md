@@ -76,19 +76,29 @@ make modulator
 make check
 ```
 
-`make check` runs the Python tests, then `signoff run signoff/duiquant.toml`
-whole, and prints the open items of `signoff/pending`. Other targets are
-`make amp` (both amplifier benches at every corner) and `make quant-delay`
-(the latch edge spread at every corner).
+`make check` runs the Python tests, draws the quantizer core from
+`layout/quantizer.tcl` into `build/layout/`, then runs `signoff run` whole on
+`signoff/duiquant.toml` and `signoff/quantizer.toml`, and prints the open
+items of `signoff/pending`. The other targets are listed below.
+
+| Target           | Runs                                                              |
+|------------------|-------------------------------------------------------------------|
+| `amp`            | both amplifier benches at every corner and temperature            |
+| `quant-delay`    | the latch edge spread at every corner                             |
+| `layout`         | the quantizer core drawn in Magic                                 |
+| `layout-quant`   | the drawing, then its DRC, LVS and extraction through signoff     |
+| `layout-png`     | `doc/quantizer_layout.png` from the drawn core                    |
+| `modulator-sine` | the whole circuit at tt, -6 dBFS and 1 kHz, 8192 bits (about 90 CPU-minutes) |
+| `crossings`      | each block's shortest bench at the three crossings (`runs/crossings.toml`) |
 
 The project needs the following tools of the machine, which it does not build:
 `signoff` (the sign-off command, which runs the benches at every corner and
-holds each figure to the specification's limits), ngspice, and the sky130A PDK
-under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A
-run that ends SIGNOFF OPEN has every failure on the pending list, and is not a
-sign-off. The Python packages (numpy, scipy and pytest, pinned in
-`requirements.txt`) are installed by make into `build/venv`, each in the
-version named, with none replaced.
+holds each figure to the specification's limits), ngspice, Magic, netgen,
+KLayout, and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is
+SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on
+the pending list, and is not a sign-off. The Python packages (numpy, scipy and
+pytest, pinned in `requirements.txt`) are installed by make into
+`build/venv`, each in the version named, with none replaced.
 
 ## 4. Files
 
@@ -96,7 +106,9 @@ version named, with none replaced.
 |-------------|---------------------------------------------------------------|
 | `circuits/` | one SPICE subcircuit a file: leaf cells, integrators, modulator |
 | `benches/`  | ngspice testbenches, one per figure group                     |
-| `duiquant/` | measurement code (bitstream sampling, sinc3 mean, power)      |
-| `tests/`    | pytest tests, with generated cases in `tests/cases/`          |
-| `signoff/`  | sign-off configuration, locked limits and the pending list    |
-| `doc/`      | design review and design notes                                |
+| `layout/`   | Magic script of the quantizer core and its picture generator  |
+| `duiquant/` | measurement code (bitstream, edge timing, spectrum)           |
+| `tests/`    | pytest tests, generated cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/`  | sign-off configurations, locked limits and the pending list   |
+| `runs/`     | configurations of the runs outside CI (crossings, sine)       |
+| `doc/`      | design review, design notes and the layout picture            |
