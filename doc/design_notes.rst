@@ -290,8 +290,8 @@ the bisection resolves and appears in neither netlist. The edge_spread row
 prints "not measured" in these runs, because the zero-input case prints no
 spread.
 
-5. Known weak points of the first cut
--------------------------------------
+5. Known weak points
+--------------------
 
 The first amplifier keeps at least 7.6 dB of gain margin and 4.0 dB of
 gain-bandwidth margin at every corner, temperature and crossing (section
@@ -308,10 +308,15 @@ first-stage common-mode loop broken has right-half-plane poles. The margin
 that the bench prints there is read correctly, but on its own it does not
 prove stability, which rests on the closed-loop step of section 2.5.
 
-The worst mismatch sample of the typical bitstream-mean row, 0.585 %FS on
-the final ota1, is mostly one latch flip at precharge, not offset (section
-9). The row keeps 0.41 %FS of margin only while the deck's numerics
-allow such flips.
+The typical bitstream-mean row rests on ota1's untrimmed offset, 0.233 %FS a
+sigma (section 9), so its four fixed samples can come within 0.3 %FS of the
+limit at three sigma. The latch flips that once added 0.5 %FS to a sample
+came from the numerics and are gone at the settings of section 7.
+
+The extracted comparator's offset sigma is about 1.4 times the schematic's
+(section 6), and its slowest decision at ss is 2.29 ns against 1.18 ns. The
+delayed clock still arrives 9.1 times that decision after CLK, the least
+margin of every corner and crossing.
 
 Every point of the amplifier benches' output sweep needs gmin stepping.
 The bench fails a sweep that lands on a false point, so such a point shows
@@ -719,9 +724,24 @@ after the clock falls, which is the latch flip at precharge that the design
 review traced to the modulator deck's numerics. The sinc3 weight is largest
 in the middle of the window, so the flip of sample 4 adds about 0.53 %FS
 and those of samples 1 and 2 little. Without it the samples follow ota1's
-offset within 0.07 %FS, as the budget expects. The offset budget therefore
-holds, but the typical row's worst sample stays numerical until the deck's
-numerics remove the flips.
+offset within 0.07 %FS, as the budget expects.
+
+With the numerics of section 7 and the extracted quantizer, the CI run of
+2026-12-22 on commit 8716143 (``bash .ci/run`` on a fresh clone) gave the
+four samples listed below, each with no late edge.
+
+======  ==========  ======================
+Sample  Mean error  Loop edge spread
+        (%FS)       (ps)
+======  ==========  ======================
+1       0.292       15.7
+2       0.435       6.3
+3       0.044       28.3
+4       0.005       3.8
+======  ==========  ======================
+
+The worst sample is 1.9 sigma of the budget out, and no sample carries a
+flip, so the typical row's margin (0.57 %FS) is now set by ota1's offset.
 
 10. Crossings
 -------------

@@ -39,32 +39,46 @@ system, each through its own source impedance.
 
 ## 2. Results
 
-The figures below are those of the CI run of 2026-12-22 on commit d56c48a
-(`signoff run signoff/duiquant.toml` in `.ci/run`, from `spec/table.md` of that run). Every
-figure comes from the schematic, with junction areas and estimated wire loads,
-because no block is drawn yet. The run ended SIGNOFF OPEN: the two model rows
-are not measured because the model is not built, and they stand in
-`signoff/pending` with every other part not built yet.
+The figures below are those of the CI run of 2026-12-22 on commit 8716143
+(`bash .ci/run` on a fresh clone, from the `spec/table.md` files that
+`signoff run signoff/duiquant.toml` and `signoff run signoff/quantizer.toml`
+left in `build/signoff/`). The quantizer core is drawn, and every bench that
+holds it simulates its extracted netlist (capacitance only). The other blocks
+are schematics with junction areas and estimated wire loads, so signoff marks
+every row of `signoff/duiquant.toml` "on the schematic". The Status column
+below is signoff's, except that a row whose bench holds the extracted
+quantizer says so, and the edge-spread row takes its status from
+`signoff/quantizer.toml`, which judges the extracted core alone. The run of `signoff/duiquant.toml` ended
+SIGNOFF OPEN: the two model rows are not measured because the model is not
+built, and they stand in `signoff/pending` with every other part not built
+yet. The run of `signoff/quantizer.toml` ended SIGNOFF PASS, with no DRC
+marker, an LVS match and the planted layout fault caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Retiming latch output edge spread, overdrive 2 to 300 mV past the trip point, both signs (extracted once drawn) | at most 100 | 10 | ps | ff | 5 | 10 | met on the schematic |
-| Comparator input offset, untrimmed, standard deviation over mismatch (reported) | no limit | 3.0555 | mV | tt, sigma of 16 samples | 3.0555 | 3.0555 | measured on the schematic (stretch) |
-| First amplifier DC gain in its integrator network (schematic) | at least 60 | 61.378 | dB | ff temp=85 | 61.378 | 69.55 | met on the schematic |
-| First amplifier gain-bandwidth in its integrator network (schematic) | at least 3 | 3.6874 | MHz | ss temp=-40 | 3.6874 | 6.2019 | met on the schematic |
-| First integrator differential loop phase margin (schematic) | at least 50 | 94.128 | deg | ss temp=-40 | 94.128 | 102.64 | met on the schematic |
-| First amplifier, lower phase margin of its two common-mode loops (schematic) | at least 45 | 94.749 | deg | ff temp=85 | 94.749 | 100.39 | met on the schematic |
-| Second integrator differential loop phase margin (schematic) | at least 45 | 105.14 | deg | ss temp=-40 | 105.14 | 114.89 | met on the schematic |
-| Second amplifier, lower phase margin of its two common-mode loops (schematic) | at least 45 | 82.006 | deg | ff temp=85 | 82.006 | 93.763 | met on the schematic |
-| First integrator with its resistors, input-referred noise 1 Hz to 4 kHz, estimated from .noise (schematic) | at most 25 | 23.374 | uV | ss temp=85 | 21.061 | 23.374 | met on the schematic |
+| Retiming latch output edge spread, overdrive 2 to 300 mV past the trip point, both signs (extracted) | at most 100 | 13 | ps | ss | 2 | 13 | met, extracted quantizer |
+| Comparator input offset, untrimmed, standard deviation over mismatch (reported) | no limit | 6.0332 | mV | tt, sigma of 16 samples | 6.0332 | 6.0332 | measured, extracted quantizer (stretch) |
+| First amplifier DC gain in its integrator network (schematic) | at least 60 | 67.623 | dB | ss temp=-40 | 67.623 | 69.421 | met on the schematic |
+| First amplifier gain-bandwidth in its integrator network (schematic) | at least 3 | 4.7666 | MHz | ss temp=-40 | 4.7666 | 8.3408 | met on the schematic |
+| First integrator differential loop phase margin (schematic) | at least 50 | 88.134 | deg | ss temp=-40 | 88.134 | 96.246 | met on the schematic |
+| First amplifier, lower phase margin of its two common-mode loops (schematic) | at least 45 | 88.186 | deg | ff temp=85 | 88.186 | 96.891 | met on the schematic |
+| Second integrator differential loop phase margin (schematic) | at least 45 | 105.01 | deg | ss temp=-40 | 105.01 | 114.74 | met on the schematic |
+| Second amplifier, lower phase margin of its two common-mode loops (schematic) | at least 45 | 82.036 | deg | ff temp=85 | 82.036 | 93.787 | met on the schematic |
+| First integrator with its resistors, input-referred noise 1 Hz to 4 kHz, estimated from .noise (schematic) | at most 25 | 23.406 | uV | ss temp=85 | 21.069 | 23.406 | met on the schematic |
 | Bias settling after a 100 us supply ramp from 0 V (schematic) | at most 20 | 0.15 | us | ss temp=-40 | 0 | 0.15 | met on the schematic |
-| Bitstream mean against a quarter-scale DC input, typical corner over mismatch (transistors) | at most 1 | 0.49711 | %FS | tt sample 4 | 0.0064475 | 0.49711 | met on the schematic |
-| Bitstream mean against a quarter-scale DC input (transistors) | at most 2 | 0.020346 | %FS | ss | 0.0037486 | 0.020346 | met on the schematic |
-| Supply power with reference current, typical (transistors) | at most 160 | 64.876 | uW | tt | 64.876 | 64.876 | met on the schematic |
-| Supply power with reference current, typical, stretch goal (transistors) | at most 100 | 64.876 | uW | tt | 64.876 | 64.876 | met on the schematic (stretch) |
+| Bitstream mean against a quarter-scale DC input, typical corner over mismatch (transistors) | at most 1 | 0.4349 | %FS | tt sample 2 | 0.0054023 | 0.4349 | met, transistors with the extracted quantizer |
+| Bitstream mean against a quarter-scale DC input (transistors) | at most 2 | 0.026542 | %FS | ss | 0.020389 | 0.026542 | met, transistors with the extracted quantizer |
+| Supply power with reference current, typical (transistors) | at most 160 | 64.743 | uW | tt | 64.743 | 64.743 | met, transistors with the extracted quantizer |
+| Supply power with reference current, typical, stretch goal (transistors) | at most 100 | 64.743 | uW | tt | 64.743 | 64.743 | met, transistors with the extracted quantizer (stretch) |
 | SNDR at -6 dBFS and 1 kHz in 4 kHz (model) | at least 74 |  | dB |  |  |  | not measured |
 | Model against transistors, bitstream mean for a quarter-scale DC input (model and transistors) | at most 1 |  | %FS |  |  |  | not measured |
 | Dynamic range in 4 kHz, stretch goal (model) | at least 82 |  | dB |  |  |  | not measured (stretch) |
+
+Every modulator run of that CI run (tt, ss, ff and the four mismatch samples
+at tt) had no late DOUT edge, and the latch edge inside the loop
+(loop_edge_spread_ps) spread by 3.7 to 28.3 ps. The planted bias fault was
+caught by the start-up row. The drawn quantizer core measures
+29.6 um x 23.2 um (686.57 um2) and is pictured in `doc/quantizer_layout.png`.
 
 ## 3. Use
 
