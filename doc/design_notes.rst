@@ -574,7 +574,8 @@ The whole circuit was run at tt with a -6 dBFS (0.6 V differential peak),
 1 kHz sine by ``signoff sim runs/modulator_sine.toml modulator_sine --corner
 tt --samples 0 -j 1 --out build/numerics-runs/NAME`` on 2026-12-22, with the
 sine deck of commit c84f65d (later commits change only its comments) and the
-include set as listed. ``make modulator-sine`` makes the same run at the
+include set as listed. These two runs were made on the first-cut ota1 and
+the schematic quantizer, before the core was drawn. ``make modulator-sine`` makes the same run at the
 committed setting. The record is the last 8192 of 8251 bits and starts at
 70 us. The results of both runs
 are listed below, with an ideal loop with NTF (1 - 1/z)^2 on the same 8192
@@ -613,6 +614,33 @@ column comes from the command below.
     python3 -c "import numpy as np; from tests.cases.make_cases import ideal_loop; from duiquant import spectrum
     t = 12e-6 + np.arange(8251) / 1.024e6; bits = ideal_loop(0.5 * np.sin(2 * np.pi * 1e3 * t), len(t))[-8192:]
     print(spectrum.figures(spectrum.measure_bits(bits, 1.024e6, 4e3, 1e3)))"
+
+The final circuits, with the widened ota1 of section 2.5 and the extracted
+quantizer, were run once more by ``make modulator-sine`` (``signoff sim
+runs/modulator_sine.toml modulator_sine --corner tt --out
+build/make/modulator_sine``) on commit c1b3723 on 2026-12-22, at the chosen
+setting. Its figures are listed below.
+
+=====================  ==================
+Figure                 Final circuits
+=====================  ==================
+SNDR                   83.4 dB
+SNR                    83.4 dB
+Signal                 -6.02 dBFS
+In-band noise          -89.4 dBFS
+late_edges             0
+loop_edge_spread_ps    6.1
+dout_rise_spread_ps    2.5
+dout_fall_spread_ps    2.2
+latch_step_ps          23
+precharge_margin_v     1.796
+CPU                    94 min
+=====================  ==================
+
+The whole circuit on transistors therefore reads 83.4 dB at tt, 9.4 dB above
+the specification's 74 dB SNDR limit, which the model at slow-corner
+parameters must still show. The extracted latch holds its edge in the loop
+to 6.1 ps over 8192 periods, against 3 ps on its own bench at tt.
 
 
 8. Amplifier margins

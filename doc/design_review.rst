@@ -76,10 +76,12 @@ No.  Severity  Failing case                      Fix                            
 R1   serious   A 4.2 ms sine at tt, default      Modulator numerics chosen from       The modulator bench prints late_edges
                tolerances: 44 dB SNDR, 7 DOUT    recorded runs: trapezoidal, reltol   (an error when any) and
                edges of 2620 late by 505 ns      1e-4, trtol 1, 20 ns maximum step,   loop_edge_spread_ps at every corner and
-               after the latch flipped back at   in one include for both modulator    sample in CI. SINE_RESULT
-               precharge, DOUT wandering over    decks. The latch holds (40 mV dip
-               2.1 ns.                           at precharge), so it is unchanged.   Settings tried in the design notes,
-                                                                                      section 7.
+               after the latch flipped back at   in one include for both modulator    sample in CI (no late edge, 3.7 to
+               precharge, DOUT wandering over    decks. The latch holds (40 mV dip    28.3 ps in the CI run of commit
+               2.1 ns.                           at precharge), so it is unchanged.   8716143). ``make modulator-sine`` at tt:
+                                                                                      83.4 dB SNDR over 8192 bits, no late
+                                                                                      edge, 6.1 ps. Settings tried in the
+                                                                                      design notes, section 7.
 R2   minor     ``signoff sim amp1 --corner tt    The range was right and its          The same command reads 0.774 to 0.794 V
                --samples 8`` read out_range_v    reading wrong: a sweep point taken   (design notes, section 2.5).
                = 0.27 V in sample 6.             from a transient operating point.

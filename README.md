@@ -80,6 +80,15 @@ at tt) had no late DOUT edge, and the latch edge inside the loop
 caught by the start-up row. The drawn quantizer core measures
 29.6 um x 23.2 um (686.57 um2) and is pictured in `doc/quantizer_layout.png`.
 
+Outside CI, `make modulator-sine` on commit c1b3723 (2026-12-22) ran the whole
+circuit on transistors, with the extracted quantizer, at tt with a -6 dBFS,
+1 kHz sine over 8192 bits. It read 83.4 dB SNDR in 4 kHz, with no late edge
+and the latch edge within 6.1 ps. The specification takes its SNDR row from
+the model at slow-corner parameters, so that row stays open until the model
+is built. The crossings that the specification's ranges allow were run once
+with `make crossings`, and every row held at each of them (design notes,
+section 10).
+
 ## 3. Use
 
 A fresh machine needs two commands. The first runs the whole circuit on
