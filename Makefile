@@ -8,7 +8,7 @@ LAYOUT  := build/layout/quantizer.gds
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: amp quant-delay modulator modulator-sine crossings check test layout layout-quant layout-png
+.PHONY: amp quant-delay modulator modulator-sine crossings check test layout layout-quant layout-png datasheet
 
 #-----------------------------------------------------------------------
 # Python environment
@@ -70,6 +70,22 @@ layout-quant: layout
 
 layout-png: layout
 	$(PYTHON_EXE) layout/quantizer_png.py build/layout/quantizer.gds doc/quantizer_layout.png
+
+#-----------------------------------------------------------------------
+# Datasheet
+#-----------------------------------------------------------------------
+
+RECORDS := doc/records
+
+# Installed together with the project's pins, so that pip keeps their
+# versions while it adds matplotlib.
+$(VENV)/doc-done: $(VENV)/done doc/requirements.txt
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt -r doc/requirements.txt
+	touch $@
+
+datasheet: $(VENV)/doc-done
+	python3 doc/characteristics.py $(RECORDS) doc/characteristics.rst
+	python3 doc/plots.py $(RECORDS) doc/plots
 
 #-----------------------------------------------------------------------
 # Crossings outside CI

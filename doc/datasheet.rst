@@ -1,0 +1,291 @@
+duiquant datasheet
+==================
+
+1. Description
+--------------
+
+duiquant is a second-order, single-bit, continuous-time delta-sigma modulator
+for the battery telemetry channel of a power-management chip, on SKY130 at
+1.8 V. It converts a 4 kHz band at a 1.024 MHz clock (OSR 128), and its full
+scale is set by the reference pin.
+
+The loop filter is a chain of two active-RC integrators with distributed
+feedback (CIFB). Each integrator is built from res_high_po resistors,
+cap_mim_m3_1 capacitors and a two-stage Miller amplifier with a long-channel
+pfet_01v8_lvt input pair and common-mode feedback on each stage. A StrongARM
+comparator decides on the rising clock edge, and a retiming latch clocked from
+an inverter delay chain takes its decision about 15 ns later. The resistor DAC
+switches on that delayed edge, so its timing does not depend on how long the
+comparator took to regenerate. The DAC is driven by scaled inverters powered
+from VREF, which swing each feedback node between ground and 1.2 V.
+
+::
+
+    INP ─R1─┬──────────┐         ┌─R2─┬──────────┐         ┌────────────── quantizer ───────────────┐
+    INN ─R1─┤ ota1 + C1├── x1 ───┤    │ ota2 + C2├── x2 ───┤ StrongARM ─► retiming latch ─► q, qb   ├──┐
+            │          │         │    │          │         │ CLK ─► buffer ─► delay chain ─┘        │  │
+    dp/dn ─Rd1─────────┘  dp/dn ─Rd2──┘          │         └────────────────────────────────────────┘  │
+       ▲                                                                                               │
+       └────────────────── dac_driver (inverters on VREF, 0 V or 1.2 V), DOUT buffer ◄─────────────────┘
+
+The loop passives are listed below, each value a side of the differential
+path. Every resistor is res_high_po of 0.35 um width in four series segments,
+so that its distributed capacitance to the substrate is simulated.
+
+=======  ==========  ==================================
+Element  Value       Role
+=======  ==========  ==================================
+R1       1.2 MOhm    input resistor
+Rd1      1.2 MOhm    first DAC resistor
+C1       3.3 pF      first integrating capacitor
+R2       0.77 MOhm   second integrator input resistor
+Rd2      1.2 MOhm    second DAC resistor
+C2       3.5 pF      second integrating capacitor
+=======  ==========  ==================================
+
+The circuit is made of the leaf cells listed below. Only the quantizer core is
+drawn. The other cells are schematics simulated with the junction areas of
+their devices and estimated wire loads.
+
+==========  ===========================================================  =========
+Cell        Content                                                      Netlist
+==========  ===========================================================  =========
+ota1        first integrator amplifier, two-stage Miller                 schematic
+ota2        second integrator amplifier, two-stage Miller                schematic
+bias        constant-gm reference, sink currents and VCMO                schematic
+quantizer   clock buffer, comparator, delay chain, retiming latch        extracted
+dac_driver  DAC switches on VREF and the DOUT buffer                     schematic
+==========  ===========================================================  =========
+
+2. Pins
+-------
+
+The block has the pins listed below. Clock, reference and input come from the
+system, each through its own source impedance.
+
+====  =========  ======================================================
+Pin   Direction  Description
+====  =========  ======================================================
+VDD   supply     1.8 V supply
+VSS   ground     substrate and ground
+VREF  supply     1.2 V DAC reference, the DAC's only supply
+CLK   input      1.024 MHz clock, 1.8 V CMOS, 50 % duty
+INP   input      positive input
+INN   input      negative input
+DOUT  output     bitstream, 1.8 V CMOS, 1 means the DAC feeds back +FS
+====  =========  ======================================================
+
+3. Operating conditions
+-----------------------
+
+The block is specified over the conditions listed below.
+
+=====================================  ======  ======  ======  ======
+Parameter                              Min     Typ     Max     Unit
+=====================================  ======  ======  ======  ======
+Supply voltage VDD                     1.62    1.80    1.98    V
+Ambient temperature                    -40     27      85      C
+Reference voltage VREF                         1.2             V
+Clock frequency                                1.024           MHz
+Input common mode                              0.9             V
+Full scale, differential peak                  ±1.2            V
+Signal band                                    4               kHz
+=====================================  ======  ======  ======  ======
+
+In the testbenches CLK and each input are driven through 1 kOhm, the clock
+with 1 ns edges, and VREF through 20 Ohm with 1 nF at the pin. There is no
+trim, so every offset in section 4 is untrimmed.
+
+4. Electrical characteristics
+-----------------------------
+
+The figures below are those of a CI run, which runs ``signoff run`` whole on
+the modulator's configuration and on the quantizer core's configuration at
+every corner. Each row gives its limit from the specification, the figure at
+each corner and where the figure comes from. The sources are listed below.
+
+=================================  ===================================================
+Source                             Meaning
+=================================  ===================================================
+schematic                          the block's schematic, with junction areas and
+                                   estimated wire loads
+extracted                          the quantizer core's extracted netlist alone
+                                   (capacitance only)
+transistors, extracted quantizer   the whole circuit or the quantizer bench, with the
+                                   extracted quantizer core and every other block
+                                   on its schematic
+model                              the behavioural model, with parameters from block
+                                   runs at the same corner
+=================================  ===================================================
+
+Mismatch is simulated at the typical corner only, with fixed seeds. The
+comparator offset is the standard deviation over 16 samples and is reported
+without a limit. The typical bitstream-mean row must hold on each of its four
+samples.
+
+.. include:: characteristics.rst
+
+5. Typical performance
+----------------------
+
+The plots below are drawn by ``doc/plots.py`` (``make datasheet``) from the
+model's records in ``doc/records/``, and each names its run in a footnote. The
+model's records are not in yet, so these four plots come with the model's run
+and are to be filled in then.
+
+.. figure:: plots/model_spectrum.png
+
+   Model output spectrum at ss, -6 dBFS and 1 kHz, from the ss run with the
+   least SNDR. The run comes with the model's records.
+
+.. figure:: plots/model_dynamic_range.png
+
+   Model SNDR against input amplitude at ss, with the specification's 74 dB
+   limit at -6 dBFS. The run comes with the model's records.
+
+.. figure:: plots/quantizer_overdrive.png
+
+   Comparator decision and retimed latch edge after CLK against overdrive,
+   both signs, at tt and ss, from the block runs that feed the model. The run
+   comes with the model's records.
+
+.. figure:: plots/amp1_loop.png
+
+   Differential return ratio of the first integrator at ss. The run comes
+   with the model's records.
+
+The whole circuit on transistors, with the extracted quantizer core, was run
+once at tt with a -6 dBFS, 1 kHz sine over 8192 bits, outside CI
+(``make modulator-sine`` on commit c1b3723). Its figures are listed below
+(duiquant design notes, section 7). The specification takes its SNDR row
+from the model at the slow corner, not from this run.
+
+================================  ==========
+Figure                            Value
+================================  ==========
+SNDR in 4 kHz                     83.4 dB
+SNR in 4 kHz                      83.4 dB
+Signal                            -6.02 dBFS
+In-band noise                     -89.4 dBFS
+Late DOUT edges                   0
+Q and QB crossing spread          6.1 ps
+================================  ==========
+
+6. Quantizer layout
+-------------------
+
+The quantizer core is drawn with the kit's Magic device generators, placed in
+rows and wired by explicit coordinates. The clock buffer and the delay chain
+form the bottom band, the comparator sits above them and the retiming latch
+on top, both mirrored about the vertical axis. The comparator input pair is
+one row of ten 1 um by 0.3 um fingers in the order dummy, inp inp, inn inn,
+inn inn, inp inp, dummy (ABBA, each letter two fingers sharing a drain), with
+its own substrate ring. The input buses swap tracks at the axis, so each
+spends half its length beside the gate contacts.
+
+.. figure:: quantizer_layout.png
+
+   The quantizer core, 29.6 um x 23.2 um, drawn by ``make layout`` and
+   pictured by ``make layout-png``.
+
+The drawn cell is summarized below (duiquant design notes, section 6). Its
+area is 686.57 um2 in the CI run. Antenna rules were not run.
+
+=============================  ==========================================
+Quantity                       Value
+=============================  ==========================================
+Size                           29.6 um x 23.2 um
+DRC                            no marker
+LVS                            56 devices and 7 ports match
+Extracted wiring               119.6 fF, capacitance only
+Transistors after extraction   65
+=============================  ==========================================
+
+The timing of the extracted core at each corner is listed below, from the
+quantizer bench on the extracted netlist. The latch edge is the mean over
+the bench's twelve overdrives, and the margin is the delay of the delayed
+clock over the slowest comparator decision.
+
+======  ================  =============  ==================  ======  ==========
+Corner  Latch edge after  Delayed clock  Slowest decision    Margin  Trip point
+        CLK (ns)          (ns)           (ns)                        (mV)
+======  ================  =============  ==================  ======  ==========
+tt      15.86             15.36          0.82                18.8    +0.76
+ss      21.64             20.87          2.29                9.1     +0.22
+ff      13.11             12.72          0.54                23.6    +1.34
+======  ================  =============  ==================  ======  ==========
+
+7. Crossings
+------------
+
+Beyond the three corners of section 4, each block's shortest bench was run
+once, outside CI, at the crossings that the specification's ranges allow
+(duiquant design notes, section 10). The crossings are listed below.
+
+===========  =======  =======  ========  ========================
+Crossing     Process  VDD (V)  Temp (C)  Resistors and capacitors
+===========  =======  =======  ========  ========================
+ss_low_cold  ss       1.62     -40       low
+ff_low_hot   ff       1.62     85        low
+ff_high_hot  ff       1.98     85        high
+===========  =======  =======  ========  ========================
+
+Every row held at every crossing. The figures are listed below, with the
+extracted quantizer core in every bench that holds it. The modulator was not
+run at ff_high_hot.
+
+=========================================  ===========  ===========  ==========  ===========  =====
+Figure                                     Limit        ss_low_cold  ff_low_hot  ff_high_hot  Unit
+=========================================  ===========  ===========  ==========  ===========  =====
+First amplifier DC gain                    at least 60  68.10        68.32       69.57        dB
+First amplifier gain-bandwidth             at least 3   8.03         7.83        5.16         MHz
+First integrator phase margin              at least 50  82.5         87.2        101.6        deg
+First amplifier common-mode phase margin   at least 45  90.9         88.4        95.6         deg
+Second integrator phase margin             at least 45  100.1        107.4       120.0        deg
+Second amplifier common-mode phase margin  at least 45  84.9         82.4        91.7         deg
+First amplifier output range, a side       none         0.719        0.685       0.861        V
+Second amplifier output range, a side      none         0.737        0.711       0.889        V
+Input-referred noise                       at most 25   16.56        21.10       24.11        uV
+Bias settling                              at most 20   0            0           0.01         us
+Latch edge spread                          at most 100  13           11          2            ps
+Comparator trip point, no mismatch         none         -0.009       0.336       0.918        mV
+Bitstream mean error                       at most 2    0.039        0.025                    %FS
+Supply power                               none         55.2         72.3                     uW
+=========================================  ===========  ===========  ==========  ===========  =====
+
+8. Known limits
+---------------
+
+The weak points that the design notes keep (duiquant design notes, section 5)
+are listed below.
+
+- With ff transistors and high resistors at 85 C the noise is 24.11 uV, only
+  0.89 uV inside the limit, and no CI corner covers that case. The resistors
+  give 22.67 uV of it.
+- The typical bitstream-mean row rests on the first amplifier's untrimmed
+  offset, 0.233 %FS a sigma, so its four fixed samples can come within
+  0.3 %FS of the limit at three sigma.
+- The extracted comparator's offset sigma is about 1.4 times the
+  schematic's, and its slowest decision at ss is 2.29 ns. The delayed clock
+  still arrives 9.1 times later, the least margin of every corner and
+  crossing.
+- The comparator offset also depends on the rise time of the clock, so the
+  offset row is reported only.
+- At ss_low_cold the first amplifier with its first-stage common-mode loop
+  broken has right-half-plane poles. The printed margin is read correctly,
+  but its stability rests on a closed-loop step run.
+- The first amplifier's bias follows the constant-gm reference, so its
+  gain-bandwidth spans 4.8 to 8.3 MHz over the corners.
+
+The following parts are not measured yet.
+
+- The model rows (SNDR at ss, model against transistors and the dynamic
+  range) have no figure, and the four plots of section 5 are missing. Both
+  come with the model's run.
+- The model's clamp at each amplifier's output range, its zero-input
+  decision and the DAC delay from a transistor step run come with the model.
+- The whole circuit on transistors has one sine run, at tt only.
+- Mismatch is simulated at tt only, so its spread at ss and ff is not
+  known.
+- Only the quantizer core is drawn and extracted, with capacitance only.
+  Antenna rules were not run on it.
