@@ -8,7 +8,7 @@ LAYOUT  := build/layout/quantizer.gds
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: amp quant-delay modulator modulator-sine crossings check test layout layout-quant layout-png datasheet
+.PHONY: amp quant-delay modulator model-sndr modulator-sine crossings check test layout layout-quant layout-png records datasheet
 
 #-----------------------------------------------------------------------
 # Python environment
@@ -35,6 +35,10 @@ quant-delay: $(VENV)/done $(LAYOUT)
 # whole circuit on transistors at the typical corner
 modulator: $(VENV)/done $(LAYOUT)
 	signoff sim $(CONFIG) modulator --corner tt --out build/make/modulator
+
+# behavioural model from the block runs at the slow corner, both temperatures
+model-sndr: $(VENV)/done $(LAYOUT)
+	signoff sim $(CONFIG) model --corner ss --at temp=-40,85 --out build/make/model
 
 # whole circuit at -6 dBFS and 1 kHz over 8192 bits, about 90 CPU-minutes,
 # outside CI
@@ -82,6 +86,12 @@ RECORDS := doc/records
 $(VENV)/doc-done: $(VENV)/done doc/requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt -r doc/requirements.txt
 	touch $@
+
+# records of a whole sign-off run, for example
+# make records RUN="the CI run of commit 1234abc"
+records: $(VENV)/done
+	@test -n "$(RUN)" || { echo "Error: name the run, RUN=..."; exit 1; }
+	python3 doc/collect.py build/signoff "$(RUN)" --records $(RECORDS)
 
 datasheet: $(VENV)/doc-done
 	python3 doc/characteristics.py $(RECORDS) doc/characteristics.rst
