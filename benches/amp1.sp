@@ -217,6 +217,11 @@ let fc_dm_mhz = fc_dm/1e6
 echo "pm_deg = $&pm_deg"
 echo "fc_dm_mhz = $&fc_dm_mhz"
 
+* differential return ratio for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata amp1_loop.txt t_dm
+
 * Common-mode phase margins
 setplot ac5
 let t_db = db(t_cm1)

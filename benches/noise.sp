@@ -162,6 +162,12 @@ echo "resistor_thermal_uvrms = $&resistor_thermal_uvrms"
 if resistor_thermal_uvrms < 10
   echo "Error: the input and DAC resistors show $&resistor_thermal_uvrms uVrms of thermal noise"
 end
+
+* input-referred density for the model's noise fit
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum
 .endc
 
 .end
