@@ -27,7 +27,8 @@ MODEL_PREFIX = "model_"
 
 PARAMS_KEYS = ["corner", "process", "vdd", "temp", "vref", "passives", "amp1", "amp2",
                "noise", "quantizer", "dac", "transistor"]
-AMPLIFIER_KEYS = ["dc_gain_db", "gbw_hz", "out_range_v", "offset_v", "pm_deg"]
+AMPLIFIER_KEYS = {"amp1": ["dc_gain_db", "gbw_hz", "out_range_v", "offset_v", "pm_deg"],
+                  "amp2": ["dc_gain_db", "gbw_hz", "out_range_v", "pm_deg"]}
 QUANTIZER_CURVES = ["overdrive_v", "comparator_delay_s", "latch_edge_s"]
 
 
@@ -193,8 +194,8 @@ def read_params(path):
     missing = [key for key in PARAMS_KEYS if key not in params]
     if missing:
         raise RecordError(f"{path}: no {', '.join(missing)}")
-    for amplifier in ("amp1", "amp2"):
-        absent = [key for key in AMPLIFIER_KEYS if key not in params[amplifier]]
+    for amplifier, keys in AMPLIFIER_KEYS.items():
+        absent = [key for key in keys if key not in params[amplifier]]
         if absent:
             raise RecordError(f"{path}: {amplifier} has no {', '.join(absent)}")
 
