@@ -277,7 +277,7 @@ def input_noise(loop, periods, seed):
 # Loop simulation
 # ---------------------------------------------------------------------------
 
-def simulate(loop, sources, periods, seed=SEED, retimed=True):
+def simulate(loop, sources, periods, seed=SEED, retimed=True, trace=None):
     """Bits (+1, -1, or 0 where DP = DN) of the loop for one or more inputs.
 
     sources: functions of an array of times in seconds that give the
@@ -287,7 +287,9 @@ def simulate(loop, sources, periods, seed=SEED, retimed=True):
 
     A period is stepped whole. Where an amplifier output ends it beyond its
     range, the period is stepped again in SUBSTEPS steps with the clamp at the
-    end of each.
+    end of each. A dict given as trace receives the peak differential swing
+    of x1 and x2 at the period ends and the number of periods clamped, for
+    each column.
     """
     a, b, first, second = state_equations(loop)
     size, width = len(a), len(sources)
@@ -341,6 +343,8 @@ def simulate(loop, sources, periods, seed=SEED, retimed=True):
     previous = np.zeros(width)
     bits = np.zeros((periods, width))
     undecided = loop.decision.undecided_v if loop.decision else 0.0
+    peak = np.zeros((2, width))
+    clamped = np.zeros(width)
 
     for period in range(periods):
 
@@ -357,10 +361,12 @@ def simulate(loop, sources, periods, seed=SEED, retimed=True):
         response = edge_response(compare, whole=True)
         state = phi @ start + inputs[period] + np.outer(feedback, old) + (response[0] + response[1]) * (new - old)
         if np.all(np.abs(state) <= limits):
+            np.maximum(peak, np.abs(state[[first, second]]), out=peak)
             previous = level
             continue
 
         # again in steps, clamped
+        clamped += np.any(np.abs(state) > limits, axis=0)
         response = edge_response(compare, whole=False)
         state = phi_step @ start + np.outer(gamma_step[:, INPUT], drive[period, 0]) + gamma_step[:, [ONE]]
         state += np.outer(feedback_step, old) + (response[0] + response[1]) * (new - old)
@@ -369,8 +375,11 @@ def simulate(loop, sources, periods, seed=SEED, retimed=True):
             state = (phi_step @ state + np.outer(gamma_step[:, INPUT], drive[period, index])
                      + gamma_step[:, [ONE]] + np.outer(feedback_step, new))
             np.clip(state, -limits, limits, out=state)
+        np.maximum(peak, np.abs(state[[first, second]]), out=peak)
         previous = level
 
+    if trace is not None:
+        trace.update(x1_peak_v=peak[0], x2_peak_v=peak[1], clamped_periods=clamped)
     return bits
 
 
@@ -388,11 +397,11 @@ def coherent(frequency, points=SPECTRUM_POINTS, clock=CLOCK_HZ):
     return round(frequency * points / clock) * clock / points
 
 
-def sweep(loop, levels=SWEEP_DBFS, points=SPECTRUM_POINTS, seed=SEED, retimed=True):
-    """{level in dBFS: Spectrum} of sines at a coherent 1 kHz, one record each."""
+def sweep(loop, levels=SWEEP_DBFS, points=SPECTRUM_POINTS, seed=SEED, retimed=True, trace=None):
+    """{level in dBFS: Spectrum} of sines at a coherent 1 kHz, one record each, and the bits."""
     frequency = coherent(SINE_HZ, points, loop.clock_hz)
     bits = simulate(loop, [sine(loop, level, frequency) for level in levels],
-                    SETTLE_PERIODS + points, seed, retimed)
+                    SETTLE_PERIODS + points, seed, retimed, trace)
     return {level: spectrum.measure(bits[SETTLE_PERIODS:, column], loop.clock_hz, BAND_HZ, frequency)
             for column, level in enumerate(levels)}, bits[SETTLE_PERIODS:]
 

@@ -35,8 +35,10 @@ def figures(parameters, seed=model.SEED):
     transistor = model.required(parameters, ("transistor", "mean_fs"))
     input_fs = model.required(parameters, ("transistor", "input_fs"))
 
-    results, bits = model.sweep(loop, seed=seed)
+    trace = {}
+    results, bits = model.sweep(loop, seed=seed, trace=trace)
     unretimed, _ = model.sweep(loop, levels=(model.SINE_DBFS,), seed=seed, retimed=False)
+    column = list(results).index(model.SINE_DBFS)
     main = results[model.SINE_DBFS]
     mean = model.dc_mean(loop, input_fs, seed)
 
@@ -49,6 +51,9 @@ def figures(parameters, seed=model.SEED):
         "agreement_pct": 100 * abs(mean - transistor),
         "model_mean_pct": 100 * mean,
         "transistor_mean_pct": 100 * transistor,
+        "x1_swing_v": trace["x1_peak_v"][column] / 2,
+        "x2_swing_v": trace["x2_peak_v"][column] / 2,
+        "clamped_periods": float(trace["clamped_periods"][column]),
         "regeneration_tau_ps": 1e12 * loop.decision.tau_s,
         "dac1_delay_ns": 1e9 * loop.dac1_delay_s,
         "dac2_delay_ns": 1e9 * loop.dac2_delay_s,
@@ -58,7 +63,6 @@ def figures(parameters, seed=model.SEED):
         if level is not None:
             values[f"h{order}_dbc"] = level
 
-    column = list(results).index(model.SINE_DBFS)
     spectrum_rows = model.spectrum_rows(bits[:, column], loop.clock_hz)
     sweep_rows = [(level, result.sndr_db) for level, result in results.items()]
     return values, spectrum_rows, sweep_rows

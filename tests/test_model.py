@@ -95,9 +95,14 @@ def test_noise_lowers_snr():
 
 def test_clamp_limits_swing():
     loop = dataclasses.replace(model.ideal_loop(), amp1=Amplifier(dc_gain=1e5, gbw_hz=20e6, out_range_v=0.05))
-    results, _ = model.sweep(loop, levels=(-6,))
-    free, _ = model.sweep(model.ideal_loop(), levels=(-6,))
-    assert results[-6].sndr_db < free[-6].sndr_db - 10
+    clamped, free = {}, {}
+    results, _ = model.sweep(loop, levels=(-6, -40), trace=clamped)
+    unclamped, _ = model.sweep(model.ideal_loop(), levels=(-6, -40), trace=free)
+    assert results[-6].sndr_db < unclamped[-6].sndr_db - 10
+    assert clamped["x1_peak_v"][0] == pytest.approx(0.1)
+    assert clamped["clamped_periods"][0] > 1000
+    assert free["clamped_periods"][0] == 0
+    assert 0.2 < free["x1_peak_v"][0] / 2 < 0.5
 
 
 def test_late_decision_takes_zero_input_outcome():
