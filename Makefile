@@ -113,7 +113,7 @@ crossing_temp_ff_high_hot := 85
 CROSSING_RUNS := $(foreach corner,ss_low_cold ff_low_hot ff_high_hot,\
                    $(foreach bench,amp1 amp2 noise startup quant_delay quant_offset,\
                      $(bench)@$(corner)))
-CROSSING_RUNS += modulator@ss_low_cold modulator@ff_low_hot
+CROSSING_RUNS += modulator@ss_low_cold modulator@ff_low_hot model@ss_low_cold model@ff_low_hot
 
 crossings: $(addprefix crossing/,$(CROSSING_RUNS))
 

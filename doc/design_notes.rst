@@ -250,6 +250,21 @@ Signoff runs ngspice with numdgt=10, so wrdata wrote time to ten digits,
 out with equal times, and the bench's reader refused the table. The decks set
 numdgt=15 before wrdata.
 
+2.7 Model bench
+~~~~~~~~~~~~~~~
+
+The first block runs of the model bench stopped at ss and -40 C with
+"Fatal: Pclm = -0.00102 is not positive" in a device of the bias cell. An
+ngspice started from a command bench gets none of the start-up settings that
+signoff gives its own decks, among them ng_nomodcheck, which lets the kit's
+models through that check. duiquant.blocks now writes a .spiceinit with
+those settings into the run folder and points ngspice at it.
+
+At ss the zero-input run of the quantizer gave Q high on its first edge and
+low on the next two. The first edge follows the supply ramp with no earlier
+decision in the latch, so the model takes the outcome of the later edges,
+and the block runs fail if those two disagree (section 11.4).
+
 3. Noise of the first amplifier
 -------------------------------
 
