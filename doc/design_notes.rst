@@ -872,3 +872,154 @@ slowest 2 mV decision (2.29 ns), and at ff_low_hot 18.4 ns, 20.9 times
 0.88 ns. The modulator at these crossings drew 55.2 uW (ss_low_cold) and
 72.3 uW (ff_low_hot), had no late edge, and held the Q and QB crossing to
 12.5 and 6.3 ps (loop_edge_spread_ps).
+
+11. Behavioural model
+---------------------
+
+The SNDR, dynamic-range and agreement rows come from the loop model in
+``duiquant/model.py``, whose equations are stated in the module. The model
+bench (``duiquant.model_bench``, bench ``model`` in the sign-off
+configuration) runs the block decks at its corner and temperature through
+``duiquant.blocks``, with the quantizer extracted, writes their parameters to
+``params.json`` and prints them, then runs the model. Each period is stepped
+exactly with the matrix exponential of the two integrators. The DAC step
+reaches each integrator at the latch edge plus the driver and that DAC
+resistor's own delay. A period that ends with an amplifier output beyond its
+range is stepped again in eight steps with the clamp at the end of each. The
+model at ideal settings gives the same bitstream as a hand-integrated ideal
+loop (tests/test_model.py).
+
+11.1 Parameters
+~~~~~~~~~~~~~~~
+
+The parameters that the model took at the slow corner and at two crossings
+are listed below. The ss columns come from ``make model-sndr`` on commit
+ac8a5fe, the crossing columns from ``make crossing/model@ss_low_cold`` and
+``make crossing/model@ff_low_hot`` on the same commit, all on 2026-12-22.
+Swings are a side, peak over the -6 dBFS record of 66560 periods.
+
+=============================  ==========  ==========  ===========  ==========  ================
+Parameter                      ss, -40 C   ss, 85 C    ss_low_cold  ff_low_hot  Deck
+=============================  ==========  ==========  ===========  ==========  ================
+R1 = Rd1                       1.282 MOhm  1.363 MOhm  0.960 MOhm   1.092 MOhm  dac_step
+C1                             3.697 pF    3.697 pF    2.923 pF     2.923 pF    dac_step
+amp1 gain, GBW                 67.6 dB,    69.3 dB,    68.1 dB,     68.3 dB,    amp1
+                               4.77 MHz    5.23 MHz    8.03 MHz     7.83 MHz
+amp1 range (clamp)             0.725 V     0.692 V     0.719 V      0.685 V     amp1
+amp2 gain, GBW                 67.5 dB,    69.5 dB,    68.0 dB,     69.1 dB,    amp2
+                               3.18 MHz    3.50 MHz    5.37 MHz     5.31 MHz
+amp2 range (clamp)             0.741 V     0.716 V     0.737 V      0.711 V     amp2
+White floor (input)            277 nV/rtHz 349 nV/rtHz 241 nV/rtHz  313 nV/rtHz noise
+Flicker corner                 51.3 Hz     31.5 Hz     61.5 Hz      36.1 Hz     noise
+Noise, deck and fit            18.88,      23.41,      16.56,       21.10,      noise
+                               18.42 uV    22.75 uV    16.18 uV     20.54 uV
+Comparator offset              -0.009 mV   -0.008 mV   -0.009 mV    0.336 mV    quant_offset
+Regeneration time constant     277 ps      123 ps      277 ps       67 ps       quant_delay
+Latch edge after CLK           21.64 ns    23.99 ns    21.64 ns     18.97 ns    quant_delay
+Driver delay                   0.35 ns     0.31 ns     0.35 ns      0.19 ns     quant_delay
+DAC resistor delay             9.70 ns     10.36 ns    5.25 ns      5.69 ns     dac_step
+Zero-input outcome             0           0           0            0           quant_delay
+=============================  ==========  ==========  ===========  ==========  ================
+
+The noise is fitted as S(f) = S_white (1 + f_corner / f) to the deck's
+input-referred density from 1 Hz to 4 kHz, by least squares on its logarithm.
+The fit integrates to 2 to 3 % less than the deck, so the model's thermal
+noise is about 0.1 dB optimistic. The comparator's delay against overdrive
+is fitted as t0 - tau ln|v|. A decision is taken as late, and replaced by the
+latch's zero-input outcome, where that fit puts it after the delayed clock.
+With the time constants above that happens only below about 1e-30 V, so in
+practice only the first decision from reset takes the zero-input outcome.
+
+11.2 Figures
+~~~~~~~~~~~~
+
+The model's figures at the same runs are listed below. SNDR is read on a
+65536-point record at -6 dBFS and a coherent 1 kHz tone. The dynamic range
+is the mean of SNDR less the input level over the sweep points from -70 to
+-30 dBFS, where SNDR follows the input with unit slope, so it is full scale
+over the input at which SNDR would reach 0 dB.
+
+=============================  ==========  ==========  ===========  ==========
+Figure                         ss, -40 C   ss, 85 C    ss_low_cold  ff_low_hot
+=============================  ==========  ==========  ===========  ==========
+SNDR (limit 74 dB)             80.14 dB    79.78 dB    83.50 dB     82.38 dB
+SNR                            82.41 dB    81.55 dB    84.58 dB     82.49 dB
+Third harmonic                 -84.4 dBc   -84.9 dBc   -94.3 dBc    -95.5 dBc
+Dynamic range (stretch 82 dB)  85.78 dB    85.28 dB    88.36 dB     87.56 dB
+SNDR without retiming          78.57 dB    81.13 dB    79.84 dB     83.09 dB
+x1 and x2 swing                0.328,      0.321,      0.528,       0.454,
+                               0.168 V     0.157 V     0.457 V      0.341 V
+Clamped periods                0           0           0            0
+Agreement (limit 1 %FS)        0.040 %FS   0.030 %FS   0.049 %FS    0.035 %FS
+=============================  ==========  ==========  ===========  ==========
+
+The least SNDR is 79.8 dB at ss and 85 C, 5.8 dB over the limit, where the
+resistors are highest and the noise largest. The crossings with the passives
+low read more, because the smaller RC product raises the loop's gain and the
+lower resistors make less noise. At ss_low_cold x1 swings 0.53 V a side
+against a range of 0.72 V, so the clamp of design review F2 does not act at
+-6 dBFS, and it first acts at -3 dBFS and above.
+
+Without retiming, the DAC would switch at the comparator's own decision,
+which in the model moves with the overdrive by the fitted curve. At ss and
+-40 C, where the 2 mV decision takes 2.3 ns, the model loses 1.6 dB and 3.7
+dB at ss_low_cold. Where the comparator is faster the retimed loop reads
+0.7 to 1.4 dB less, because its fixed edge comes 25 to 35 ns after CLK
+against 6 to 13 ns without retiming, and that extra loop delay costs more
+than the spread saves. The retiming's gain is that the edge does not depend
+on the input at any corner, which the edge-spread row holds.
+
+11.3 Planted fault
+~~~~~~~~~~~~~~~~~~
+
+The fault ``ota1_pair_minimum_area`` draws the ota1 input pair as one 1 um
+finger at 0.35 um length. In ``signoff sim signoff/duiquant.toml model
+--corner ss --at temp=85`` on commit ac8a5fe with the patch applied, the
+noise deck read 129.0 uV, the fit put the flicker corner at 1.93 kHz, amp1's
+gain fell to 51.6 dB, and the model read 72.1 dB SNDR, under the limit, with
+a dynamic range of 78.2 dB. Agreement stayed at 0.011 %FS, because the DC
+mean of either loop does not see the noise.
+
+11.4 Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DC agreement row compares the sinc3 mean of the model's bitstream with
+that of the transistor modulator run of the same bench, for the input that
+the transistor run measured. Both go through the same sinc3 code. In the CI
+run the two agree within 0.03 to 0.04 %FS at every corner.
+
+The model was also compared with the transistor sine run of section 7.4
+(``make modulator-sine`` on commit c1b3723), at tt with the parameters of
+the model bench's tt run in the CI run of commit e708920. ngspice's
+transient is noiseless, so the model ran without its noise, over 8251
+periods of which the last 8192 were read, as on transistors. The command is
+given after the table.
+
+=====================  ===============  ================
+Figure                 Transistors      Model, no noise
+=====================  ===============  ================
+SNDR                   83.4 dB          80.9 dB
+SNR                    83.4 dB          83.1 dB
+Signal                 -6.02 dBFS       -6.00 dBFS
+In-band noise          -89.4 dBFS       -89.1 dBFS
+Third harmonic         under the floor  -84.9 dBc
+=====================  ===============  ================
+
+The in-band floors agree within 0.3 dB and the SNDRs within 2.5 dB. The
+difference is the third harmonic that the model resolves and the transistor
+record does not. The ideal loop on the transistor run's instants shows it at
+-85.6 dBc (section 7.4), so the tone belongs to the one-bit loop at the phase
+of the record, and no block parameter was found missing. With its noise, the
+model reads 80.4 to 84.0 dB over five seeds on 8192 bits and 81.8 dB on its
+own 65536-point record, so an 8192-bit record scatters by about 2 dB.
+
+::
+
+    python3 -c '
+    import dataclasses, json; from duiquant import bitstream, model, spectrum
+    table = bitstream.read_table("build/make/modulator_sine/spec/modulator_sine/tt/modulator_sine.txt")
+    bits = bitstream.sample_bits(table["time"], table["v(clk)"], table["v(dout)"], 1.8)[1][-8192:]
+    loop = model.from_parameters(json.load(open("build/signoff/duiquant/spec/model/tt/params.json")))
+    quiet = dataclasses.replace(loop, noise_white_v2_hz=0.0)
+    for case in (bits, model.simulate(quiet, [model.sine(loop, -6.0)], 8251)[-8192:, 0]):
+        print(spectrum.figures(spectrum.measure(case, 1.024e6, 4e3, 1e3)))'

@@ -13,8 +13,7 @@ The findings, their fixes and what covers each are listed below. A run named
 as ``signoff sim BENCH`` was made with ``signoff sim signoff/duiquant.toml``
 on the first-cut circuits of 2026-12-22, and a run named ``crossing/BENCH@X``
 is the make target of that name, run on the circuits as mended after the
-review of section 2, on the same day (design notes, section 10). "Open" names the step that will cover the
-rest.
+review of section 2, on the same day (design notes, sections 10 and 11).
 
 ===  ========  ================================  ===================================  ==========================================
 No.  Severity  Failing case                      Fix                                  Covered by
@@ -34,8 +33,12 @@ F2   serious   Both integrators clip at 1.62 V   C1 = 3.3 pF, C2 = 3.5 pF,      
                                                                                       0.72 V (amp1) and 0.74 V (amp2) in
                                                                                       ``crossing/amp1@ss_low_cold`` and
                                                                                       ``crossing/amp2@ss_low_cold``, against
-                                                                                      swings of 0.54 and 0.51 V. Open: the
-                                                                                      model's clamp.
+                                                                                      swings of 0.54 and 0.51 V. The model
+                                                                                      clamps each state at that range, and
+                                                                                      ``make crossing/model@ss_low_cold`` at
+                                                                                      -6 dBFS swings x1 and x2 by 0.53 and
+                                                                                      0.46 V, never clamped, 83.5 dB SNDR
+                                                                                      (design notes, section 11).
 F3   serious   The noise allowance was set at    Budget at ss and 85 C, ota1 aims     The noise row at 85 C at every corner
                the nominal resistor, but the     at 5 uV at its input, pair of        (23.4 uVrms at ss). Contributor table in
                row runs at ss and 85 C.          192 um2 a side, long loads.          the design notes, section 3. With ff
@@ -53,10 +56,19 @@ F6   minor     A decision after the delayed      Benches start from a supply ram
                edge is lost, and a symmetric     the model applies the latch's        --at oneoff_uv=0,10``: Q and QB were
                schematic can hang at mid-rail.   zero-input behaviour.                complementary before CLK fell on every
                                                                                       edge, on the schematic and again on the
-                                                                                      extracted core. Open: the model's
-                                                                                      zero-input case.
-F7   minor     The DAC resistor delay was        The plan says 42 fF and 8 ns, the    Open: the DAC step into integrator1 comes
-               overstated as 30 ns.              model takes it from a step run.      with the model.
+                                                                                      extracted core. The model bench reads
+                                                                                      the latch's zero-input outcome at each
+                                                                                      corner and applies it to any decision
+                                                                                      that its delay fit puts after the
+                                                                                      delayed edge (design notes, section
+                                                                                      11.1).
+F7   minor     The DAC resistor delay was        The plan says 42 fF and 8 ns, the    The dac_step deck of the model bench
+               overstated as 30 ns.              model takes it from a step run.      steps the DAC into integrator1's and
+                                                                                      integrator2's resistors: 9.70 ns at ss,
+                                                                                      -40 C and 10.36 ns at ss, 85 C in
+                                                                                      ``make model-sndr``, which the model
+                                                                                      adds to the latch and driver delay
+                                                                                      (design notes, section 11.1).
 F8   minor     Smaller corrections: gain of      Plan corrected. The bitstream mean   modulator bench, sinc3 mean of 382 taps
                the first integrator, plain       is a sinc3-weighted average.         over a 384-period window, runs of 3 to
                average error, spread cost,                                            8 minutes at typical.
