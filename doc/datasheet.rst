@@ -99,9 +99,10 @@ trim, so every offset in section 4 is untrimmed.
 4. Electrical characteristics
 -----------------------------
 
-The figures below are those of a CI run, which runs ``signoff run`` whole on
-the modulator's configuration and on the quantizer core's configuration at
-every corner. Each row gives its limit from the specification, the figure at
+The figures below are those of the CI run of commit e708920 on 2026-12-22,
+which ran ``signoff run`` whole on the modulator's configuration and on the
+quantizer core's configuration at every corner. Both ended SIGNOFF PASS, with
+the three planted faults caught. Each row gives its limit from the specification, the figure at
 each corner and where the figure comes from. The sources are listed below.
 
 =================================  ===================================================
@@ -129,30 +130,31 @@ samples.
 ----------------------
 
 The plots below are drawn by ``doc/plots.py`` (``make datasheet``) from the
-model's records in ``doc/records/``, and each names its run in a footnote. The
-model's records are not in yet, so these four plots come with the model's run
-and are to be filled in then.
+records of the CI run of commit e708920 in ``doc/records/``, which ``make
+records`` copied from that run's model bench folders, and each names its run
+in a footnote.
 
 .. figure:: plots/model_spectrum.png
 
    Model output spectrum at ss, -6 dBFS and 1 kHz, from the ss run with the
-   least SNDR. The run comes with the model's records.
+   least SNDR (85 C), 65536 points, 4-term Blackman-Harris window.
 
 .. figure:: plots/model_dynamic_range.png
 
    Model SNDR against input amplitude at ss, with the specification's 74 dB
-   limit at -6 dBFS. The run comes with the model's records.
+   limit at -6 dBFS. The dynamic range is 85.3 dB at 85 C and 85.8 dB at
+   -40 C.
 
 .. figure:: plots/quantizer_overdrive.png
 
    Comparator decision and retimed latch edge after CLK against overdrive,
-   both signs, at tt and ss, from the block runs that feed the model. The run
-   comes with the model's records.
+   both signs, at tt and ss, from the block runs that feed the model, on the
+   extracted quantizer core.
 
 .. figure:: plots/amp1_loop.png
 
-   Differential return ratio of the first integrator at ss. The run comes
-   with the model's records.
+   Differential return ratio of the first integrator at ss, both
+   temperatures.
 
 The whole circuit on transistors, with the extracted quantizer core, was run
 once at tt with a -6 dBFS, 1 kHz sine over 8192 bits, outside CI

@@ -263,7 +263,7 @@ those settings into the run folder and points ngspice at it.
 At ss the zero-input run of the quantizer gave Q high on its first edge and
 low on the next two. The first edge follows the supply ramp with no earlier
 decision in the latch, so the model takes the outcome of the later edges,
-and the block runs fail if those two disagree (section 11.4).
+and the block runs fail if those two disagree (section 11.1).
 
 3. Noise of the first amplifier
 -------------------------------
@@ -986,7 +986,7 @@ mean of either loop does not see the noise.
 The DC agreement row compares the sinc3 mean of the model's bitstream with
 that of the transistor modulator run of the same bench, for the input that
 the transistor run measured. Both go through the same sinc3 code. In the CI
-run the two agree within 0.03 to 0.04 %FS at every corner.
+run of commit e708920 the two agree within 0.03 to 0.04 %FS at every corner.
 
 The model was also compared with the transistor sine run of section 7.4
 (``make modulator-sine`` on commit c1b3723), at tt with the parameters of

@@ -39,20 +39,19 @@ system, each through its own source impedance.
 
 ## 2. Results
 
-The figures below are those of the CI run of 2026-12-22 on commit 8716143
-(`bash .ci/run` on a fresh clone, from the `spec/table.md` files that
-`signoff run signoff/duiquant.toml` and `signoff run signoff/quantizer.toml`
-left in `build/signoff/`). The quantizer core is drawn, and every bench that
-holds it simulates its extracted netlist (capacitance only). The other blocks
-are schematics with junction areas and estimated wire loads, so signoff marks
-every row of `signoff/duiquant.toml` "on the schematic". The Status column
-below is signoff's, except that a row whose bench holds the extracted
-quantizer says so, and the edge-spread row takes its status from
-`signoff/quantizer.toml`, which judges the extracted core alone. The run of `signoff/duiquant.toml` ended
-SIGNOFF OPEN: the two model rows are not measured because the model is not
-built, and they stand in `signoff/pending` with every other part not built
-yet. The run of `signoff/quantizer.toml` ended SIGNOFF PASS, with no DRC
-marker, an LVS match and the planted layout fault caught.
+The figures below are those of the CI run of 2026-12-22 on commit e708920
+(`bash .ci/run` on a fresh clone with an empty HOME, 21 min 50 s), from the
+`spec/table.md` files that `signoff run signoff/duiquant.toml` and
+`signoff run signoff/quantizer.toml` left in `build/signoff/`. Both runs ended
+SIGNOFF PASS, with every planted fault caught and nothing on the pending list.
+The quantizer core is drawn, and every bench that holds it simulates its
+extracted netlist (capacitance only). The other blocks are schematics with
+junction areas and estimated wire loads, so signoff marks every row of
+`signoff/duiquant.toml` "on the schematic". The Status column below is
+signoff's, except that a row whose bench holds the extracted quantizer says
+so, the model rows say that their parameters come from transistor block runs
+at the same corner, and the edge-spread row takes its status from
+`signoff/quantizer.toml`, which judges the extracted core alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,24 +69,25 @@ marker, an LVS match and the planted layout fault caught.
 | Bitstream mean against a quarter-scale DC input (transistors) | at most 2 | 0.026542 | %FS | ss | 0.020389 | 0.026542 | met, transistors with the extracted quantizer |
 | Supply power with reference current, typical (transistors) | at most 160 | 64.743 | uW | tt | 64.743 | 64.743 | met, transistors with the extracted quantizer |
 | Supply power with reference current, typical, stretch goal (transistors) | at most 100 | 64.743 | uW | tt | 64.743 | 64.743 | met, transistors with the extracted quantizer (stretch) |
-| SNDR at -6 dBFS and 1 kHz in 4 kHz (model) | at least 74 |  | dB |  |  |  | not measured |
-| Model against transistors, bitstream mean for a quarter-scale DC input (model and transistors) | at most 1 |  | %FS |  |  |  | not measured |
-| Dynamic range in 4 kHz, stretch goal (model) | at least 82 |  | dB |  |  |  | not measured (stretch) |
+| SNDR at -6 dBFS and 1 kHz in 4 kHz (model) | at least 74 | 79.777 | dB | ss temp=85 | 79.777 | 80.139 | met, model from transistor block runs |
+| Model against transistors, bitstream mean for a quarter-scale DC input (model and transistors) | at most 1 | 0.04034 | %FS | ss | 0.029564 | 0.04034 | met, model from transistor block runs |
+| Dynamic range in 4 kHz, stretch goal (model) | at least 82 | 85.778 | dB | ss | 85.778 | 87.8 | met, model from transistor block runs (stretch) |
 
-Every modulator run of that CI run (tt, ss, ff and the four mismatch samples
-at tt) had no late DOUT edge, and the latch edge inside the loop
-(loop_edge_spread_ps) spread by 3.7 to 28.3 ps. The planted bias fault was
-caught by the start-up row. The drawn quantizer core measures
-29.6 um x 23.2 um (686.57 um2) and is pictured in `doc/quantizer_layout.png`.
+The model's figures come from the model bench, which at each corner runs the
+amplifier, noise, quantizer and DAC step decks and the whole modulator on
+transistors, fits the model's parameters to them and runs the model
+(`duiquant/model.py`). Its least SNDR is 79.8 dB at ss and 85 C. Every
+modulator run had no late DOUT edge. The drawn quantizer core measures
+29.6 um x 23.2 um (686.57 um2). The datasheet, `doc/datasheet.rst`, gives the
+figures by corner, the typical performance plots and the layout.
 
-Outside CI, `make modulator-sine` on commit c1b3723 (2026-12-22) ran the whole
-circuit on transistors, with the extracted quantizer, at tt with a -6 dBFS,
-1 kHz sine over 8192 bits. It read 83.4 dB SNDR in 4 kHz, with no late edge
-and the latch edge within 6.1 ps. The specification takes its SNDR row from
-the model at slow-corner parameters, so that row stays open until the model
-is built. The crossings that the specification's ranges allow were run once
-with `make crossings`, and every row held at each of them (design notes,
-section 10).
+Outside CI, `make modulator-sine` on commit c1b3723 ran the whole circuit on
+transistors, with the extracted quantizer, at tt with a -6 dBFS, 1 kHz sine
+over 8192 bits and read 83.4 dB SNDR in 4 kHz. The model without its noise
+reads 80.9 dB on the same record, with the in-band floor within 0.3 dB
+(design notes, section 11.4). The crossings that the specification's ranges
+allow were run once with `make crossings`, and every row held at each of them
+(design notes, sections 10 and 11).
 
 ## 3. Use
 
@@ -112,7 +112,10 @@ items of `signoff/pending`. The other targets are listed below.
 | `layout-quant`   | the drawing, then its DRC, LVS and extraction through signoff     |
 | `layout-png`     | `doc/quantizer_layout.png` from the drawn core                    |
 | `modulator-sine` | the whole circuit at tt, -6 dBFS and 1 kHz, 8192 bits (about 90 CPU-minutes) |
+| `model-sndr`     | the model bench at ss, -40 and 85 C, with its block runs          |
 | `crossings`      | each block's shortest bench at the three crossings (`runs/crossings.toml`) |
+| `records`        | the datasheet's records from a whole sign-off run (`RUN="..."` names it) |
+| `datasheet`      | `doc/characteristics.rst` and the plots in `doc/plots/` from `doc/records/` |
 
 The project needs the following tools of the machine, which it does not build:
 `signoff` (the sign-off command, which runs the benches at every corner and
@@ -120,8 +123,9 @@ holds each figure to the specification's limits), ngspice, Magic, netgen,
 KLayout, and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is
 SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on
 the pending list, and is not a sign-off. The Python packages (numpy, scipy and
-pytest, pinned in `requirements.txt`) are installed by make into
-`build/venv`, each in the version named, with none replaced.
+pytest, pinned in `requirements.txt`, and matplotlib for `make datasheet`,
+pinned in `doc/requirements.txt`) are installed by make into `build/venv`,
+each in the version named, with none replaced.
 
 ## 4. Files
 
@@ -130,8 +134,8 @@ pytest, pinned in `requirements.txt`) are installed by make into
 | `circuits/` | one SPICE subcircuit a file: leaf cells, integrators, modulator |
 | `benches/`  | ngspice testbenches, one per figure group                     |
 | `layout/`   | Magic script of the quantizer core and its picture generator  |
-| `duiquant/` | measurement code (bitstream, edge timing, spectrum)           |
+| `duiquant/` | behavioural model, its block runs, measurement code (bitstream, edge timing, spectrum) and record readers |
 | `tests/`    | pytest tests, generated cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/`  | sign-off configurations, locked limits and the pending list   |
 | `runs/`     | configurations of the runs outside CI (crossings, sine)       |
-| `doc/`      | design review, design notes and the layout picture            |
+| `doc/`      | datasheet, design review, design notes, plots, records and their generators |
