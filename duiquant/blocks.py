@@ -417,9 +417,8 @@ def run(environment):
 
     table = bitstream.read_table(folder / "modulator.txt")
     transistor = bitstream.figures(table, setting["SIGNOFF_VREF"], setting["SIGNOFF_VDD"])
-    late = bitstream.late_edge_times(table, setting["SIGNOFF_VDD"])
-    if len(late):
-        raise BlockError(f"{len(late)} DOUT edges of the modulator run fell late, the first at {late[0] * 1e6:.4f} us")
+    if transistor["late_edges"]:
+        raise BlockError(f"{transistor['late_edges']:.0f} DOUT edges of the modulator run fell late")
 
     frequency, gain, phase = loop_table(folder / "amp1_loop.txt")
     write_loop_csv(folder / "amp1_loop.csv", frequency, gain, phase)

@@ -15,13 +15,14 @@ second) and d the DAC voltage, +Vref or -Vref. With infinite gain this is the
 ideal integrator C x' = w / R - d / Rd.
 
 Between clock edges the loop is linear, so each period is stepped exactly with
-the matrix exponential of these equations. The period is cut into SUBSTEPS
-equal steps. The comparator decides on x2 at the start of the period, less
-its offset. The DAC step reaches each integrator at its own instant (latch
-edge, driver and that DAC resistor's own delay), inside the first step, where
-the exact response to a step at that instant is added. Each amplifier output
-is clamped at its measured range at the end of every step, so a clamp lands
-within a step of its instant.
+the matrix exponential of these equations, the input held at its value in the
+middle of each of SUBSTEPS equal parts. The comparator decides on x2 at the
+start of the period, less its offset. The DAC step reaches each integrator at
+its own instant (latch edge, driver and that DAC resistor's own delay), within
+the first part, and the exact response to a step at that instant is added. A
+period that ends with an amplifier output beyond its measured range is
+stepped again part by part, clamped at the end of each, so a clamp lands
+within a part of its instant.
 
 A decision that the comparator's delay curve puts after the delayed clock
 edge is not delayed but replaced by the latch's measured zero-input outcome:
@@ -35,7 +36,7 @@ shaped by the loop and left out.
 """
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 from scipy.linalg import expm
