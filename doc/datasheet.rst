@@ -286,10 +286,12 @@ are listed below.
 - The model's SNDR at -6 dBFS is lowest at ss and 85 C, where the noise of
   the input and DAC resistors is largest. The model leaves out the noise of
   the second integrator and of the comparator, which the loop shapes, and
-  its noise fit reads 2 to 3 % under the noise deck.
+  its noise fit reads 2 to 3 % under the noise deck (``make model-sndr`` and
+  the CI run of commit e708920, duiquant design notes, section 11.1).
 - Without retiming the model reads 1.6 to 3.7 dB less at ss and -40 C, but
   0.7 to 1.4 dB more where the comparator is fast, because the retimed DAC
-  edge comes later in the period.
+  edge comes later in the period (same runs and the model crossings,
+  duiquant design notes, section 11.2).
 
 The following parts are not measured.
 
