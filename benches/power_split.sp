@@ -95,12 +95,11 @@ meas tran tail_a     avg @m.xint1.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] f
 meas tran outp_a     avg @m.xint1.xota.xm8p.msky130_fd_pr__pfet_01v8_lvt[id]   from=75u to=200u
 meas tran outn_a     avg @m.xint1.xota.xm8n.msky130_fd_pr__pfet_01v8_lvt[id]   from=75u to=200u
 
-* Source currents flow into the + node, so a drawn current reads negative.
-* A device's id is positive into its drain, so the PMOS read negative too.
+* A source's current flows into its + node, so the supplies read negative.
 let bias_ua        = 1e6*bias_a
 let ota1_ua        = 1e6*ota1_a
-let ota1_tail_ua   = -1e6*tail_a
-let ota1_output_ua = -1e6*(outp_a + outn_a)
+let ota1_tail_ua   = 1e6*tail_a
+let ota1_output_ua = 1e6*(outp_a + outn_a)
 let ota1_other_ua  = ota1_ua - ota1_tail_ua - ota1_output_ua
 let ota2_ua        = 1e6*ota2_a
 let quant_ua       = 1e6*quant_a
