@@ -22,8 +22,8 @@ xmp1  nbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4  nf=1
 xmp2  pbias  pbias  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2   l=4  nf=1
 +     ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* about 150 kOhm for 0.5 uA a branch
-xrdegen  degen  vss  vss  sky130_fd_pr__res_high_po_0p35  w=0.35  l=150
+* about 300 kOhm for 0.25 uA a branch, the core in weak inversion
+xrdegen  degen  vss  vss  sky130_fd_pr__res_high_po_0p35  w=0.35  l=292
 
 *-----------------------------------------------------------------------
 * Start-up
@@ -52,19 +52,19 @@ xmkick   pbias  start  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2   nf=1
 * Sink outputs
 *-----------------------------------------------------------------------
 
-* four and two units of xmn1
-xmout1  ib1  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=16  l=4  nf=4
+* eight and four units of xmn1
+xmout1  ib1  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=32  l=4  nf=8
++       ad=9.28 as=9.28 pd=68.64 ps=68.64
+xmout2  ib2  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=16  l=4  nf=4
 +       ad=4.64 as=4.64 pd=34.32 ps=34.32
-xmout2  ib2  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=8   l=4  nf=2
-+       ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 *-----------------------------------------------------------------------
 * VCMO divider
 *-----------------------------------------------------------------------
 
-* about 2 MOhm each, 0.45 uA at 1.8 V
-xrtop     vdd   vcmo  vss  sky130_fd_pr__res_high_po_0p35  w=0.35  l=2000
-xrbottom  vcmo  vss   vss  sky130_fd_pr__res_high_po_0p35  w=0.35  l=2000
+* about 4.5 MOhm each, 0.2 uA at 1.8 V
+xrtop     vdd   vcmo  vss  sky130_fd_pr__res_high_po_0p35  w=0.35  l=4500
+xrbottom  vcmo  vss   vss  sky130_fd_pr__res_high_po_0p35  w=0.35  l=4500
 
 * wire loads
 cw_nbias  nbias  vss  2f
