@@ -8,7 +8,7 @@ LAYOUT  := build/layout/quantizer.gds
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: amp quant-delay modulator model-sndr modulator-sine crossings check test layout layout-quant layout-png records datasheet
+.PHONY: amp quant-delay modulator power model-sndr modulator-sine crossings check test layout layout-quant layout-png records datasheet
 
 #-----------------------------------------------------------------------
 # Python environment
@@ -35,6 +35,11 @@ quant-delay: $(VENV)/done $(LAYOUT)
 # whole circuit on transistors at the typical corner
 modulator: $(VENV)/done $(LAYOUT)
 	signoff sim $(CONFIG) modulator --corner tt --out build/make/modulator
+
+# supply current by block in the running loop, and the reference current
+# of a held and a toggling DAC, at the typical corner
+power: $(VENV)/done $(LAYOUT)
+	signoff sim runs/power.toml power_split vref --corner tt --samples 0 -j 2 --out build/make/power
 
 # behavioural model from the block runs at the slow corner, both temperatures
 model-sndr: $(VENV)/done $(LAYOUT)
