@@ -117,6 +117,18 @@ items of `signoff/pending`. The other targets are listed below.
 | `records`        | the datasheet's records from a whole sign-off run (`RUN="..."` names it) |
 | `datasheet`      | `doc/characteristics.rst` and the plots in `doc/plots/` from `doc/records/` |
 
+Every target runs `signoff` with the project's Python environment,
+`build/venv`, first on PATH, because the model bench and the modulator
+bench's script import numpy and scipy from it. To run signoff by hand, build
+that environment once and put it first on PATH in the same way, for example
+
+```
+make build/venv/done
+PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/duiquant.toml model --corner ss
+```
+
+Without it the model bench stops with "No module named 'scipy'".
+
 The project needs the following tools of the machine, which it does not build:
 `signoff` (the sign-off command, which runs the benches at every corner and
 holds each figure to the specification's limits), ngspice, Magic, netgen,
