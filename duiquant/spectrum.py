@@ -23,16 +23,25 @@ amplitude 1 is full scale, 0 dBFS. The rules below fix every figure.
   the noise bins, or inside the lobe that it overlaps.
 - Noise bins: the in-band bins outside the DC, signal and resolved harmonic
   lobes. At least 8 are needed.
-- Floor under a lobe: each bin of the DC, signal and harmonic lobes is given
-  the mean of the 8 nearest noise bins, because the floor there cannot be read.
+- Floor under a lobe: the DC, signal and each resolved harmonic lobe is given
+  one floor a bin, the median of the 32 noise bins nearest to the lobe (all
+  of them where the band holds fewer), divided by the expected median of as
+  many unit exponential variates, because the power of a noise bin is
+  exponentially distributed about its mean. A spur beside a lobe takes a few
+  of those bins and barely moves their median, so it is counted once, among
+  the noise bins. The window correlates neighbouring bins, so the floor reads
+  about 3 % high from 32 bins and 7 % from 11.
 - Band: a bin counts by the share of its width, (k - 1/2) to (k + 1/2) bins,
   that lies inside 0 to the band edge, so bin 0 counts half.
 - Figures: in-band noise is the weighted sum of the bin powers over the band
   with the floor in place of every lobe. A harmonic is the weighted power of
-  its lobe above the floor. Distortion is the sum of the resolved harmonics,
-  taken as zero if it falls below. SNDR is the signal over noise and
-  distortion, SNR the signal over noise. A harmonic under the floor reads a
-  little negative and is given no level.
+  its lobe above the floor, negative where the lobe holds less than the floor.
+  Distortion is the sum of the resolved harmonics with their signs, so noise
+  and distortion together are exactly the weighted power of the band outside
+  the DC and signal lobes, with the floor in those two. SNDR is the signal
+  over noise and distortion, SNR the signal over noise. Where no harmonic
+  stands above the noise, SNDR can read a little above SNR. A harmonic, or a
+  distortion, that is not above the floor is given no level.
 - A tone half a bin off its bin leaks about -84 dBc into the band through
   the window's sidelobes, so only a coherent record reads an SNR above about
   75 dB.
@@ -47,7 +56,8 @@ from scipy.signal.windows import blackmanharris
 
 LOBE = 4
 DC_LOBE = 3
-FLOOR_BINS = 2 * LOBE
+FLOOR_BINS = 32
+MIN_NOISE_BINS = 8
 HARMONICS = 9
 FULL_SCALE_POWER = 0.5
 
@@ -81,7 +91,7 @@ class Spectrum:
 
     @property
     def distortion_power(self):
-        return max(float(sum(harmonic.power for harmonic in self.harmonics)), 0.0)
+        return float(sum(harmonic.power for harmonic in self.harmonics))
 
     @property
     def signal_dbfs(self):
@@ -101,7 +111,7 @@ class Spectrum:
 
     @property
     def thd_db(self):
-        """Distortion against the signal, None when no resolved harmonic stands above the floor."""
+        """Distortion against the signal, None when the distortion is not above the floor."""
         if self.distortion_power <= 0:
             return None
         return decibels(self.distortion_power / self.signal_power)
@@ -200,6 +210,20 @@ def band_weights(bins, band_bins):
     return np.clip(high - low, 0.0, 1.0)
 
 
+def median_share(count):
+    """Expected median of count unit exponential variates, the power of a noise bin over its mean."""
+    harmonic_numbers = np.concatenate(([0.0], np.cumsum(1 / np.arange(1, count + 1))))
+    middle = {(count + 1) // 2, count // 2 + 1}
+    return float(np.mean([harmonic_numbers[count] - harmonic_numbers[count - rank] for rank in middle]))
+
+
+def lobe_floor(power, noise_bins, low, high):
+    """Mean noise power of a bin under the lobe low to high, from the median of the nearest noise bins."""
+    distance = np.maximum(low - noise_bins, noise_bins - high)
+    nearest = noise_bins[np.argsort(distance, kind="stable")[:FLOOR_BINS]]
+    return float(np.median(power[nearest])) / median_share(len(nearest))
+
+
 # ---------------------------------------------------------------------------
 # Figures
 # ---------------------------------------------------------------------------
@@ -255,14 +279,14 @@ def measure(record, rate, band, frequency=None, harmonics=HARMONICS):
         resolved.append((order, harmonic_frequency, center, low, high))
 
     noise_bins = np.flatnonzero(~hidden)
-    if len(noise_bins) < FLOOR_BINS:
-        raise SpectrumError(f"the band holds {len(noise_bins)} noise bins outside the lobes, fewer than {FLOOR_BINS}")
+    if len(noise_bins) < MIN_NOISE_BINS:
+        raise SpectrumError(f"the band holds {len(noise_bins)} noise bins outside the lobes, fewer than {MIN_NOISE_BINS}")
 
     # floor under the lobes
     floor = power[:last + 1].copy()
-    for index in np.flatnonzero(hidden):
-        nearest = noise_bins[np.argsort(np.abs(noise_bins - index), kind="stable")[:FLOOR_BINS]]
-        floor[index] = np.mean(power[nearest])
+    lobes = [(0, DC_LOBE), (signal_bin - LOBE, signal_bin + LOBE)] + [(low, high) for *_, low, high in resolved]
+    for low, high in lobes:
+        floor[low:high + 1] = lobe_floor(power, noise_bins, low, high)
     noise_power = float(np.sum(weights * floor))
 
     found = []
@@ -271,7 +295,7 @@ def measure(record, rate, band, frequency=None, harmonics=HARMONICS):
         excess = float(np.sum(weights[span] * (power[span] - floor[span])))
         found.append(Harmonic(order, harmonic_frequency, center, excess))
 
-    if signal_power <= 0 or noise_power <= 0:
+    if signal_power <= 0 or noise_power <= 0 or noise_power + sum(harmonic.power for harmonic in found) <= 0:
         raise SpectrumError("the record has no signal or no noise in the band")
     return Spectrum(points, rate, band, frequency, signal_bin, signal_power, noise_power,
                     len(noise_bins), found, unresolved)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from duiquant import spectrum
-from duiquant.spectrum import SpectrumError
+from duiquant.spectrum import LOBE, SpectrumError
 from tests.cases.make_cases import ideal_loop
 
 RATE = 1.024e6
@@ -110,6 +110,66 @@ def test_harmonic_above_half_the_rate_folds_back():
     third = [harmonic for harmonic in result.harmonics if harmonic.order == 3]
     assert third and third[0].frequency == pytest.approx(RATE - 3 * fundamental)
     assert result.harmonic_dbc(3) == pytest.approx(-70, abs=0.5)
+
+
+# ---------------------------------------------------------------------------
+# Spurs beside a lobe
+# ---------------------------------------------------------------------------
+
+SEEDS = range(8)
+SIGNAL_BIN = round(TONE / SPACING)
+
+
+def spur(bin, level_dbc, amplitude=AMPLITUDE, phase=1.1):
+    return sine(bin * SPACING, amplitude * 10 ** (level_dbc / 20), phase)
+
+
+def true_sndr(*levels_dbc):
+    return -10 * np.log10(sum(10 ** (level / 10) for level in levels_dbc))
+
+
+def mean_sndr(records, frequency=TONE):
+    return np.mean([spectrum.measure(record, RATE, BAND, frequency).sndr_db for record in records])
+
+
+# A -85 dBc spur 3 or 4 bins past the signal lobe, over white noise 100 dB
+# under the signal, gives 84.86 dB. A floor averaged over the bins next to
+# the lobe takes in the spur a second time and reads 82.5 to 83.3 dB.
+@pytest.mark.parametrize("gap", [3, 4, -3, -4])
+def test_spur_beside_the_signal_lobe(gap):
+    edge = SIGNAL_BIN + LOBE if gap > 0 else SIGNAL_BIN - LOBE
+    records = [sine(TONE) + spur(edge + gap, -85) + white(100, BAND, seed) for seed in SEEDS]
+    assert true_sndr(-85, -100) == pytest.approx(84.86, abs=0.01)
+    assert mean_sndr(records) == pytest.approx(true_sndr(-85, -100), abs=0.3)
+
+
+# The second-harmonic lobe holds only noise, so the spur beside it must not
+# raise that lobe's floor above the power that the lobe holds.
+@pytest.mark.parametrize("gap", [3, -3])
+def test_spur_beside_an_empty_harmonic_lobe(gap):
+    second = 2 * SIGNAL_BIN
+    edge = second + LOBE if gap > 0 else second - LOBE
+    records = [sine(TONE) + spur(edge + gap, -85) + white(100, BAND, seed) for seed in SEEDS]
+    assert mean_sndr(records) == pytest.approx(true_sndr(-85, -100), abs=0.3)
+
+
+def test_spur_beside_a_third_harmonic():
+    third = 3 * SIGNAL_BIN
+    records = [sine(TONE) + spur(third, -80, phase=2.0) + spur(third + LOBE + 3, -85) + white(95, BAND, seed)
+               for seed in SEEDS]
+    results = [spectrum.measure(record, RATE, BAND, TONE) for record in records]
+    assert np.mean([result.sndr_db for result in results]) == pytest.approx(true_sndr(-80, -85, -95), abs=0.3)
+    assert np.mean([result.harmonic_dbc(3) for result in results]) == pytest.approx(-80, abs=0.3)
+
+
+# A -60 dBFS tone 40 dB over its noise, with a spur 40 dB under it, reads
+# 36.99 dB.
+@pytest.mark.parametrize("gap", [3, 4])
+def test_weak_tone_with_a_spur_past_its_lobe(gap):
+    amplitude = AMPLITUDE * 1e-3
+    records = [sine(TONE, amplitude) + spur(SIGNAL_BIN + LOBE + gap, -40, amplitude)
+               + white(40, BAND, seed, amplitude) for seed in SEEDS]
+    assert mean_sndr(records) == pytest.approx(true_sndr(-40, -40), abs=0.3)
 
 
 def test_ideal_loop_bitstream():
