@@ -51,8 +51,8 @@ SETTLE_PERIODS = 1024
 SINE_HZ = 1e3
 SINE_DBFS = -6.0
 SPECTRUM_POINTS = 65536
-SWEEP_DBFS = (-80, -70, -60, -50, -40, -30, -20, -12, -6, -3, -1)
-RANGE_FIT_DBFS = (-70, -30)
+SWEEP_DBFS = (-100, -95, -90, -85, -80, -70, -60, -50, -40, -30, -20, -12, -6, -3, -1)
+RANGE_GAP_DB = 10.0
 SEED = 1
 
 
@@ -407,17 +407,46 @@ def sweep(loop, levels=SWEEP_DBFS, points=SPECTRUM_POINTS, seed=SEED, retimed=Tr
             for column, level in enumerate(levels)}, bits[SETTLE_PERIODS:]
 
 
-def dynamic_range(results, fit=RANGE_FIT_DBFS):
-    """Full scale over the input at which SNDR reaches 0 dB, in dB.
+def dynamic_range(results, gap=RANGE_GAP_DB):
+    """Full scale over the input level at which SNDR reaches 0 dB, in dB.
 
-    SNDR follows the input level with unit slope while noise sets the floor,
-    so each level from fit[0] to fit[1] dBFS gives SNDR - level, and their mean
-    is the dynamic range.
+    results maps each input level in dBFS to its Spectrum. SNDR must change
+    sign exactly once along the sweep, from below 0 dB to 0 dB or above as
+    the level rises, and the crossing is interpolated in dB between the two
+    levels around it, which must lie no more than gap dB apart.
     """
-    levels = [level for level in results if fit[0] <= level <= fit[1]]
-    if len(levels) < 3:
-        raise ParameterError(f"the sweep holds {len(levels)} levels from {fit[0]} to {fit[1]} dBFS, fewer than 3")
-    return float(np.mean([results[level].sndr_db - level for level in levels]))
+    if not results:
+        raise ParameterError("the sweep holds no level")
+    points = []
+    for level, result in results.items():
+        sndr = getattr(result, "sndr_db", None)
+        try:
+            level, sndr = float(level), float(sndr)
+        except (TypeError, ValueError):
+            raise ParameterError(f"the sweep point at {level!r} dBFS holds no SNDR") from None
+        if not (math.isfinite(level) and math.isfinite(sndr)):
+            raise ParameterError(f"the sweep point at {level:g} dBFS reads {sndr:g} dB, not a finite level and SNDR")
+        points.append((level, sndr))
+    points.sort()
+    levels = [level for level, _ in points]
+    if len(set(levels)) < len(levels):
+        raise ParameterError("the sweep holds a level twice")
+
+    # sign changes along the sweep
+    crossings = [index for index in range(len(points) - 1)
+                 if (points[index][1] >= 0) != (points[index + 1][1] >= 0)]
+    if not crossings:
+        side = "above" if points[0][1] >= 0 else "below"
+        raise ParameterError(f"SNDR stays {side} 0 dB from {levels[0]:g} to {levels[-1]:g} dBFS, so it never reaches 0 dB")
+    if len(crossings) > 1:
+        places = ", ".join(f"{levels[index]:g} to {levels[index + 1]:g}" for index in crossings)
+        raise ParameterError(f"SNDR crosses 0 dB {len(crossings)} times, between {places} dBFS")
+    (low, below), (high, above) = points[crossings[0]], points[crossings[0] + 1]
+    if below >= 0:
+        raise ParameterError(f"SNDR falls through 0 dB between {low:g} and {high:g} dBFS as the level rises")
+    if high - low > gap:
+        raise ParameterError(f"the sweep points around 0 dB, {low:g} and {high:g} dBFS, lie more than {gap:g} dB apart")
+    return -(low + (high - low) * -below / (above - below))
 
 
 def dc_mean(loop, input_fs, seed=SEED):

@@ -131,15 +131,60 @@ def test_unretimed_without_spread_matches_retimed():
     assert np.mean(retimed == unretimed) > 0.999
 
 
-def test_dynamic_range_from_sweep():
-    class Result:
-        def __init__(self, sndr):
-            self.sndr_db = sndr
+class Point:
+    def __init__(self, sndr):
+        self.sndr_db = sndr
 
-    results = {level: Result(level + 85 + (0.4 if level % 20 else -0.4)) for level in (-80, -70, -60, -50, -40, -30, -6)}
-    assert model.dynamic_range(results) == pytest.approx(85, abs=0.2)
+
+def sweep_of(sndr_by_level):
+    return {level: Point(sndr) for level, sndr in sndr_by_level.items()}
+
+
+# Between -90 dBFS (-3 dB) and -85 dBFS (+2 dB) SNDR reaches 0 dB at -87 dBFS.
+KNOWN = {-100: -12.5, -95: -8.0, -90: -3.0, -85: 2.0, -80: 6.5, -70: 16.0, -60: 26.0, -6: 80.0, -1: 70.0}
+
+
+def test_dynamic_range_at_a_known_crossing():
+    assert model.dynamic_range(sweep_of(KNOWN)) == pytest.approx(87.0, abs=1e-9)
+    assert model.dynamic_range(sweep_of(dict(reversed(KNOWN.items())))) == pytest.approx(87.0, abs=1e-9)
+
+
+def test_dynamic_range_at_a_point_on_0_db():
+    assert model.dynamic_range(sweep_of({**KNOWN, -85: 0.0})) == pytest.approx(85.0, abs=1e-9)
+
+
+def test_overload_does_not_move_the_crossing():
+    assert model.dynamic_range(sweep_of({**KNOWN, -1: 12.0})) == pytest.approx(87.0, abs=1e-9)
+
+
+# Every point lies above 0 dB, so a crossing would be an extrapolation.
+def test_sweep_that_never_reaches_0_db_fails():
+    above = {level: level + 85 + (0.4 if level % 20 else -0.4) for level in (-80, -70, -60, -50, -40, -30, -6)}
+    with pytest.raises(ParameterError, match="stays above 0 dB"):
+        model.dynamic_range(sweep_of(above))
+    with pytest.raises(ParameterError, match="stays below 0 dB"):
+        model.dynamic_range(sweep_of({-100: -20.0, -95: -15.0, -90: -10.0}))
     with pytest.raises(ParameterError):
-        model.dynamic_range({-6: Result(80)})
+        model.dynamic_range({-6: Point(80)})
+
+
+@pytest.mark.parametrize("garbled, message", [
+    ({**KNOWN, -95: 1.0}, "3 times"),
+    ({**KNOWN, -80: -1.0}, "3 times"),
+    ({-100: 10.0, -90: 2.0, -80: -5.0}, "falls through"),
+    ({**KNOWN, -90: float("nan")}, "not a finite"),
+    ({**KNOWN, -85: None}, "no SNDR"),
+    ({level: sndr for level, sndr in KNOWN.items() if level not in (-90, -85, -80)}, "more than 10 dB apart"),
+    ({}, "no level"),
+])
+def test_garbled_sweep_fails(garbled, message):
+    with pytest.raises(ParameterError, match=message):
+        model.dynamic_range(sweep_of(garbled))
+
+
+def test_sweep_with_a_point_missing_its_result_fails():
+    with pytest.raises(ParameterError, match="no SNDR"):
+        model.dynamic_range({**sweep_of(KNOWN), -85: None})
 
 
 # ---------------------------------------------------------------------------
