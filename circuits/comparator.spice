@@ -8,15 +8,32 @@
 * Tail and input pair
 *-----------------------------------------------------------------------
 
-xtail  tail  clk  vss   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  nf=2
-+      ad=0.58  as=0.58  pd=5.16   ps=5.16
+* Every 1 um finger of the tail and the pair is its own device, as drawn,
+* because the kit's mismatch model applies its narrow-width factor to the
+* instance's total width.
+xtail1  tail  clk  vss   vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  nf=1
++       ad=0.29  as=0.29  pd=2.58  ps=2.58
+xtail2  tail  clk  vss   vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  nf=1
++       ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * Four 1 um fingers a side for the ABBA split. W = 4 um keeps the 2 mV
 * decision near 2 ns with only 0.81 V of common mode, slow and cold.
-xinp   dip   inp  tail  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.3   nf=4
-+      ad=1.16  as=1.16  pd=10.32  ps=10.32
-xinn   din   inn  tail  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.3   nf=4
-+      ad=1.16  as=1.16  pd=10.32  ps=10.32
+xinp1   dip   inp  tail  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.3   nf=1
++       ad=0.29  as=0.29  pd=2.58  ps=2.58
+xinp2   dip   inp  tail  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.3   nf=1
++       ad=0.29  as=0.29  pd=2.58  ps=2.58
+xinp3   dip   inp  tail  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.3   nf=1
++       ad=0.29  as=0.29  pd=2.58  ps=2.58
+xinp4   dip   inp  tail  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.3   nf=1
++       ad=0.29  as=0.29  pd=2.58  ps=2.58
+xinn1   din   inn  tail  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.3   nf=1
++       ad=0.29  as=0.29  pd=2.58  ps=2.58
+xinn2   din   inn  tail  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.3   nf=1
++       ad=0.29  as=0.29  pd=2.58  ps=2.58
+xinn3   din   inn  tail  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.3   nf=1
++       ad=0.29  as=0.29  pd=2.58  ps=2.58
+xinn4   din   inn  tail  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.3   nf=1
++       ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 *-----------------------------------------------------------------------
 * Regeneration
