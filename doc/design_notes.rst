@@ -546,9 +546,32 @@ SNDR is read by ``duiquant.spectrum``, which states its window and bin rules
 in the module and serves the model and the transistor benches alike. The
 window is a periodic 4-term Blackman-Harris. A tone takes its nearest bin and
 4 bins each side, DC takes bins 0 to 3, harmonics are folded into the band and
-counted as distortion, and the floor under every lobe is the mean of the 8
-nearest noise bins. A 1 kHz tone at 1.024 MHz is coherent in any record of
-1024 times a power of two bits.
+counted as distortion with their signs, and the floor under each lobe is the
+median of the 32 nearest noise bins over the median of as many exponential
+variates. A 1 kHz tone at 1.024 MHz is coherent in any record of 1024 times a
+power of two bits.
+
+Until commit fb5fab9 the floor under each lobe was the mean of its 8 nearest
+noise bins, and a distortion below the floor was clipped at zero. A spur
+beside a lobe was then counted twice, once among the noise bins and once in
+the floor under the lobe, and the clip kept the copy. A sine with white noise
+and a -85 dBc spur 3 to 4 bins beside the signal lobe (true SNDR 84.86 dB,
+65536 points) read 82.5 to 83.3 dB, and the ideal loop at -60 dBFS read
+29.96 dB, where an idle tone beside the fourth-harmonic lobe raised that
+lobe's floor. A median of 32 bins hardly moves for a spur, and a harmonic
+that keeps its sign makes noise and distortion together exactly the band's
+power outside the DC and signal lobes. The same cases now read 84.84 to
+84.89 dB and 31.63 dB, and ``tests/test_spectrum.py`` holds spurs beside the
+signal lobe, beside a harmonic lobe and past the lobe of a weak tone, each
+within 0.3 dB of the true SNDR over eight seeds. A first version that counted
+a harmonic below the floor as noise at its own power read SNR 0.43 dB high
+on 8192-point noise records and failed the short-record test, so the sign
+is kept instead. Where no harmonic stands above the noise, SNDR can
+therefore read a little above SNR (31.63 against 31.47 dB at -60 dBFS).
+
+The SNDR column below was read again with the present rule, and the 65536
+point figure is unchanged. The earlier rule gave 81.5 +- 1.0 dB at 8192 bits
+and 81.9 +- 0.6 dB at 16384 bits.
 
 The record lengths that were weighed for the sine bench are listed below.
 The SNDR column is the mean and standard deviation over 40 record positions
@@ -560,8 +583,8 @@ section 7.4.
 Bits   1 kHz bin  Noise bins   Harmonics read   SNDR (dB)       CPU at tt
 =====  =========  ===========  ===============  ==============  ===============
 4096   4          refused      none             none            about 45 min
-8192   8          11           3rd              81.5 +- 1.0     88 min
-16384  16         29           2nd to 4th       81.9 +- 0.6     about 175 min
+8192   8          11           3rd              81.9 +- 1.3     88 min
+16384  16         29           2nd to 4th       82.3 +- 0.6     about 175 min
 65536  64         221          2nd to 4th       82.6 +- 0.1     model only
 =====  =========  ===========  ===============  ==============  ===============
 
@@ -575,10 +598,10 @@ Bits   1 kHz bin  Noise bins   Harmonics read   SNDR (dB)       CPU at tt
 
 The sine bench takes 8192 bits. At 4096 bits the 1 kHz lobe (bins 0 to 8)
 lies over the DC lobe, so the code refuses the record. 8192 bits read the
-SNDR to about 1 dB, which separates a sound run from one broken by its
+SNDR to about 1.3 dB, which separates a sound run from one broken by its
 numerics (44 dB in the design review, 78.4 dB at reltol 3e-4) and shows a
-loss of a few dB against the ideal loop. 16384 bits would double the run for
-0.4 dB less scatter. At 8192 bits the second and fourth harmonics touch the
+loss of a few dB against the ideal loop. 16384 bits would double the run to halve
+the scatter. At 8192 bits the second and fourth harmonics touch the
 signal and third-harmonic lobes, so they stay among the noise bins and count
 in SNDR without a figure of their own.
 
@@ -594,7 +617,11 @@ the schematic quantizer, before the core was drawn. ``make modulator-sine`` make
 committed setting. The record is the last 8192 of 8251 bits and starts at
 70 us. The results of both runs
 are listed below, with an ideal loop with NTF (1 - 1/z)^2 on the same 8192
-clock instants for comparison.
+clock instants for comparison. Every figure of this section was read with
+the spectral rule of its day, before commit fb5fab9. The transistor records
+were not kept, and the ideal loop's column reads 81.5 dB SNDR, 85.0 dB SNR,
+-91.0 dBFS of noise and a third harmonic of -84.1 dBc under the present
+rule (section 7.3).
 
 =====================  ==================  ==================  ==============
 Figure                 reltol 1e-4         reltol 3e-4         Ideal loop
