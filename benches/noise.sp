@@ -86,29 +86,36 @@ let in_uvrms = 1e6*inoise_total
 echo "in_uvrms = $&in_uvrms"
 
 * ota1 contributors, integrated 1 Hz to 4 kHz and referred to the
-* integrator input. ngspice ends a variable name at a dot, so each
+* integrator input. ngspice reads a dot as part of a variable name, so each
 * foreach word carries the whole tail of the vector name.
 let ota1_sq = 0
-foreach dev xm1p.msky130_fd_pr__pfet_01v8_lvt xm1n.msky130_fd_pr__pfet_01v8_lvt xm3pa.msky130_fd_pr__nfet_01v8 xm3pb.msky130_fd_pr__nfet_01v8 xm3na.msky130_fd_pr__nfet_01v8 xm3nb.msky130_fd_pr__nfet_01v8 xmtail.msky130_fd_pr__pfet_01v8_lvt xmbias.msky130_fd_pr__pfet_01v8_lvt
+foreach dev xm1p.msky130_fd_pr__pfet_01v8_lvt xm1n.msky130_fd_pr__pfet_01v8_lvt xmbias.msky130_fd_pr__pfet_01v8_lvt xmfix.msky130_fd_pr__pfet_01v8_lvt xmref.msky130_fd_pr__pfet_01v8_lvt xmfa.msky130_fd_pr__nfet_01v8 xmfb.msky130_fd_pr__nfet_01v8 xmsp.msky130_fd_pr__nfet_01v8
   let contrib = 1e6*inoise_total.m.xint1.xota.$dev
   let ota1_sq = ota1_sq + contrib^2
   echo "contributor $dev $&contrib"
 end
-foreach dev xmfix.msky130_fd_pr__pfet_01v8_lvt xmbn.msky130_fd_pr__pfet_01v8_lvt xmrep.msky130_fd_pr__pfet_01v8_lvt xmfa.msky130_fd_pr__nfet_01v8 xmfb.msky130_fd_pr__nfet_01v8 xmrn.msky130_fd_pr__nfet_01v8 xmbnd.msky130_fd_pr__nfet_01v8 xmcta.msky130_fd_pr__nfet_01v8
+foreach dev xmsn.msky130_fd_pr__nfet_01v8 xmx.msky130_fd_pr__nfet_01v8 xmc.msky130_fd_pr__nfet_01v8 xmyd.msky130_fd_pr__pfet_01v8_lvt xmtail.msky130_fd_pr__pfet_01v8_lvt xm7p.msky130_fd_pr__nfet_01v8 xm7n.msky130_fd_pr__nfet_01v8 xm8p.msky130_fd_pr__pfet_01v8_lvt
   let contrib = 1e6*inoise_total.m.xint1.xota.$dev
   let ota1_sq = ota1_sq + contrib^2
   echo "contributor $dev $&contrib"
 end
-foreach dev xmctb.msky130_fd_pr__nfet_01v8 xm5a.msky130_fd_pr__nfet_01v8_lvt xm6a.msky130_fd_pr__nfet_01v8_lvt xm5b.msky130_fd_pr__nfet_01v8_lvt xm6b.msky130_fd_pr__nfet_01v8_lvt xmsd.msky130_fd_pr__pfet_01v8_lvt xmyd.msky130_fd_pr__pfet_01v8_lvt xm7p.msky130_fd_pr__nfet_01v8
+foreach dev xm8n.msky130_fd_pr__pfet_01v8_lvt xm9a.msky130_fd_pr__nfet_01v8_lvt xm9b.msky130_fd_pr__nfet_01v8_lvt xmt2.msky130_fd_pr__nfet_01v8 xmda.msky130_fd_pr__pfet_01v8_lvt xmdb.msky130_fd_pr__pfet_01v8_lvt
   let contrib = 1e6*inoise_total.m.xint1.xota.$dev
   let ota1_sq = ota1_sq + contrib^2
   echo "contributor $dev $&contrib"
 end
-foreach dev xm7n.msky130_fd_pr__nfet_01v8 xm8p.msky130_fd_pr__pfet_01v8_lvt xm8n.msky130_fd_pr__pfet_01v8_lvt xm9a.msky130_fd_pr__nfet_01v8_lvt xm9b.msky130_fd_pr__nfet_01v8_lvt xmt2.msky130_fd_pr__nfet_01v8 xmda.msky130_fd_pr__pfet_01v8_lvt xmdb.msky130_fd_pr__pfet_01v8_lvt
-  let contrib = 1e6*inoise_total.m.xint1.xota.$dev
-  let ota1_sq = ota1_sq + contrib^2
-  echo "contributor $dev $&contrib"
+
+* first-stage loads, one instance a finger, each printed as a whole
+foreach load xm3na xm3nb xm3pa xm3pb
+  let load_sq = 0
+  foreach finger 1.msky130_fd_pr__nfet_01v8 2.msky130_fd_pr__nfet_01v8 3.msky130_fd_pr__nfet_01v8 4.msky130_fd_pr__nfet_01v8 5.msky130_fd_pr__nfet_01v8 6.msky130_fd_pr__nfet_01v8 7.msky130_fd_pr__nfet_01v8 8.msky130_fd_pr__nfet_01v8 9.msky130_fd_pr__nfet_01v8 10.msky130_fd_pr__nfet_01v8 11.msky130_fd_pr__nfet_01v8 12.msky130_fd_pr__nfet_01v8
+    let load_sq = load_sq + (1e6*inoise_total.m.xint1.xota.$load$finger)^2
+  end
+  let contrib = sqrt(load_sq)
+  let ota1_sq = ota1_sq + load_sq
+  echo "contributor $load $&contrib"
 end
+
 foreach res xrzp.x0.rbody xrzp.x0.rhead xrzn.x0.rbody xrzn.x0.rhead xrsp1.x0.rbody xrsp1.x0.rhead xrsp2.x0.rbody xrsp2.x0.rhead xrsp3.x0.rbody xrsp3.x0.rhead
   let contrib = 1e6*inoise_total_r.xint1.xota.$res
   let ota1_sq = ota1_sq + contrib^2

@@ -59,7 +59,9 @@ cw_rdn3   rdn3   vss  2f
 xrc      vss inp inn dp dn vgp vgn outp outn                integrator1_rc
 xota     vdd vss ibias vcmo vgp vgn outp outn cmfb1 cmfb1 cmfb2 cmfb2  ota1
 
-cw_vgp   vgp    vss  10f
-cw_vgn   vgn    vss  10f
+cw_vgp    vgp    vss  10f
+cw_vgn    vgn    vss  10f
+cw_cmfb1  cmfb1  vss  2f
+cw_cmfb2  cmfb2  vss  2f
 
 .ends integrator1

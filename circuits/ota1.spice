@@ -9,15 +9,13 @@
 * Bias mirror
 *-----------------------------------------------------------------------
 
-* unit finger w=4 l=2 at 0.25 uA
-xmbias   ibias  ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=32  l=2  nf=8
-+        ad=9.28  as=9.28  pd=68.64  ps=68.64
-xmfix    vfix   ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=12  l=2  nf=3
-+        ad=3.48  as=3.48  pd=25.74  ps=25.74
-xmbn     vbn    ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8   l=2  nf=2
-+        ad=2.32  as=2.32  pd=17.16  ps=17.16
-xmrep    vrep   ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=16  l=2  nf=4
-+        ad=4.64  as=4.64  pd=34.32  ps=34.32
+* unit finger w=4 l=2 at 36 nA
+xmbias   ibias  ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=28  l=2  nf=7
++        ad=8.12  as=8.12  pd=60.06  ps=60.06
+xmfix    vfix   ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=28  l=2  nf=7
++        ad=8.12  as=8.12  pd=60.06  ps=60.06
+xmref    csense ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=44  l=2  nf=11
++        ad=12.76 as=12.76 pd=94.38  ps=94.38
 
 *-----------------------------------------------------------------------
 * Input pair
@@ -34,77 +32,155 @@ xm1n     n1n    inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=96  l=2  nf=1
 * First-stage loads
 *-----------------------------------------------------------------------
 
-* Each load is eight stacked units of w=1, l=2x20 on a fixed bias. The
-* input-referred flicker of a load falls with the square of its length,
-* and 20 um is the longest the model covers. Eight units rather than four
-* keep the upper device saturated with n1 at the output's VGS, ff and hot.
-xm3pa    n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=8   l=20  nf=8
-+        ad=2.32  as=2.32  pd=20.64  ps=20.64
-xm3pb    m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=8   l=20  nf=8
-+        ad=2.32  as=2.32  pd=20.64  ps=20.64
-xm3na    n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=8   l=20  nf=8
-+        ad=2.32  as=2.32  pd=20.64  ps=20.64
-xm3nb    m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=8   l=20  nf=8
-+        ad=2.32  as=2.32  pd=20.64  ps=20.64
+* Each load is twelve stacked units of w=1, l=2x20 on a fixed bias, one
+* instance a finger. The input-referred flicker of a load falls with the
+* square of its length, and 20 um is the longest the model covers. Twelve
+* units keep the upper device saturated, ff and hot, with n1 at the VGS
+* of an output stage in weak inversion.
+xm3pa1   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pa2   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pa3   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pa4   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pa5   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pa6   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pa7   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pa8   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pa9   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pa10  n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pa11  n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pa12  n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pb1   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pb2   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pb3   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pb4   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pb5   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pb6   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pb7   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pb8   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pb9   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pb10  m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pb11  m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3pb12  m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3na1   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3na2   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3na3   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3na4   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3na5   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3na6   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3na7   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3na8   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3na9   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3na10  n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3na11  n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3na12  n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3nb1   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3nb2   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3nb3   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3nb4   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3nb5   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3nb6   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3nb7   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3nb8   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3nb9   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3nb10  m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3nb11  m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm3nb12  m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* reference, two units at 0.75 uA
-xmfa     vfix   vfix   mf     vss   sky130_fd_pr__nfet_01v8      w=2   l=20  nf=2
-+        ad=0.58  as=0.58  pd=5.16   ps=5.16
-xmfb     mf     vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=2   l=20  nf=2
-+        ad=0.58  as=0.58  pd=5.16   ps=5.16
+* reference, one unit at 0.3 uA
+xmfa     vfix   vfix   mf     vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmfb     mf     vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 *-----------------------------------------------------------------------
 * First-stage common-mode loop
 *-----------------------------------------------------------------------
 
-* The loop sets the whole tail current, so its noise reaches both sides
-* alike. The loads and the sense-pair tails both come from ibias units,
-* which keeps the correction small and n1 within about 10 mV of vrep.
+* The loop sets the whole tail so that the two output devices together
+* draw a fixed current. A loop that held the first stage's mean voltage
+* would let that current rise as the outputs swing, because both devices
+* are near-exponential. Its noise reaches both sides alike.
 
-* replica, one output finger at its own current
-xmrn     vrep   vrep   vss    vss   sky130_fd_pr__nfet_01v8      w=2   l=1  nf=1
+* one output finger a side, summed at csense against xmref
+xmsp     csense n1p    vss    vss   sky130_fd_pr__nfet_01v8      w=2   l=1  nf=1
++        ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmsn     csense n1n    vss    vss   sky130_fd_pr__nfet_01v8      w=2   l=1  nf=1
 +        ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* pair tails at 0.75 uA; l=4 because they run with 0.2 V across
-xmbnd    vbn    vbn    vss    vss   sky130_fd_pr__nfet_01v8      w=2   l=4  nf=1
+* the rest of xmref, about 0.25 uA, sets the tail's diode at 0.43 uA
+xmx      csense csense vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=1  nf=2
++        ad=1.16  as=1.16  pd=9.16   ps=9.16
+xmc      cmfb1_out csense vss vss   sky130_fd_pr__nfet_01v8      w=6   l=1  nf=3
++        ad=1.74  as=1.74  pd=13.74  ps=13.74
+xmyd     cmfb1_out cmfb1_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2   l=1  nf=1
 +        ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmcta    cta    vbn    vss    vss   sky130_fd_pr__nfet_01v8      w=3   l=4  nf=1
-+        ad=0.87  as=0.87  pd=6.58   ps=6.58
-xmctb    ctb    vbn    vss    vss   sky130_fd_pr__nfet_01v8      w=3   l=4  nf=1
-+        ad=0.87  as=0.87  pd=6.58   ps=6.58
 
-* difference-difference pair, n1p and n1n against vrep
-xm5a     sense  n1p    cta    vss   sky130_fd_pr__nfet_01v8_lvt  w=4   l=1  nf=1
-+        ad=1.16  as=1.16  pd=8.58   ps=8.58
-xm6a     cmfb1_out vrep cta   vss   sky130_fd_pr__nfet_01v8_lvt  w=4   l=1  nf=1
-+        ad=1.16  as=1.16  pd=8.58   ps=8.58
-xm5b     sense  n1n    ctb    vss   sky130_fd_pr__nfet_01v8_lvt  w=4   l=1  nf=1
-+        ad=1.16  as=1.16  pd=8.58   ps=8.58
-xm6b     cmfb1_out vrep ctb   vss   sky130_fd_pr__nfet_01v8_lvt  w=4   l=1  nf=1
-+        ad=1.16  as=1.16  pd=8.58   ps=8.58
-
-xmsd     sense  sense  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=8   l=2  nf=1
-+        ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmyd     cmfb1_out cmfb1_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8   l=2  nf=1
-+        ad=2.32  as=2.32  pd=16.58  ps=16.58
-
-* tail, eight times the diode, weak inversion for headroom
-xmtail   tail   cmfb1_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=64  l=2  nf=8
-+        ad=18.56 as=18.56 pd=132.64 ps=132.64
+* tail, sixteen times the diode, weak inversion for headroom
+xmtail   tail   cmfb1_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=32  l=1  nf=16
++        ad=9.28  as=9.28  pd=73.28  ps=73.28
 
 *-----------------------------------------------------------------------
 * Output stage
 *-----------------------------------------------------------------------
 
-* three fingers at 1 uA each
-xm7p     outp   n1p    vss    vss   sky130_fd_pr__nfet_01v8      w=6   l=1  nf=3
-+        ad=1.74  as=1.74  pd=13.74  ps=13.74
-xm7n     outn   n1n    vss    vss   sky130_fd_pr__nfet_01v8      w=6   l=1  nf=3
-+        ad=1.74  as=1.74  pd=13.74  ps=13.74
-xm8p     outp   cmfb2_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=9   l=1  nf=6
-+        ad=2.61  as=2.61  pd=21.48  ps=21.48
-xm8n     outn   cmfb2_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=9   l=1  nf=6
-+        ad=2.61  as=2.61  pd=21.48  ps=21.48
+* twenty-eight fingers a side at 0.13 uA each, many and small so that
+* the sense fingers draw little
+xm7p     outp   n1p    vss    vss   sky130_fd_pr__nfet_01v8      w=56  l=1  nf=28
++        ad=16.24 as=16.24 pd=128.24 ps=128.24
+xm7n     outn   n1n    vss    vss   sky130_fd_pr__nfet_01v8      w=56  l=1  nf=28
++        ad=16.24 as=16.24 pd=128.24 ps=128.24
+xm8p     outp   cmfb2_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=25.5 l=1  nf=17
++        ad=7.395 as=7.395 pd=60.86  ps=60.86
+xm8n     outn   cmfb2_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=25.5 l=1  nf=17
++        ad=7.395 as=7.395 pd=60.86  ps=60.86
 
 * Miller capacitor 1.3 pF with a 25 kOhm zero resistor, above 1/gm of
 * the output device at every corner, which keeps the zero in the left
@@ -134,10 +210,11 @@ xm9a     dump   vsc    ct2    vss   sky130_fd_pr__nfet_01v8_lvt  w=2   l=3  nf=1
 +        ad=0.58  as=0.58  pd=4.58   ps=4.58
 xm9b     cmfb2_out vcmo ct2   vss   sky130_fd_pr__nfet_01v8_lvt  w=2   l=3  nf=1
 +        ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmt2     ct2    vrep   vss    vss   sky130_fd_pr__nfet_01v8      w=2   l=1  nf=1
-+        ad=0.58  as=0.58  pd=4.58   ps=4.58
+* pair tail from the sense node
+xmt2     ct2    csense vss    vss   sky130_fd_pr__nfet_01v8      w=6   l=1  nf=3
++        ad=1.74  as=1.74  pd=13.74  ps=13.74
 
-* one output finger each, so 0.5 uA here sets 3 uA in the output
+* one output finger each, 0.2 uA against 3.7 uA in the output
 xmda     dump   dump   vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=1  nf=1
 +        ad=0.435 as=0.435 pd=3.58   ps=3.58
 xmdb     cmfb2_out cmfb2_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1
@@ -150,12 +227,8 @@ xmdb     cmfb2_out cmfb2_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1
 cw_tail       tail       vss  2f
 cw_n1p        n1p        vss  2f
 cw_n1n        n1n        vss  2f
-cw_cta        cta        vss  2f
-cw_ctb        ctb        vss  2f
 cw_vfix       vfix       vss  2f
-cw_vrep       vrep       vss  2f
-cw_vbn        vbn        vss  2f
-cw_sense      sense      vss  2f
+cw_csense     csense     vss  2f
 cw_cmfb1_out  cmfb1_out  vss  2f
 cw_cmfb1_in   cmfb1_in   vss  2f
 cw_zp         zp         vss  2f
