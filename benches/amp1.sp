@@ -110,8 +110,8 @@ let tail_vdsat       = abs(@m.xota1.xmtail.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let tail_headroom_mv = 1000*(tail_vsd - tail_vdsat)
 let ota1_ua          = -1e6*i(vdd1)
 let out_cm           = (v(x1p) + v(x1n))/2
-* ota1 has no replica, so n1_offset_mv is the first stage's differential
-* output, the offset of the output stage
+* n1_offset_mv is the first stage's differential output, the output
+* stage's own offset
 let n1_offset_mv     = 1000*(v(xota1.n1p) - v(xota1.n1n))
 let output_ua        = 1e6*@m.xota1.xm7p.msky130_fd_pr__nfet_01v8[id]
 let pair_vov_mv      = 1000*(v(xota1.tail) - v(vgp) - abs(@m.xota1.xm1p.msky130_fd_pr__pfet_01v8_lvt[vth]))
