@@ -69,7 +69,7 @@ echo "start_v = $&start_end"
 * reference that never started. Such a reference fails the row rather
 * than voiding the run, with the 60 us left after the ramp as a lower
 * bound on its settling time.
-if ib1_end lt 0.5 or ib2_end lt 0.25 or vcmo_end lt 0.4*v(vdd)[last]
+if ib1_end lt 0.5 or ib2_end lt 0.0625 or vcmo_end lt 0.4*v(vdd)[last]
   echo "The bias did not start"
   let settle = (time[last] - 100u)*1e6
   echo "settle_us = $&settle"

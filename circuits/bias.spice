@@ -52,11 +52,11 @@ xmkick   pbias  start  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=2   nf=1
 * Sink outputs
 *-----------------------------------------------------------------------
 
-* eight and four units of xmn1
+* eight units of xmn1 and one
 xmout1  ib1  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=32  l=4  nf=8
 +       ad=9.28 as=9.28 pd=68.64 ps=68.64
-xmout2  ib2  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=16  l=4  nf=4
-+       ad=4.64 as=4.64 pd=34.32 ps=34.32
+xmout2  ib2  nbias  vss  vss  sky130_fd_pr__nfet_01v8  w=4   l=4  nf=1
++       ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 *-----------------------------------------------------------------------
 * VCMO divider
