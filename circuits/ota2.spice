@@ -124,12 +124,15 @@ xm8p     outp   cmfb2_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=12  l=1  nf=8
 xm8n     outn   cmfb2_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=12  l=1  nf=8
 +        ad=3.48  as=3.48  pd=28.64  ps=28.64
 
-* Miller capacitor 1 pF with a 100 kOhm zero resistor, about twice 1/gm
-* of the output device, which keeps the zero in the left half-plane
+* Miller capacitor 0.5 pF, which keeps the gain-bandwidth near 3 MHz at
+* ss and -40 C on half the current. At 1.6 MHz the delay it adds to the
+* direct DAC path cost the model 3 dB of dynamic range. The 100 kOhm zero
+* resistor is about twice 1/gm of the output device, which keeps the zero
+* in the left half-plane.
 xrzp     n1p    zp     vss    sky130_fd_pr__res_high_po_0p35  l=98
 xrzn     n1n    zn     vss    sky130_fd_pr__res_high_po_0p35  l=98
-xccp     zp     outp          sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2
-xccn     zn     outn          sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2
+xccp     zp     outp          sky130_fd_pr__cap_mim_m3_1  w=15.7  l=15.7
+xccn     zn     outn          sky130_fd_pr__cap_mim_m3_1  w=15.7  l=15.7
 
 *-----------------------------------------------------------------------
 * Output common-mode loop
