@@ -85,6 +85,7 @@ xmfd     mf3    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=
 xmrn     vrep   vrep   vss    vss   sky130_fd_pr__nfet_01v8      w=2   l=1  nf=1
 +        ad=0.58  as=0.58  pd=4.58   ps=4.58
 
+* pair tails at 0.125 uA
 xmbnd    vbn    vbn    vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=4  nf=1
 +        ad=0.29  as=0.29  pd=2.58   ps=2.58
 xmcta    cta    vbn    vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=4  nf=1
@@ -127,8 +128,8 @@ xm8n     outn   cmfb2_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=12  l=1  nf=8
 * Miller capacitor 0.5 pF, which keeps the gain-bandwidth near 3 MHz at
 * ss and -40 C on half the current. At 1.6 MHz the delay it adds to the
 * direct DAC path cost the model 3 dB of dynamic range. The 100 kOhm zero
-* resistor is about twice 1/gm of the output device, which keeps the zero
-* in the left half-plane.
+* resistor is two to three times 1/gm of the output device, which keeps
+* the zero in the left half-plane.
 xrzp     n1p    zp     vss    sky130_fd_pr__res_high_po_0p35  l=98
 xrzn     n1n    zn     vss    sky130_fd_pr__res_high_po_0p35  l=98
 xccp     zp     outp          sky130_fd_pr__cap_mim_m3_1  w=15.7  l=15.7
