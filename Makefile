@@ -109,6 +109,9 @@ datasheet: $(VENV)/doc-done
 # Each block's shortest bench once at each crossing. The rows' own
 # temperature lists would override a crossing's temperature, so each run
 # sets it again. Runs are independent, so make -j 2 runs two at once.
+# signoff judges the tt-only power rows at the crossing too, and the
+# modulator at ff_low_hot draws more than power_low allows, so that run
+# ends with an error. make -k runs the rest.
 CROSSINGS := runs/crossings.toml
 
 crossing_temp_ss_low_cold := -40

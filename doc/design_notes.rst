@@ -265,27 +265,113 @@ low on the next two. The first edge follows the supply ramp with no earlier
 decision in the latch, so the model takes the outcome of the later edges,
 and the block runs fail if those two disagree (section 11.1).
 
+2.8 Amplifiers at lower power
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifiers were brought down to the power budget of section 12. Every
+current named here was read from the power_split bench, a transient of the
+whole circuit with each block on its own supply, and every margin from the
+amplifier benches at the corners and crossings of section 8.
+
+In ota1 a first version let one common-mode pair steer both the tail and
+the output sources' diode. With the tail path closed the output-source
+loop never reached 0 dB (-61 dB at DC and -4.8 dB at its peak near 3 MHz, tt
+and -40 C), because both paths had comparable bandwidth, so the second
+common-mode loop could not be read at all. The first-stage loop now holds
+the summed current of the two output devices, read by one output finger on
+each side, and the output loop is unchanged.
+
+A 6 um finger of xmfix against a diode of 4 um fingers gave 0.246 uA instead
+of 0.33 uA, because the two widths fall in different bins of the kit's
+model. The tail fell to 3.9 uA and the gain-bandwidth to 4.6 MHz at tt and
+-40 C. Every mirror now uses its diode's finger width.
+
+With the ib1 sink still at two units while ota1 was sized for one, ota1 drew
+30.7 uA at tt and -40 C. The sink is one unit.
+
+Thirty output fingers in weak inversion lowered n1 from 0.608 to 0.478 V at
+tt and 85 C. At ff and 85 C the upper device of each first-stage load went
+into triode (VDS 0.334 V against VDSAT 0.341 V) and the DC gain fell to
+62.3 dB. Output fingers of l = 2 um recovered only 13 mV. Twelve load units a
+side, against eight, give VDS 0.356 V against VDSAT 0.281 V and 68.0 dB, with
+no change of noise.
+
+With the sense mirror xmc to xmx at 3 to 1, the first-stage common-mode
+return ratio lay flat near 0 dB from 3 to 10 MHz, where the Miller effect
+fades above the output pole, so its crossing moved to 6.7 to 9.7 MHz with 67
+to 73 degrees of margin. At 3 to 2 the loop gain halves, and a single
+crossing at 1.0 to 1.8 MHz keeps at least 85.8 degrees.
+
+The output stage drew 9.52 uA in the first cut of this loop, then 7.70 uA,
+and 7.21 uA with 28 fingers a side, against a budget of 7.7 uA. The 3 to 2
+sense mirror brought it to 7.42 uA.
+
+In ota2 a pair-tail diode of one w = 2 um device against w = 1 um tails
+shifted the ratio through the kit's narrow-width term, so the first-stage
+loop held n1 13 mV below vrep. At tt and -40 C the output stage ran at
+0.72 uA a side and the output common mode at 0.924 V. Built of 1 um units
+the diode holds n1 within 3.3 mV of vrep, with 0.93 uA and 0.907 V.
+
+The halved output device has 1/gm of 54 kOhm at tt and -40 C and 73 kOhm at
+ss and -40 C, above the 49 kOhm zero resistor, so the zero moved into the
+right half-plane. The margin fell to 74.1 degrees at tt and -40 C and to
+63.6 degrees at ss_low_cold. The resistor is 100 kOhm now.
+
+With every reference branch at one unit ota2 drew 5.87 uA in the loop, over
+its 5.7 uA. The mirrors ran 5 to 8 % above their diode's current because of
+their larger VDS, and the four reference branches alone took 1.1 uA. The load
+and pair-tail references now run at half a unit through two units in series.
+Halving the replica too lowered vrep by 67 mV and left the pair tails
+0.106 V at ss and -40 C, so the replica stays at one unit.
+
+With a 1 pF Miller capacitor ota2's gain-bandwidth fell to 1.52 MHz at ss and
+-40 C, as planned, and the model's dynamic range (by the rule of that day)
+fell from 85.8 to 81.9 dB, under the stretch limit. The same model with the
+earlier amp2 parameters gave 84.3 dB and with the earlier Rd2 delay 84.4 dB,
+so the slower amplifier and the longer delay both cost it. A 0.5 pF
+capacitor gives 2.95 MHz at no extra current. The Rd2 delay grew 4.8 times,
+not 4, because of the wire loads at its 13 joints.
+
+The noise deck's contributor loop failed on ``$load$finger.msky...``,
+because ngspice reads a dot as part of a variable name. Each foreach word
+carries the whole model suffix.
+
+2.9 Measurement code
+~~~~~~~~~~~~~~~~~~~~
+
+signoff runs ngspice in its HSPICE compatibility mode. A plain ngspice run
+of the same deck drew other mismatch values (one quant_offset sample read
+1.19 mV instead of -4.75 mV), and a ``.spiceinit`` with ``set
+ngbehavior=hsa`` reproduces signoff exactly.
+
+The first redrawn overdrive plot gave each corner its own colour only, and
+ss stayed hidden under ss at -40 C, whose records are identical. Each later
+curve is now drawn finer than the one before.
+
 3. Noise of the first amplifier
 -------------------------------
 
 The input-referred noise of the first integrator is an estimate from .noise
 on the schematic, integrated from 1 Hz to 4 kHz. At ss and 85 C it is
-23.41 uVrms, of which the input and DAC resistors give 21.92 uVrms and ota1
-gives 8.17 uVrms (4.09 uV at its own input). The contributors of ota1 at that
+23.36 uVrms, of which the input and DAC resistors give 21.92 uVrms and ota1
+gives 8.04 uVrms (4.02 uV at its own input). The contributors of ota1 at that
 corner are listed below, referred to the integrator input, from ``signoff sim
-signoff/duiquant.toml noise --corner ss --at temp=85 --samples 0 -j 1`` on
-2026-12-22, with the wider first-stage loads of section 2.5.
+signoff/duiquant.toml amp1 amp2 noise --corner tt,ss,ff -j 1`` on commit
+7218966 (the circuits of section 12) on 2026-12-23. Before that change the
+total was 23.41 uVrms with 8.17 uVrms from ota1.
 
 ====================  ======================  ===================
 Device                Role                    Noise (uVrms each)
 ====================  ======================  ===================
 xm1p, xm1n            input pair              4.74
-xm3pa, xm3na          first-stage load, top   2.85
-xm3pb, xm3nb          first-stage load, foot  1.55
-xm7p, xm7n            output NMOS             0.61
-xm8p, xm8n            output PMOS             0.12
-all others            tail, CMFB, bias        under 0.002
+xm3pa, xm3na          first-stage load, top   2.69
+xm3pb, xm3nb          first-stage load, foot  1.60
+xm7p, xm7n            output NMOS             0.23
+xm8p, xm8n            output PMOS             0.08
+all others            tail, CMFB, bias        under 0.001
 ====================  ======================  ===================
+
+Each load is printed as the root sum of its twelve fingers.
 
 The tail and both CMFB loops carry only common-mode noise, which the
 differential output rejects.
@@ -308,30 +394,42 @@ spread.
 5. Known weak points
 --------------------
 
-The first amplifier keeps at least 7.6 dB of gain margin and 4.0 dB of
+The first amplifier keeps at least 8.4 dB of gain margin and 4.1 dB of
 gain-bandwidth margin at every corner, temperature and crossing (section
 8). Its bias still follows the constant-gm reference, whose current
 moves from -26 % at ss and -40 C to +31 % at ff and 85 C and also with the
-resistor corner, so its gain-bandwidth spans 4.8 to 8.3 MHz.
+resistor corner, so its gain-bandwidth spans 4.8 to 9.1 MHz.
 
-With ff transistors and high resistors at 85 C the noise is 24.11 uV, only
-0.89 uV inside the limit, and no CI corner covers that case (section
-10). The resistors give 22.67 uV of it.
+ota1's output stage runs in weak inversion, and its summed current is held
+by one sense finger a side against 28 output fingers, so mismatch of those
+fingers moves it. Over 16 samples at tt the output current of one side runs
+from 2.18 to 4.30 uA (sigma 0.61 uA), the differential phase margin from
+65.2 to 96.1 degrees and the output common mode by 31 mV a sigma
+(``signoff sim signoff/duiquant.toml amp1 --corner tt --samples 16 -j 2`` on
+commit 7218966). No mismatch run was made at ss, where the least nominal
+margin is 80.3 degrees, and the phase-margin rows are judged without
+mismatch.
+
+ota2's common-mode margin is 70.0 degrees at ff and 85 C, down from 82.0
+degrees before the current was halved (section 8).
+
+With ff transistors and high resistors at 85 C the noise is 24.02 uV, only
+0.98 uV inside the limit, and no CI corner covers that case (section 10).
+The resistors give most of it.
 
 At ss, 1.62 V and -40 C with the passives low, the first amplifier with its
 first-stage common-mode loop broken has right-half-plane poles. The margin
 that the bench prints there is read correctly, but on its own it does not
-prove stability, which rests on the closed-loop step of section 2.5.
+prove stability, which rests on the closed-loop step of section 2.5, run on
+the earlier first-stage loop.
 
-The typical bitstream-mean row rests on ota1's untrimmed offset, 0.233 %FS a
-sigma (section 9), so its four fixed samples can come within 0.3 %FS of the
-limit at three sigma. The latch flips that once added 0.5 %FS to a sample
-came from the numerics and are gone at the settings of section 7.
+The typical bitstream-mean row rests on ota1's untrimmed offset, 0.129 %FS
+a sigma with the resistors (section 9), so its four fixed samples come
+within 0.4 %FS of the limit at three sigma.
 
-The extracted comparator's offset sigma is about 1.4 times the schematic's
-(section 6), and its slowest decision at ss is 2.29 ns against 1.18 ns. The
-delayed clock still arrives 9.1 times that decision after CLK, the least
-margin of every corner and crossing.
+The delayed clock arrives 9.1 times the slowest 2 mV decision after CLK at
+ss, the least margin of every corner and crossing, with the extracted core's
+slowest decision at 2.29 ns.
 
 Every point of the amplifier benches' output sweep needs gmin stepping.
 The bench fails a sweep that lands on a false point, so such a point shows
@@ -361,8 +459,9 @@ rail in metal4 and drops at the axis.
 
 The quantizer's schematic no longer carries wire loads, because the
 extraction (capacitance only) supplies them, and LVS refuses ideal
-elements. Device sizes are unchanged. The comparator tail (w = 2 um,
-nf = 2) is drawn as two 1 um fingers mirrored about the axis.
+elements. Device sizes are unchanged. The comparator tail is drawn as two
+1 um fingers mirrored about the axis, and the schematic writes each of
+them, and each 1 um finger of the input pair, as its own device.
 
 The input pair is one row of ten fingers, 1 um by 0.3 um, at a 0.59 um
 pitch. The order is dummy, inp inp, inn inn, inn inn, inp inp, dummy
@@ -373,14 +472,18 @@ length beside the gate contacts.
 
 The drawn cell is listed below, from ``make layout-quant`` on 2026-12-22
 (``signoff extract signoff/quantizer.toml quantizer``, then ``signoff run
-signoff/quantizer.toml --only drc,lvs,pex``). Antenna rules were not run.
+signoff/quantizer.toml --only drc,lvs,pex``), and LVS again on commit
+c2b43f6 on 2026-12-23, after the schematic came to write each finger as a
+device. Antenna rules were not run.
 
 =============================  ==========================================
 Quantity                       Value
 =============================  ==========================================
 Size                           29.6 um x 23.2 um (area_um2 686.57)
 DRC                            no marker (kit's KLayout deck, Magic full)
-LVS                            56 devices and 7 ports match
+LVS                            63 devices and 7 ports match (56 while
+                               the schematic wrote the pair as one
+                               device a side)
 Extracted wiring               119.6 fF (wiring_fF), capacitance only
 Transistors after extraction   65 (input pair in eight fingers, two
                                dummies, tail in two fingers)
@@ -410,30 +513,49 @@ still holds within 13 ps, and the delayed clock still arrives at least
 9 times the slowest decision time after CLK. The quantizer draws 0.56 uA
 at tt, against 0.42 uA for the schematic.
 
-The trip point of ``quant_offset`` on the extracted core is listed below,
-from ``signoff sim signoff/duiquant.toml quant_offset --corner tt`` (the
-row's 16 mismatch samples, and again with ``--seed 2``) and ``--corner ss
---samples 0`` and ``--corner ff --samples 0`` (nominal), on 2026-12-22.
-The schematic sigmas come from the same tt commands with
-``--schematic``. No schematic quant_offset was run at ss or ff, and the
-schematic's nominal trip point there is the trip_mv of the quant_delay
-runs above.
+The kit's mismatch model applies its narrow-width factor to an instance's
+total width. Until commit c2b43f6 the schematic wrote each side of the
+comparator pair as one w = 4 nf = 4 device, which draws the mismatch of a
+4 um device, while the layout draws, and the extraction returns, four 1 um
+devices a side. The kit's formula gives a threshold sigma of 10.6 mV for a
+1 by 0.3 um finger and 4.0 mV for the w = 4 nf = 4 device, so the pair's
+expected offset sigma rose from 5.6 to 7.5 mV when the schematic came to
+write each finger as its own device. The earlier statement that the
+extracted offset was about 1.4 times the schematic's compared these unlike
+netlists, and the layout itself adds little.
 
-=======================  =========  =========
-Case                     Extracted  Schematic
-=======================  =========  =========
-tt, sigma of 16 samples  6.03 mV    3.61 mV
-tt, sigma, --seed 2      9.21 mV    6.80 mV
-ss, nominal              -0.009 mV  0.000 mV
-ff, nominal              +0.918 mV  0.000 mV
-=======================  =========  =========
+The trip point of ``quant_offset`` at tt is listed below, from ``signoff sim
+signoff/duiquant.toml quant_offset --corner tt --samples 32 -j 2`` on the
+extracted core and with ``--schematic`` on the schematic, each also with
+``--seed 2``, on commit c2b43f6 on 2026-12-23. The first 16 samples of the
+earlier schematic reproduce the 3.61 mV and those of the extracted core the
+6.03 mV of the CI runs.
 
-Sixteen samples leave the sigma uncertain by about 20 %. Over both draws
-(32 samples) it is 7.8 mV extracted and 5.5 mV on the schematic, with
-means of +2.8 mV and +0.3 mV. The nominal trip point of the extracted
-core lies within 1.4 mV at every corner. In the loop the quantizer's
-offset is shaped like its quantization error, and the offset row is
-reported only.
+=============================  ==========  ===================  ==============
+Case (tt, 32 samples a draw)   Extracted   Schematic, a device  Schematic, one
+                                           a finger             device a side
+=============================  ==========  ===================  ==============
+Sigma, seed 1                  8.27 mV     5.44 mV              4.76 mV
+Sigma, seed 2                  8.22 mV     6.62 mV              not run
+Sigma, both draws              8.32 mV     6.08 mV              not run
+Mean, both draws               +1.60 mV    -1.42 mV             +0.48 mV
+Largest, both draws            +24.24 mV   -18.70 mV            +11.13 mV
+=============================  ==========  ===================  ==============
+
+The schematic still reads lower than the extracted core over these draws,
+and the draws are the reason. In every run the offset follows the pair's
+threshold difference with a slope of 0.88 to 0.99, and over 200 seeds that
+difference has a sigma of 7.35 mV on the schematic and 7.41 mV extracted,
+while the 32-sample sets happened to draw 5.13 and 6.65 mV on the schematic
+against 7.76 and 8.03 mV extracted. About 7.7 mV (schematic) and 8.1 mV
+(extracted) are therefore expected. Thirty-two samples leave the sigma
+uncertain by about 13 %. In the loop the quantizer's offset is shaped like
+its quantization error, and the offset row is reported only.
+
+The nominal trip point of the extracted core, from ``signoff sim
+signoff/duiquant.toml quant_offset --corner ss --samples 0`` and ``--corner
+ff --samples 0`` on 2026-12-22, is -0.009 mV at ss and +0.918 mV at ff, and
+the schematic's nominal trip point is 0.000 mV at every corner.
 
 The planted layout fault (tests/faults/latch_clock_undelayed.patch) lands
 the latch's metal4 clock strap on the clk_buf riser. ``signoff run
@@ -688,42 +810,38 @@ to 6.1 ps over 8192 periods, against 3 ps on its own bench at tt.
 8. Amplifier margins
 --------------------
 
-The aim is 3 dB over every amplifier row at every corner, temperature and
-crossing, that is a DC gain of at least 63 dB and a gain-bandwidth of at
-least 4.24 MHz for ota1, with the phase margins well above their limits.
-The figures at the locked corners below are from ``signoff sim
-signoff/duiquant.toml amp1 amp2 --corner tt,ss,ff -j 2``, and those at the
-crossings from ``crossing/amp1@CROSSING`` and ``crossing/amp2@CROSSING``.
+The aim is at least 3 dB over the DC gain row (63 dB), a gain-bandwidth of at
+least 4.0 MHz for ota1, and at least 10 degrees over every phase-margin row,
+at every corner, temperature and crossing. The figures at the locked corners
+below are from ``signoff sim signoff/duiquant.toml amp1 amp2 noise --corner
+tt,ss,ff -j 1`` and those at the crossings from ``make -k -j 4 crossings``
+(``crossing/amp1@CROSSING`` and ``crossing/amp2@CROSSING``), all on commit
+7218966, the circuits of section 12, on 2026-12-23.
 
 ===========  =====  =========  ========  ========  ========  ========  ========
 Corner       Temp   amp1 gain  amp1 GBW  amp1 PM   amp1 CM   amp2 PM   amp2 CM
              (C)    (dB)       (MHz)     (deg)     PM (deg)  (deg)     PM (deg)
 ===========  =====  =========  ========  ========  ========  ========  ========
 Limit               60         3         50        45        45        45
-tt           -40    68.6       6.15      90.6      95.9      108.0     92.3
-tt           85     69.4       6.52      94.6      93.2      113.9     87.6
-ss           -40    67.6       4.77      88.1      96.9      105.1     93.8
-ss           85     69.3       5.23      96.2      95.8      114.9     91.3
-ff           -40    69.4       8.07      90.1      92.6      108.0     87.4
-ff           85     69.0       8.34      91.6      88.2      111.7     82.0
-ss_low_cold  -40    68.1       8.03      82.5      90.9      100.1     84.9
-ff_low_hot   85     68.3       7.83      87.2      88.4      107.4     82.4
-ff_high_hot  85     69.6       5.16      101.6     95.6      120.0     91.7
+tt           -40    69.9       6.48      85.6      92.7      92.8      80.5
+tt           85     70.0       6.94      88.9      93.5      96.8      76.2
+ss           -40    68.4       4.81      80.3      85.3      92.9      83.3
+ss           85     70.0       5.42      91.1      93.6      99.6      80.7
+ff           -40    71.0       8.80      84.6      92.1      90.6      75.5
+ff           85     69.3       9.12      84.7      90.1      93.3      70.0
+ss_low_cold  -40    68.8       7.95      71.1      74.9      87.3      73.6
+ff_low_hot   85     68.5       8.36      78.7      85.8      89.0      70.6
+ff_high_hot  85     70.5       5.78      94.3      101.1     101.8     81.5
 ===========  =====  =========  ========  ========  ========  ========  ========
 
-The least margins are 7.6 dB of gain and 4.0 dB of gain-bandwidth, both at
-ss and -40 C, 32 degrees on a differential loop and 37 degrees on a
-common-mode loop. ota2 is unchanged, since its rows keep at least 37 degrees
-of margin everywhere. Its gain-bandwidth, which has no row, is 3.18 MHz at
-ss and -40 C.
-
-The changes cost no power. ota1 draws 17.9 uA at tt and -40 C and 25.2 uA at
-85 C against 18.0 and 25.4 uA before (ota1_ua of the amp1 bench), and the
-modulator draws 64.7 uW at tt (``signoff sim signoff/duiquant.toml modulator
---corner tt --samples 0 -j 1``) against 64.9 uW in CI. The noise row at ss
-and 85 C is 23.41 uV against 23.37 uV in CI, because the wider loads raise
-their own share from 3.05 to 3.24 uV a side at the integrator input
-(``signoff sim signoff/duiquant.toml noise --corner tt,ss,ff -j 2``).
+The least margins are 8.4 dB of gain and 4.1 dB of gain-bandwidth, both at
+ss and -40 C, 21 degrees on a differential loop (ota1 at ss_low_cold) and 25
+degrees on a common-mode loop (ota2 at ff and 85 C). Before the power work
+the least were 7.6 dB, 4.0 dB, 32 degrees and 37 degrees. ota1's new
+first-stage loop and its weak-inversion output stage cost 11 degrees of
+differential margin at ss_low_cold, and the halved ota2 cost 12 degrees of
+common-mode margin at ff and 85 C. ota2's gain-bandwidth, which has no row,
+is 2.95 MHz at ss and -40 C.
 
 9. DC offset budget
 -------------------
@@ -736,11 +854,16 @@ the comparator and of ota2 are divided by the DC gain of the integrators
 ahead of them and do not count.
 
 ota1's offset over 16 samples (``signoff sim signoff/duiquant.toml amp1
---corner tt --samples 16 -j 2``, signed figure input_offset_mv) has a mean of
--0.05 mV, a standard deviation of 1.38 mV and a largest magnitude of 2.54 mV.
-The first eight samples match the first-cut ota1 within 0.01 mV in
-magnitude, so the input pair sets the offset and the wider loads did not
-change it.
+--corner tt --samples 16 -j 2``, signed figure input_offset_mv, on commit
+7218966 on 2026-12-23) has a mean of -0.01 mV, a standard deviation of
+0.75 mV and a largest magnitude of 1.28 mV. The same command with ``--seed
+2`` on commit a340d01, the same ota1 with the earlier second integrator as
+its load, gave 0.75 mV too. Before the power work of
+section 12 the same 16 samples read 1.38 mV (mean -0.05 mV, largest
+2.54 mV). That ota1 held the first stage's mean voltage at a replica through
+a difference-difference pair, while the present one holds the output
+current and has no replica. Which of its devices carried the difference was
+not isolated.
 
 The mismatch of R1 and Rd1 comes from the kit's res_high_po model, whose
 body sheet resistance carries a relative sigma of 0.0206/sqrt(W L), with W
@@ -759,20 +882,20 @@ The budget is listed below.
 ==========================================  ===========  ==========
 Contributor                                 Sigma (mV)   Sigma (%FS)
 ==========================================  ===========  ==========
-ota1 input offset, doubled                  2.76         0.230
+ota1 input offset, doubled                  1.49         0.124
 R1 and Rd1 mismatch                         0.42         0.035
 Comparator and ota2                         under 0.01   under 0.001
-Total                                       2.79         0.233
-Three sigma                                 8.38         0.70
+Total                                       1.55         0.129
+Three sigma                                 4.64         0.39
 ==========================================  ===========  ==========
 
-The typical row allows 1 %FS on each of its four samples, which is 4.3
-sigma, and the nominal error at tt is 0.021 %FS (the modulator run above).
-The last CI run (``signoff run signoff/duiquant.toml`` on commit d56c48a,
+The typical row allows 1 %FS on each of its four samples, which is 7.7
+sigma. Before the power work the total was 0.233 %FS a sigma (2.79 mV),
+and the history below belongs to that ota1. The last CI run of the first cut (``signoff run signoff/duiquant.toml`` on commit d56c48a,
 first-cut ota1 with the same input pair) gave 0.0064 to 0.497 %FS over its
 four samples, the worst of them 2.1 sigma out.
 
-On the final ota1 the four samples read -0.337, -0.507, +0.028 and
+On the ota1 of the first sign-off the four samples read -0.337, -0.507, +0.028 and
 -0.585 %FS, from the clean copy that ``signoff run signoff/duiquant.toml
 --only faults -j 2`` simulates. Their decks were rerun in ngspice outside
 signoff with the virtual grounds and the DAC nodes saved, as listed below.
@@ -820,7 +943,7 @@ Each block's shortest bench was run once at each crossing that the
 specification's ranges allow. The crossings are set in
 ``runs/crossings.toml``, which includes the project's configuration and adds
 three corners with the locked vref and vcm. CI does not run them, and
-``make -j 2 crossings`` reruns all twenty.
+``make -k -j 4 crossings`` reruns all twenty-two.
 
 ===========  =======  =======  ========  ======================
 Crossing     Process  VDD (V)  Temp (C)  Resistors and capacitors
@@ -832,73 +955,83 @@ ff_high_hot  ff       1.98     85        high
 
 The rows' own temperature lists would override a crossing's temperature,
 so every run sets it again with ``--at temp``, and signoff then prints
-``temp=-40.0`` or ``temp=85.0`` after the crossing's name. The results are
-listed below.
+``temp=-40.0`` or ``temp=85.0`` after the crossing's name. signoff judges
+every row of a bench at the corner that ``--corner`` names, so the power
+rows, which the project sets at tt alone, are judged at the crossings too.
+The modulator at ff_low_hot draws 46.6 uW, over the 45 uW of the power_low
+row, and that run, and with it ``make crossings``, ends with an error. The
+power figures at the crossings are shown and not held to a limit. ``make
+-k`` runs the other crossings on.
 
-============  ===========  ===================  ==========  ======  =====================
+The results are listed below, from ``make -k -j 4 crossings`` on commit
+7218966, the circuits of section 12, on 2026-12-23. Every row held.
+
+============  ===========  ===================  ==========  ======  =========================
 Bench         Crossing     Figure               Limit       Status  Run
-============  ===========  ===================  ==========  ======  =====================
-amp1          ss_low_cold  gain 68.10 dB        60 dB min   met     crossing/amp1@ss_low_cold
-amp1          ss_low_cold  GBW 8.03 MHz         3 MHz min   met     crossing/amp1@ss_low_cold
-amp1          ss_low_cold  PM 82.5 deg          50 deg min  met     crossing/amp1@ss_low_cold
-amp1          ss_low_cold  CM PM 90.9 deg       45 deg min  met     crossing/amp1@ss_low_cold
-amp1          ff_low_hot   gain 68.32 dB        60 dB min   met     crossing/amp1@ff_low_hot
-amp1          ff_low_hot   GBW 7.83 MHz         3 MHz min   met     crossing/amp1@ff_low_hot
-amp1          ff_low_hot   PM 87.2 deg          50 deg min  met     crossing/amp1@ff_low_hot
-amp1          ff_low_hot   CM PM 88.4 deg       45 deg min  met     crossing/amp1@ff_low_hot
-amp1          ff_high_hot  gain 69.57 dB        60 dB min   met     crossing/amp1@ff_high_hot
-amp1          ff_high_hot  GBW 5.16 MHz         3 MHz min   met     crossing/amp1@ff_high_hot
-amp1          ff_high_hot  PM 101.6 deg         50 deg min  met     crossing/amp1@ff_high_hot
-amp1          ff_high_hot  CM PM 95.6 deg       45 deg min  met     crossing/amp1@ff_high_hot
-amp2          ss_low_cold  PM 100.1 deg         45 deg min  met     crossing/amp2@ss_low_cold
-amp2          ss_low_cold  CM PM 84.9 deg       45 deg min  met     crossing/amp2@ss_low_cold
-amp2          ff_low_hot   PM 107.4 deg         45 deg min  met     crossing/amp2@ff_low_hot
-amp2          ff_low_hot   CM PM 82.4 deg       45 deg min  met     crossing/amp2@ff_low_hot
-amp2          ff_high_hot  PM 120.0 deg         45 deg min  met     crossing/amp2@ff_high_hot
-amp2          ff_high_hot  CM PM 91.7 deg       45 deg min  met     crossing/amp2@ff_high_hot
-amp1          ss_low_cold  out_range_v 0.719 V  none        shown   crossing/amp1@ss_low_cold
-amp1          ff_low_hot   out_range_v 0.685 V  none        shown   crossing/amp1@ff_low_hot
-amp1          ff_high_hot  out_range_v 0.861 V  none        shown   crossing/amp1@ff_high_hot
-amp2          ss_low_cold  out_range_v 0.737 V  none        shown   crossing/amp2@ss_low_cold
-amp2          ff_low_hot   out_range_v 0.711 V  none        shown   crossing/amp2@ff_low_hot
-amp2          ff_high_hot  out_range_v 0.889 V  none        shown   crossing/amp2@ff_high_hot
-amp1          ss_low_cold  tail 111.7 mV        none        shown   crossing/amp1@ss_low_cold
-amp2          ss_low_cold  tail 123.1 mV        none        shown   crossing/amp2@ss_low_cold
-noise         ss_low_cold  16.56 uV             25 uV max   met     crossing/noise@ss_low_cold
-noise         ff_low_hot   21.10 uV             25 uV max   met     crossing/noise@ff_low_hot
-noise         ff_high_hot  24.11 uV             25 uV max   met     crossing/noise@ff_high_hot
-startup       ss_low_cold  0 us                 20 us max   met     crossing/startup@ss_low_cold
-startup       ff_low_hot   0 us                 20 us max   met     crossing/startup@ff_low_hot
-startup       ff_high_hot  0.01 us              20 us max   met     crossing/startup@ff_high_hot
+============  ===========  ===================  ==========  ======  =========================
+amp1          ss_low_cold  gain 68.80 dB        60 dB min   met     crossing/amp1@ss_low_cold
+amp1          ss_low_cold  GBW 7.95 MHz         3 MHz min   met     crossing/amp1@ss_low_cold
+amp1          ss_low_cold  PM 71.1 deg          50 deg min  met     crossing/amp1@ss_low_cold
+amp1          ss_low_cold  CM PM 74.9 deg       45 deg min  met     crossing/amp1@ss_low_cold
+amp1          ff_low_hot   gain 68.45 dB        60 dB min   met     crossing/amp1@ff_low_hot
+amp1          ff_low_hot   GBW 8.36 MHz         3 MHz min   met     crossing/amp1@ff_low_hot
+amp1          ff_low_hot   PM 78.7 deg          50 deg min  met     crossing/amp1@ff_low_hot
+amp1          ff_low_hot   CM PM 85.8 deg       45 deg min  met     crossing/amp1@ff_low_hot
+amp1          ff_high_hot  gain 70.46 dB        60 dB min   met     crossing/amp1@ff_high_hot
+amp1          ff_high_hot  GBW 5.78 MHz         3 MHz min   met     crossing/amp1@ff_high_hot
+amp1          ff_high_hot  PM 94.3 deg          50 deg min  met     crossing/amp1@ff_high_hot
+amp1          ff_high_hot  CM PM 101.1 deg      45 deg min  met     crossing/amp1@ff_high_hot
+amp2          ss_low_cold  PM 87.3 deg          45 deg min  met     crossing/amp2@ss_low_cold
+amp2          ss_low_cold  CM PM 73.6 deg       45 deg min  met     crossing/amp2@ss_low_cold
+amp2          ff_low_hot   PM 89.0 deg          45 deg min  met     crossing/amp2@ff_low_hot
+amp2          ff_low_hot   CM PM 70.6 deg       45 deg min  met     crossing/amp2@ff_low_hot
+amp2          ff_high_hot  PM 101.8 deg         45 deg min  met     crossing/amp2@ff_high_hot
+amp2          ff_high_hot  CM PM 81.5 deg       45 deg min  met     crossing/amp2@ff_high_hot
+amp1          ss_low_cold  out_range_v 0.707 V  none        shown   crossing/amp1@ss_low_cold
+amp1          ff_low_hot   out_range_v 0.710 V  none        shown   crossing/amp1@ff_low_hot
+amp1          ff_high_hot  out_range_v 0.888 V  none        shown   crossing/amp1@ff_high_hot
+amp2          ss_low_cold  out_range_v 0.745 V  none        shown   crossing/amp2@ss_low_cold
+amp2          ff_low_hot   out_range_v 0.726 V  none        shown   crossing/amp2@ff_low_hot
+amp2          ff_high_hot  out_range_v 0.904 V  none        shown   crossing/amp2@ff_high_hot
+amp1          ss_low_cold  tail 113.2 mV        none        shown   crossing/amp1@ss_low_cold
+amp2          ss_low_cold  tail 187.7 mV        none        shown   crossing/amp2@ss_low_cold
+noise         ss_low_cold  16.52 uV             25 uV max   met     crossing/noise@ss_low_cold
+noise         ff_low_hot   21.03 uV             25 uV max   met     crossing/noise@ff_low_hot
+noise         ff_high_hot  24.02 uV             25 uV max   met     crossing/noise@ff_high_hot
+startup       ss_low_cold  0.45 us              20 us max   met     crossing/startup@ss_low_cold
+startup       ff_low_hot   0.07 us              20 us max   met     crossing/startup@ff_low_hot
+startup       ff_high_hot  0.25 us              20 us max   met     crossing/startup@ff_high_hot
 quant_delay   ss_low_cold  13 ps                100 ps max  met     crossing/quant_delay@ss_low_cold
 quant_delay   ff_low_hot   11 ps                100 ps max  met     crossing/quant_delay@ff_low_hot
 quant_delay   ff_high_hot  2 ps                 100 ps max  met     crossing/quant_delay@ff_high_hot
 quant_offset  ss_low_cold  -0.009 mV            none        shown   crossing/quant_offset@ss_low_cold
 quant_offset  ff_low_hot   0.336 mV             none        shown   crossing/quant_offset@ff_low_hot
 quant_offset  ff_high_hot  0.918 mV             none        shown   crossing/quant_offset@ff_high_hot
-modulator     ss_low_cold  0.039 %FS            2 %FS max   met     crossing/modulator@ss_low_cold
-modulator     ff_low_hot   0.025 %FS            2 %FS max   met     crossing/modulator@ff_low_hot
-============  ===========  ===================  ==========  ======  =====================
+modulator     ss_low_cold  0.018 %FS            2 %FS max   met     crossing/modulator@ss_low_cold
+modulator     ff_low_hot   0.013 %FS            2 %FS max   met     crossing/modulator@ff_low_hot
+modulator     ss_low_cold  32.8 uW              none        shown   crossing/modulator@ss_low_cold
+modulator     ff_low_hot   46.6 uW              none        shown   crossing/modulator@ff_low_hot
+model         ss_low_cold  SNDR 82.82 dB        74 dB min   met     crossing/model@ss_low_cold
+model         ff_low_hot   SNDR 82.73 dB        74 dB min   met     crossing/model@ff_low_hot
+============  ===========  ===================  ==========  ======  =========================
 
-The output ranges at 1.62 V with the passives low are 0.69 to 0.74 V a
-side, above the 0.54 and 0.51 V that the design review expects the two
-integrators to swing at that crossing. The tail of the input pair keeps
-111.7 mV at ss, 1.62 V and -40 C with the passives low, against 135.7 mV at
-the locked ss corner, because the low resistors raise the bias current. The
-noise with ff transistors and high resistors at 85 C is 24.11 uV, of which
-the resistors give 22.67 uV, so that crossing is 0.89 uV inside the limit
-and above the 23.41 uV of the locked ss corner.
+The output ranges at 1.62 V with the passives low are 0.71 to 0.75 V a
+side, above the 0.53 and 0.47 V that the model's integrators swing at that
+crossing (section 11). The tail of ota1's input pair keeps 113.2 mV at ss,
+1.62 V and -40 C with the passives low, against 136.6 mV at the locked ss
+corner. The noise with ff transistors and high resistors at 85 C is
+24.02 uV, 0.98 uV inside the limit and above the 23.36 uV of the locked ss
+corner.
 
-Every run in the table was made once more on the final circuits, with the
-extracted quantizer in every bench that holds it and the modulator at the
-numerics of section 7, and the table holds those runs. The amplifier, noise
-and start-up figures came out the same as on the schematic quantizer. The
-quant_offset figure is the trip point of one run without mismatch. At
-ss_low_cold the delayed clock arrives 20.9 ns after CLK, 9.1 times the
-slowest 2 mV decision (2.29 ns), and at ff_low_hot 18.4 ns, 20.9 times
-0.88 ns. The modulator at these crossings drew 55.2 uW (ss_low_cold) and
-72.3 uW (ff_low_hot), had no late edge, and held the Q and QB crossing to
-12.5 and 6.3 ps (loop_edge_spread_ps).
+The quantizer figures came out as before the power work, because the drawn
+core is unchanged. The trimmed bias core settles in 0.45 us at ss_low_cold,
+against 0 us before. At ss_low_cold the delayed clock arrives 20.9 ns after CLK,
+9.1 times the slowest 2 mV decision (2.29 ns), and at ff_low_hot 18.4 ns,
+20.9 times 0.88 ns. The modulator at these crossings had no late edge and
+held the Q and QB crossing to 12.3 ps (ss_low_cold) and 6.4 ps (ff_low_hot).
+The earlier table of this section, on the circuits before section 12, held
+every row too, with ota1's least differential margin at 82.5 degrees and
+the noise at ff_high_hot at 24.11 uV.
 
 11. Behavioural model
 ---------------------
@@ -920,33 +1053,42 @@ loop (tests/test_model.py).
 ~~~~~~~~~~~~~~~
 
 The parameters that the model took at the slow corner and at two crossings
-are listed below. The ss columns come from ``make model-sndr`` on commit
-ac8a5fe, the crossing columns from ``make crossing/model@ss_low_cold`` and
-``make crossing/model@ff_low_hot`` on the same commit, all on 2026-12-22.
-Swings are a side, peak over the -6 dBFS record of 66560 periods.
+are listed below. The ss columns come from ``make model-sndr`` and the
+crossing columns from ``make crossing/model@ss_low_cold`` and ``make
+crossing/model@ff_low_hot``, all on commit 7218966, the circuits of section
+12, on 2026-12-23. Swings are a side, peak over the -6 dBFS record of 66560
+periods.
 
-=============================  ==========  ==========  ===========  ==========  ================
-Parameter                      ss, -40 C   ss, 85 C    ss_low_cold  ff_low_hot  Deck
-=============================  ==========  ==========  ===========  ==========  ================
-R1 = Rd1                       1.282 MOhm  1.363 MOhm  0.960 MOhm   1.092 MOhm  dac_step
-C1                             3.697 pF    3.697 pF    2.923 pF     2.923 pF    dac_step
-amp1 gain, GBW                 67.6 dB,    69.3 dB,    68.1 dB,     68.3 dB,    amp1
-                               4.77 MHz    5.23 MHz    8.03 MHz     7.83 MHz
-amp1 range (clamp)             0.725 V     0.692 V     0.719 V      0.685 V     amp1
-amp2 gain, GBW                 67.5 dB,    69.5 dB,    68.0 dB,     69.1 dB,    amp2
-                               3.18 MHz    3.50 MHz    5.37 MHz     5.31 MHz
-amp2 range (clamp)             0.741 V     0.716 V     0.737 V      0.711 V     amp2
-White floor (input)            277 nV/rtHz 349 nV/rtHz 241 nV/rtHz  313 nV/rtHz noise
-Flicker corner                 51.3 Hz     31.5 Hz     61.5 Hz      36.1 Hz     noise
-Noise, deck and fit            18.88,      23.41,      16.56,       21.10,      noise
-                               18.42 uV    22.75 uV    16.18 uV     20.54 uV
-Comparator offset              -0.009 mV   -0.008 mV   -0.009 mV    0.336 mV    quant_offset
-Regeneration time constant     277 ps      123 ps      277 ps       67 ps       quant_delay
-Latch edge after CLK           21.64 ns    23.99 ns    21.64 ns     18.97 ns    quant_delay
-Driver delay                   0.35 ns     0.31 ns     0.35 ns      0.19 ns     quant_delay
-DAC resistor delay             9.70 ns     10.36 ns    5.25 ns      5.69 ns     dac_step
-Zero-input outcome             0           0           0            0           quant_delay
-=============================  ==========  ==========  ===========  ==========  ================
+=============================  ===========  ===========  ===========  ===========  ================
+Parameter                      ss, -40 C    ss, 85 C     ss_low_cold  ff_low_hot   Deck
+=============================  ===========  ===========  ===========  ===========  ================
+R1 = Rd1                       1.282 MOhm   1.363 MOhm   0.960 MOhm   1.092 MOhm   dac_step
+C1                             3.697 pF     3.697 pF     2.923 pF     2.923 pF     dac_step
+R2                             1.648 MOhm   1.753 MOhm   1.234 MOhm   1.404 MOhm   dac_step
+Rd2                            2.563 MOhm   2.726 MOhm   1.919 MOhm   2.184 MOhm   dac_step
+C2                             1.964 pF     1.964 pF     1.547 pF     1.547 pF     dac_step
+amp1 gain, GBW                 68.4 dB,     70.0 dB,     68.8 dB,     68.5 dB,     amp1
+                               4.81 MHz     5.42 MHz     7.95 MHz     8.36 MHz
+amp1 range (clamp)             0.710 V      0.719 V      0.707 V      0.710 V      amp1
+amp2 gain, GBW                 66.5 dB,     68.6 dB,     66.9 dB,     67.9 dB,     amp2
+                               2.95 MHz     3.55 MHz     4.99 MHz     5.50 MHz
+amp2 range (clamp)             0.748 V      0.728 V      0.745 V      0.726 V      amp2
+White floor (input)            277 nV/rtHz  348 nV/rtHz  241 nV/rtHz  313 nV/rtHz  noise
+Flicker corner                 48.9 Hz      30.0 Hz      59.1 Hz      34.1 Hz      noise
+Noise, deck and fit            18.84,       23.36,       16.52,       21.03,       noise
+                               18.36 uV     22.69 uV     16.13 uV     20.46 uV
+Comparator offset              -0.009 mV    -0.008 mV    -0.009 mV    0.336 mV     quant_offset
+Regeneration time constant     277 ps       123 ps       277 ps       67 ps        quant_delay
+Latch edge after CLK           21.64 ns     23.99 ns     21.64 ns     18.97 ns     quant_delay
+Driver delay                   0.35 ns      0.31 ns      0.35 ns      0.19 ns      quant_delay
+Rd1 delay                      9.71 ns      10.37 ns     5.26 ns      5.69 ns      dac_step
+Rd2 delay                      46.4 ns      49.4 ns      26.0 ns      28.2 ns      dac_step
+Zero-input outcome             0            0            0            0            quant_delay
+=============================  ===========  ===========  ===========  ===========  ================
+
+Before the power work of section 12 the ss columns read amp1 at 67.6 dB and
+4.77 MHz (-40 C), amp2 at 3.18 and 3.50 MHz with R2 = 0.77 MOhm and
+Rd2 = 1.2 MOhm nominal, and the noise deck 23.41 uV at 85 C.
 
 The noise is fitted as S(f) = S_white (1 + f_corner / f) to the deck's
 input-referred density from 1 Hz to 4 kHz, by least squares on its logarithm.
@@ -962,38 +1104,49 @@ practice only the first decision from reset takes the zero-input outcome.
 
 The model's figures at the same runs are listed below. SNDR is read on a
 65536-point record at -6 dBFS and a coherent 1 kHz tone. The dynamic range
-is the mean of SNDR less the input level over the sweep points from -70 to
--30 dBFS, where SNDR follows the input with unit slope, so it is full scale
-over the input at which SNDR would reach 0 dB.
+is full scale over the input level at which SNDR reaches 0 dB, interpolated
+in dB between the two sweep points around it, on a sweep from -100 to
+-1 dBFS.
 
 =============================  ==========  ==========  ===========  ==========
 Figure                         ss, -40 C   ss, 85 C    ss_low_cold  ff_low_hot
 =============================  ==========  ==========  ===========  ==========
-SNDR (limit 74 dB)             80.14 dB    79.78 dB    83.50 dB     82.38 dB
-SNR                            82.41 dB    81.55 dB    84.58 dB     82.49 dB
-Third harmonic                 -84.4 dBc   -84.9 dBc   -94.3 dBc    -95.5 dBc
-Dynamic range (stretch 82 dB)  85.78 dB    85.28 dB    88.36 dB     87.56 dB
-SNDR without retiming          78.57 dB    81.13 dB    79.84 dB     83.09 dB
-x1 and x2 swing                0.328,      0.321,      0.528,       0.454,
-                               0.168 V     0.157 V     0.457 V      0.341 V
+SNDR (limit 74 dB)             80.87 dB    80.82 dB    82.82 dB     82.73 dB
+SNR                            81.51 dB    82.34 dB    84.33 dB     82.94 dB
+Third harmonic                 -88.9 dBc   -89.7 dBc   -90.3 dBc    -104.5 dBc
+Dynamic range (stretch 82 dB)  85.01 dB    85.16 dB    84.89 dB     85.73 dB
+SNDR without retiming          78.29 dB    80.63 dB    79.21 dB     83.42 dB
+x1 and x2 swing                0.327,      0.323,      0.533,       0.462,
+                               0.176 V     0.164 V     0.470 V      0.355 V
 Clamped periods                0           0           0            0
-Agreement (limit 1 %FS)        0.040 %FS   0.030 %FS   0.049 %FS    0.035 %FS
+Agreement (limit 1 %FS)        0.019 %FS   0.032 %FS   0.028 %FS    0.022 %FS
 =============================  ==========  ==========  ===========  ==========
 
-The least SNDR is 79.8 dB at ss and 85 C, 5.8 dB over the limit, where the
-resistors are highest and the noise largest. The crossings with the passives
-low read more, because the smaller RC product raises the loop's gain and the
-lower resistors make less noise. At ss_low_cold x1 swings 0.53 V a side
-against a range of 0.72 V, so the clamp of design review F2 does not act at
--6 dBFS, and it first acts at -3 dBFS and above.
+The least SNDR is 80.8 dB at ss and 85 C, 6.8 dB over the limit and 1.0 dB
+above the 79.78 dB of the circuits before section 12. The first integrator's
+noise is unchanged, and ota2 keeps a gain-bandwidth near 3 MHz slow and cold
+(section 2.8), so the slower second integrator costs no SNDR. At ss_low_cold
+x1 swings 0.53 V a side against a range of 0.71 V, so the clamp of design
+review F2 does not act at -6 dBFS.
+
+Until commit 5a9877d the dynamic range was the mean of SNDR less the input
+level over the sweep points from -70 to -30 dBFS. A one-bit loop's noise
+floor falls as the level rises, so that mean read 1 to 2.8 dB above the
+sweep's own 0 dB crossing (87.24 against 84.44 dB at tt on the committed
+records of the first sign-off). On those same records the present rule
+reads 86.15, 86.12, 85.16 and 85.86 dB at tt, ss (-40 C), ss at 85 C and ff,
+where the earlier rule read 87.24, 85.78, 85.28 and 87.80 dB. The bottom of
+the sweep is flat below 0 dB (at ff, -4.13 dB at -90 dBFS and -3.57 dB at
+-95 dBFS), so the sweep crosses 0 dB once, between -90 and -85 dBFS.
 
 Without retiming, the DAC would switch at the comparator's own decision,
 which in the model moves with the overdrive by the fitted curve. At ss and
--40 C, where the 2 mV decision takes 2.3 ns, the model loses 1.6 dB and 3.7
-dB at ss_low_cold. Where the comparator is faster the retimed loop reads
-0.7 to 1.4 dB less, because its fixed edge comes 25 to 35 ns after CLK
-against 6 to 13 ns without retiming, and that extra loop delay costs more
-than the spread saves. The retiming's gain is that the edge does not depend
+-40 C, where the 2 mV decision takes 2.3 ns, the model loses 2.6 dB, and
+3.6 dB at ss_low_cold. At ss and 85 C the two read within 0.2 dB. At
+ff_low_hot, where the comparator is fastest, the retimed loop reads 0.7 dB
+less, because its fixed edge comes 25 to 35 ns after CLK against 6 to 13 ns
+without retiming, and that extra loop delay costs more than the spread
+saves. The retiming's gain is that the edge does not depend
 on the input at any corner, which the edge-spread row holds.
 
 11.3 Planted fault
@@ -1050,3 +1203,80 @@ own 65536-point record, so an 8192-bit record scatters by about 2 dB.
     quiet = dataclasses.replace(loop, noise_white_v2_hz=0.0)
     for case in (bits, model.simulate(quiet, [model.sine(loop, -6.0)], 8251)[-8192:, 0]):
         print(spectrum.figures(spectrum.measure(case, 1.024e6, 4e3, 1e3)))'
+
+12. Power
+---------
+
+The supply power at typical was brought from 64.7 uW to 41.7 uW, under the
+45 uW of the project's power_low row, with every row that was met still met.
+Each block's current is read from the power_split bench, a transient of the
+whole circuit with every block on its own supply, averaged over 128 settled
+periods with the quarter-scale DC input of the modulator bench. ``make
+power`` runs it with the reference bench at tt. The split before the change
+comes from commit 3d94d43 (the signed-off circuits with the bench added) and
+after it from commit 7218966, both ``signoff sim runs/power.toml
+power_split --corner tt`` on 2026-12-23. The budget is the plan's.
+
+=====================================  ======  ======  ======  ======  ======
+Item                                   Before  Before  After   After   Budget
+                                       (uA)    (uW)    (uA)    (uW)    (uA)
+=====================================  ======  ======  ======  ======  ======
+ota1 input pair tail                   6.61    11.90   7.08    12.74   6.6
+ota1 output stage, both sides          7.97    14.34   7.28    13.10   7.7
+ota1 bias and CMFB, ib1 sink included  7.46    13.43   1.86    3.35    2.5
+ota2, all branches                     11.36   20.45   5.24    9.43    5.7
+bias core and VCMO divider             1.48    2.67    0.73    1.31    0.8
+quantizer                              0.54    0.98    0.54    0.97
+DAC driver, DOUT buffer                0.03    0.05    0.02    0.04
+VREF (DAC resistors, switching)        0.77    0.92    0.60    0.72    0.6
+Total                                          64.74           41.67
+=====================================  ======  ======  ======  ======  ======
+
+In the first-stage loop of the earlier ota1 the output stage drew 3.3 uA a
+side at its operating point and about 4 uA in the running loop, because the
+loop held the mean gate voltage of two near-exponential output devices, so a
+differential swing on n1 raised their summed current. The present loop holds
+that summed current itself, read by one output finger on each side against
+a reference, so it draws 7.28 uA in the loop, and 7.14 uA at the operating
+point of the amp1 deck on commit a340d01. The output stage has 28 fingers a side in weak inversion, so each sense
+finger draws a 28th of its side. This loop also takes the place of the
+replica, vbn and the difference-difference pair, and ota1 takes 0.25 uA from
+the bias cell instead of 2 uA. The tail stays 7 % over its budget, because
+it holds the gain-bandwidth at ss and -40 C and the noise at ss and 85 C
+where they were (4.81 MHz and 23.36 uV).
+
+ota2 runs at half its current on the same topology. Its references run at
+half a unit through two units in series, the replica stays at one unit
+(section 2.8), and its Miller capacitor is 0.5 pF, which keeps the
+gain-bandwidth at 2.95 MHz at ss and -40 C. The second integrator takes
+R2 = 1.54 MOhm (nine segments of 171 um), Rd2 = 2.40 MOhm (fourteen of the
+same segment) and C2 = 1.75 pF a side, which keeps Ts/(R2 C2) and
+Ts/(Rd2 C2) and makes Rd2/R2 a ratio of counts, 14/9, 0.18 % from 2.4/1.54.
+ota2's output common-mode sense resistors are 2.4 MOhm a side, so its output
+sources keep about 80 % of their current in the loop. A copy of the
+power_split deck on commit ddfd635 (the earlier ota1) read 0.93 uA at worst
+against 1.15 uA of output PMOS at tt, and 1.86 against 2.36 uA before.
+
+The bias core runs at 0.25 uA a branch with a 292 um degeneration resistor,
+and the VCMO divider at 0.2 uA with 4.5 MOhm a side. Both sinks are one unit
+of the core's diode, 0.25 uA each.
+
+The reference current at tt, from the vref bench of ``make power``, is
+listed below with the other corners of ``signoff sim runs/power.toml vref
+--corner ss,ff``, on commit 7218966. The held copy gives the DC current
+through the DAC resistors, and the difference from a copy whose DAC toggles
+every period gives the charge of one transition.
+
+======  ==========  ===============
+Corner  DC (uA)     Charge (fC a
+                    transition)
+======  ==========  ===============
+tt      0.563       82.8
+ss      0.526       94.1
+ff      0.618       71.7
+======  ==========  ===============
+
+Before the change the same bench read 0.750 uA and 58.4 fC at tt (commit
+e02449d). The DC current fell with the doubled Rd2. The charge rose because
+Rd2 is twice as long, with twice the distributed capacitance to the
+substrate, and has 13 joints with wire loads against 3.

@@ -109,3 +109,103 @@ R4   minor     The DC offset budget was not      Budget from 16 samples of amp1,
                written down.                     resistor mismatch and the modulator  sigma, 0.70 %FS at three sigma, and the
                                                  samples.                             four CI samples.
 ===  ========  ================================  ===================================  ==========================================
+
+3. Review of the signed-off design
+----------------------------------
+
+The design as signed off was read again as a design review: its netlists,
+the drawn quantizer and its extracted netlist, the model and the spectral
+code, with a few runs beside CI. The findings and what covers each are
+listed below. No limit was eased.
+
+===  ========  ================================  ===================================  ==========================================
+No.  Severity  Failing case                      Fix                                  Covered by
+===  ========  ================================  ===================================  ==========================================
+R5   serious   A sine with a -85 dBc spur 3      Each lobe's floor is the median of   ``tests/test_spectrum.py``: spurs 3 and 4
+               to 4 bins beside the signal lobe  its 32 nearest noise bins, and       bins beside the signal lobe, beside an
+               (true SNDR 84.86 dB) read 82.5    harmonics keep their sign, so a      empty harmonic lobe and beside a -80 dBc
+               to 83.3 dB, because each lobe's   spur beside a lobe is counted once.  third harmonic, and a -60 dBFS tone with a
+               floor was the mean of its 8                                            spur past its lobe, each within 0.3 dB of
+               nearest noise bins and the                                             the true SNDR over eight seeds (84.84
+               distortion was clipped at zero.                                        to 84.89 dB for the case of the review).
+               The ideal loop at -60 dBFS read                                        The ideal loop at -60 dBFS reads 31.63 dB
+               29.96 dB.                                                              (design notes, section 7.3).
+R6   serious   dr_db, the mean of SNDR less the  dr_db is full scale over the level   ``tests/test_model.py``: a sweep with a
+               level from -70 to -30 dBFS, read  at which SNDR reaches 0 dB,          known crossing, one that never reaches
+               1 to 2.8 dB above the sweep's     interpolated between the two sweep   0 dB and seven garbled sweeps, which must
+               own 0 dB crossing, because the    points around it. The model's sweep  fail. The model bench at every corner in
+               floor of a one-bit loop falls as  runs down to -100 dBFS.              CI. ``make model-sndr`` on commit 7218966
+               the level rises.                                                       reads 85.01 and 85.16 dB at ss, -40 and
+                                                                                      85 C (design notes, section 11.2).
+R7   serious   The schematic wrote each          Each 1 um finger of the pair and of  quant_offset over 32 samples at tt, two
+               comparator input device as one    the tail is its own device, as       draws: 8.32 mV sigma extracted and 6.08 mV
+               w=4 nf=4 device. The kit's        drawn, and so is every narrow        on the schematic, against about 8.1 and
+               mismatch model takes its          finger of a matched device in ota1   7.7 mV expected from 200 seeds (design
+               narrow-width factor from the      and ota2.                            notes, section 6). LVS matches 63 devices
+               instance's total width, so the                                         and 7 ports.
+               schematic read 3.61 mV offset
+               sigma against 6.03 mV extracted
+               over 16 samples.
+R8   serious   The quantizer's input tracks are  Swap inp and inn at the axis, a vdd  Open. Covered when the quantizer is
+               uneven: inn carries 1175 aF to    neighbour on both, the clock riser   redrawn with the other blocks.
+               vdd against 429 aF on inp, and    off the inp stub, and the pair in
+               clk_buf couples 78 aF into inp    two rows with a dummy at each end.
+               against 19 aF into inn. The
+               one-row pair puts inp alone
+               beside the dummies.
+R9   minor     ota1's output stage drew 3.9      The first-stage loop of ota1 holds   ``make power`` on commit 7218966: ota1's
+               to 4.1 uA a side in the loop,     the summed output current.           output stage draws 7.28 uA in the loop
+               against its comments' 1 uA a      integrator1 has cw_cmfb1 and         (design notes, section 12). The datasheet,
+               finger. integrator1 lacked the    cw_cmfb2. R2 and Rd2 are nine and    sections 3 and 4, the overdrive plot and
+               cw_cmfb1 and cw_cmfb2 wire        fourteen segments of one 171 um      the README.
+               loads. R2 and Rd2 used different  unit. The datasheet gives the VREF
+               segments. The datasheet gave      current and the bench source
+               neither the VREF current nor the  impedances, and the overdrive plot
+               source impedances, and its        draws every corner. The README says
+               overdrive plot hid ss and         how to run signoff by hand.
+               omitted ff. signoff typed by
+               hand stopped with "No module
+               named 'scipy'".
+===  ========  ================================  ===================================  ==========================================
+
+4. Review of the plan beyond the specification
+----------------------------------------------
+
+The plan's later sections (power, modes, drawn blocks, decimator and the
+third-order loop) were reviewed by reading, with a few short runs of the
+kit's models and of the model. Rows D1 to D4 are covered by the steps that
+build the modes and the decimator, and stay open until then.
+
+===  ========  ================================  ===================================  ==========================================
+No.  Severity  Failing case                      Fix                                  Covered by
+===  ========  ================================  ===================================  ==========================================
+D1   serious   In power-down the bias start-up   PD holds the start node low through  Open. Covered by the power-down current
+               fires, because nbias is low, and  its own NMOS and opens the pull-up   row at every corner, when the modes are
+               the bias cell draws 14.2 uA.      stack and the VCMO divider.          built.
+D2   serious   In power-down the latch holds     Separate PMOS and NMOS gate drives   Open. Covered by the power-down current
+               its bit, so VREF pushes 125 nA    in each DAC inverter, both off in    row with the input pins' current, when the
+               into INN and INP sources 375 nA   power-down, so DP and DN float.      modes are built.
+               into the grounded side.
+D3   serious   A half-band cannot correct the    A plain half-band, then a three-tap  Open. Covered by the decimator's bench,
+               CIC's droop: lifting 4 kHz by     corrector at 16 kS/s, and a          when the decimator is built.
+               0.67 dB forces H(12 kHz) to       fourth-order CIC for the
+               -21.9 dB, and a -6 dBFS tone at   third-order loop.
+               12.5 kHz aliases to -37 dBFS.
+D4   serious   The mode rows as first planned    Every whole-circuit run starts in    Open. Covered when the modes are built, by
+               add 66 to 242 CPU-minutes to CI.  power-down, so the mode rows come    the CI time of that step.
+                                                 from runs CI makes now, and the
+                                                 long mismatch runs are a make
+                                                 target.
+D5   serious   The output-stage excess is not    The budget takes every current from  The power_split bench (``make power``)
+               the replica's VDS: ota1's stage   a whole-circuit transient. ota1's    reads each block's current from the
+               draws 3.3 uA a side at its        first-stage loop now holds the       running loop: 41.67 uW at tt on
+               operating point and about 4 uA    summed current of its output         commit 7218966 against 64.74 uW before
+               in the running loop, because the  devices, so a swing no longer        (design notes, section 12).
+               CMFB holds the mean gate voltage  raises it.
+               of two near-exponential devices.
+D6   minor     ota2's CMFB2 sense resistors      ota2's sense resistors are 2.4 MOhm  amp2 at every corner in CI and at the
+               must double with R2 and Rd2. A    a side. The reset from the bias      crossings: at least 70.0 degrees of
+               PD pin tied low through the       start node is open until the chop    common-mode margin (design notes,
+               supply ramp would leave the chop  divider is built.                    section 8). The divider's reset is open
+               divider without a reset.                                               until the modes are built.
+===  ========  ================================  ===================================  ==========================================

@@ -111,9 +111,10 @@ items of `signoff/pending`. The other targets are listed below.
 | `layout`         | the quantizer core drawn in Magic                                 |
 | `layout-quant`   | the drawing, then its DRC, LVS and extraction through signoff     |
 | `layout-png`     | `doc/quantizer_layout.png` from the drawn core                    |
+| `power`          | the supply current of each block in the running loop, and the VREF current, at tt |
 | `modulator-sine` | the whole circuit at tt, -6 dBFS and 1 kHz, 8192 bits (about 90 CPU-minutes) |
 | `model-sndr`     | the model bench at ss, -40 and 85 C, with its block runs          |
-| `crossings`      | each block's shortest bench at the three crossings (`runs/crossings.toml`) |
+| `crossings`      | each block's shortest bench at the three crossings (`runs/crossings.toml`); run it with `make -k`, because the modulator at ff_low_hot reads over the tt-only power_low row |
 | `records`        | the datasheet's records from a whole sign-off run (`RUN="..."` names it) |
 | `datasheet`      | `doc/characteristics.rst` and the plots in `doc/plots/` from `doc/records/` |
 
