@@ -29,8 +29,10 @@ from VREF, which swing each feedback node between ground and 1.2 V.
        └────────────────── dac_driver (inverters on VREF, 0 V or 1.2 V), DOUT buffer ◄─────────────────┘
 
 The loop passives are listed below, each value a side of the differential
-path. Every resistor is res_high_po of 0.35 um width in four series segments,
-so that its distributed capacitance to the substrate is simulated.
+path. Every resistor is res_high_po of 0.35 um width in series segments, so
+that its distributed capacitance to the substrate is simulated. R1 and Rd1
+are four segments of 300 um, and R2 and Rd2 are nine and fourteen segments
+of one 171 um unit, so that their ratio is a ratio of counts.
 
 =======  ==========  ==================================
 Element  Value       Role
@@ -38,9 +40,9 @@ Element  Value       Role
 R1       1.2 MOhm    input resistor
 Rd1      1.2 MOhm    first DAC resistor
 C1       3.3 pF      first integrating capacitor
-R2       0.77 MOhm   second integrator input resistor
-Rd2      1.2 MOhm    second DAC resistor
-C2       3.5 pF      second integrating capacitor
+R2       1.54 MOhm   second integrator input resistor
+Rd2      2.40 MOhm   second DAC resistor
+C2       1.75 pF     second integrating capacitor
 =======  ==========  ==================================
 
 The circuit is made of the leaf cells listed below. Only the quantizer core is
@@ -92,9 +94,19 @@ Full scale, differential peak                  ±1.2            V
 Signal band                                    4               kHz
 =====================================  ======  ======  ======  ======
 
-In the testbenches CLK and each input are driven through 1 kOhm, the clock
-with 1 ns edges, and VREF through 20 Ohm with 1 nF at the pin. There is no
-trim, so every offset in section 4 is untrimmed.
+The source impedances that the whole-circuit testbenches assume are listed
+below. There is no trim, so every offset in section 4 is untrimmed.
+
+=====  ==========================================================
+Pin    Source in the testbenches
+=====  ==========================================================
+VDD    ramp from 0 V in 10 us through 2 Ohm
+VREF   ramp from 0 V in 10 us through 20 Ohm, with 1 nF at the pin
+CLK    1.8 V pulse with 1 ns edges through 1 kOhm
+INP    through 1 kOhm
+INN    through 1 kOhm
+DOUT   20 fF load
+=====  ==========================================================
 
 4. Electrical characteristics
 -----------------------------
@@ -125,6 +137,38 @@ without a limit. The typical bitstream-mean row must hold on each of its four
 samples.
 
 .. include:: characteristics.rst
+
+The supply current at tt is split by block below, from a transient of the
+whole circuit with every block on its own supply and the quarter-scale DC
+input of the modulator bench, averaged over 128 settled periods (``make
+power`` on commit 7218966, duiquant design notes, section 12).
+
+=================================  ==========  ==========
+Block                              Current     Power
+=================================  ==========  ==========
+ota1                               16.22 uA    29.19 uW
+ota2                               5.24 uA     9.43 uW
+bias core and VCMO divider         0.73 uA     1.31 uW
+quantizer                          0.54 uA     0.97 uW
+DAC driver and DOUT buffer         0.02 uA     0.04 uW
+VREF                               0.60 uA     0.72 uW
+Total                                          41.67 uW
+=================================  ==========  ==========
+
+VREF is the DAC's only supply. It carries a DC current through the DAC
+resistors and a charge at each DAC transition, listed below from the
+reference bench of the same runs (``signoff sim runs/power.toml vref``),
+which holds one copy of the quantizer and DAC at one decision and toggles
+another every period. A reference source must supply these while holding
+the pin within the error that the application allows.
+
+======  ==========  ====================
+Corner  DC current  Charge a transition
+======  ==========  ====================
+tt      0.563 uA    82.8 fC
+ss      0.526 uA    94.1 fC
+ff      0.618 uA    71.7 fC
+======  ==========  ====================
 
 5. Typical performance
 ----------------------

@@ -120,7 +120,7 @@ class Loop:
 
 def ideal_loop():
     """The circuit's passives at typical with ideal amplifiers, no delay, no offset and no noise."""
-    return Loop(r1=1.2e6, rd1=1.2e6, c1=3.3e-12, r2=0.77e6, rd2=1.2e6, c2=3.5e-12, full_scale_v=1.2)
+    return Loop(r1=1.2e6, rd1=1.2e6, c1=3.3e-12, r2=1.54e6, rd2=2.4e6, c2=1.75e-12, full_scale_v=1.2)
 
 
 def required(table, path):
