@@ -99,7 +99,12 @@ foreach dev xmsn.msky130_fd_pr__nfet_01v8 xmx.msky130_fd_pr__nfet_01v8 xmc.msky1
   let ota1_sq = ota1_sq + contrib^2
   echo "contributor $dev $&contrib"
 end
-foreach dev xm8n.msky130_fd_pr__pfet_01v8_lvt xm9a.msky130_fd_pr__nfet_01v8_lvt xm9b.msky130_fd_pr__nfet_01v8_lvt xmt2.msky130_fd_pr__nfet_01v8 xmda.msky130_fd_pr__pfet_01v8_lvt xmdb.msky130_fd_pr__pfet_01v8_lvt
+foreach dev xm8n.msky130_fd_pr__pfet_01v8_lvt xm9a.msky130_fd_pr__nfet_01v8_lvt xm9b.msky130_fd_pr__nfet_01v8_lvt xmt2.msky130_fd_pr__nfet_01v8 xmda.msky130_fd_pr__pfet_01v8_lvt xmdb.msky130_fd_pr__pfet_01v8_lvt xmfc.msky130_fd_pr__nfet_01v8 xmfd.msky130_fd_pr__nfet_01v8
+  let contrib = 1e6*inoise_total.m.xint1.xota.$dev
+  let ota1_sq = ota1_sq + contrib^2
+  echo "contributor $dev $&contrib"
+end
+foreach dev xmfe.msky130_fd_pr__nfet_01v8 xmff.msky130_fd_pr__nfet_01v8 xmfg.msky130_fd_pr__nfet_01v8 xmfh.msky130_fd_pr__nfet_01v8
   let contrib = 1e6*inoise_total.m.xint1.xota.$dev
   let ota1_sq = ota1_sq + contrib^2
   echo "contributor $dev $&contrib"
@@ -108,7 +113,7 @@ end
 * first-stage loads, one instance a finger, each printed as a whole
 foreach load xm3na xm3nb xm3pa xm3pb
   let load_sq = 0
-  foreach finger 1.msky130_fd_pr__nfet_01v8 2.msky130_fd_pr__nfet_01v8 3.msky130_fd_pr__nfet_01v8 4.msky130_fd_pr__nfet_01v8 5.msky130_fd_pr__nfet_01v8 6.msky130_fd_pr__nfet_01v8 7.msky130_fd_pr__nfet_01v8 8.msky130_fd_pr__nfet_01v8 9.msky130_fd_pr__nfet_01v8 10.msky130_fd_pr__nfet_01v8 11.msky130_fd_pr__nfet_01v8 12.msky130_fd_pr__nfet_01v8
+  foreach finger 1.msky130_fd_pr__nfet_01v8 2.msky130_fd_pr__nfet_01v8 3.msky130_fd_pr__nfet_01v8
     let load_sq = load_sq + (1e6*inoise_total.m.xint1.xota.$load$finger)^2
   end
   let contrib = sqrt(load_sq)

@@ -32,113 +32,55 @@ xm1n     n1n    inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=96  l=2  nf=1
 * First-stage loads
 *-----------------------------------------------------------------------
 
-* Each load is twelve stacked units of w=1, l=2x20 on a fixed bias, one
-* instance a finger. The input-referred flicker of a load falls with the
-* square of its length, and 20 um is the longest the model covers. Twelve
-* units keep the upper device saturated, ff and hot, with n1 at the VGS
-* of an output stage in weak inversion.
-xm3pa1   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pa2   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pa3   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pa4   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pa5   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pa6   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pa7   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pa8   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pa9   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pa10  n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pa11  n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pa12  n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pb1   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pb2   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pb3   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pb4   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pb5   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pb6   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pb7   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pb8   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pb9   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pb10  m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pb11  m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3pb12  m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3na1   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3na2   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3na3   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3na4   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3na5   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3na6   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3na7   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3na8   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3na9   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3na10  n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3na11  n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3na12  n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3nb1   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3nb2   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3nb3   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3nb4   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3nb5   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3nb6   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3nb7   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3nb8   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3nb9   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3nb10  m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3nb11  m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xm3nb12  m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
+* Each load is three fingers of w=4 um, stacked two high at l=20 um, on a
+* fixed bias, one instance a finger. The input-referred flicker of a load
+* falls with the square of its length, and 20 um is the longest the model
+* covers. The 12 um of width keeps the upper device saturated, ff and hot,
+* with n1 at the VGS of an output stage in weak inversion. Fingers of 4 um
+* rather than 1 um keep the device count, and the loop's transient, down.
+xm3pa1   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm3pa2   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm3pa3   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm3pb1   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm3pb2   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm3pb3   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm3na1   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm3na2   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm3na3   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm3nb1   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm3nb2   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xm3nb3   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* reference, one unit at 0.3 uA
-xmfa     vfix   vfix   mf     vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
-xmfb     mf     vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=1   l=20  nf=1
-+        ad=0.29  as=0.29  pd=2.58   ps=2.58
+* reference, one finger of the loads eight high at 0.3 uA, so the loads
+* run at twelve times its current
+xmfa     vfix   vfix   mf1    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmfb     mf1    vfix   mf2    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmfc     mf2    vfix   mf3    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmfd     mf3    vfix   mf4    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmfe     mf4    vfix   mf5    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmff     mf5    vfix   mf6    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmfg     mf6    vfix   mf7    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmfh     mf7    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 *-----------------------------------------------------------------------
 * First-stage common-mode loop
@@ -163,9 +105,12 @@ xmc      cmfb1_out csense vss vss   sky130_fd_pr__nfet_01v8      w=6   l=1  nf=3
 xmyd     cmfb1_out cmfb1_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2   l=1  nf=1
 +        ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* tail, sixteen times the diode, weak inversion for headroom
-xmtail   tail   cmfb1_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=32  l=1  nf=16
-+        ad=9.28  as=9.28  pd=73.28  ps=73.28
+* tail, seventeen times the diode, weak inversion for headroom. The
+* sense current is xmref less the tail's share, so the ratio sets the
+* output stage's current, and 17 holds it at 7.3 uA with the load
+* reference's eight-high stack.
+xmtail   tail   cmfb1_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=34  l=1  nf=17
++        ad=9.86  as=9.86  pd=77.86  ps=77.86
 
 *-----------------------------------------------------------------------
 * Output stage
@@ -240,7 +185,13 @@ cw_cmfb2_out  cmfb2_out  vss  2f
 cw_cmfb2_in   cmfb2_in   vss  2f
 cw_m3p        m3p        vss  2f
 cw_m3n        m3n        vss  2f
-cw_mf         mf         vss  2f
+cw_mf1        mf1        vss  2f
+cw_mf2        mf2        vss  2f
+cw_mf3        mf3        vss  2f
+cw_mf4        mf4        vss  2f
+cw_mf5        mf5        vss  2f
+cw_mf6        mf6        vss  2f
+cw_mf7        mf7        vss  2f
 cw_sp1        sp1        vss  2f
 cw_sp2        sp2        vss  2f
 cw_sp3        sp3        vss  2f

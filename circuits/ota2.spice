@@ -9,7 +9,7 @@
 * Bias mirror
 *-----------------------------------------------------------------------
 
-* same unit finger as ota1, w=4 l=2 at 0.25 uA
+* one unit finger, w=4 l=2 at the 0.25 uA of ib2
 xmbias   ibias  ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=4   l=2  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
 
@@ -127,7 +127,7 @@ xm8n     outn   cmfb2_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=12  l=1  nf=8
 
 * Miller capacitor 0.5 pF, which keeps the gain-bandwidth near 3 MHz at
 * ss and -40 C on half the current. At 1.6 MHz the delay it adds to the
-* direct DAC path cost the model 3 dB of dynamic range. The 100 kOhm zero
+* direct DAC path took the model's dynamic range under 82 dB. The 100 kOhm zero
 * resistor is two to three times 1/gm of the output device, which keeps
 * the zero in the left half-plane.
 xrzp     n1p    zp     vss    sky130_fd_pr__res_high_po_0p35  l=98
