@@ -332,6 +332,28 @@ so the slower amplifier and the longer delay both cost it. A 0.5 pF
 capacitor gives 2.95 MHz at no extra current. The Rd2 delay grew 4.8 times,
 not 4, because of the wire loads at its 13 joints.
 
+The first CI run of these circuits (``bash .ci/run`` on a fresh clone of
+commit 91c927f, empty HOME) ended SIGNOFF PASS on both configurations but
+took 33.5 minutes, over the 30-minute aim. The modulator deck at tt took
+500 s of CPU against about 290 s before. Writing each 1 um finger of the
+amplifiers' loads as its own device had raised the circuit from 148 to 198
+MOSFETs (the extracted quantizer's 65 included), and every instance costs
+about the same per time point.
+A 60 us stretch of that deck, run alone in ngspice, took 50.5 s as built,
+35.4 s with each load of both amplifiers written as one device, and 42.6 s
+with ota1's loads as three 4 um fingers a level and side. ota1's loads are
+now such fingers, each its own device, with an eight-high stack of the same
+finger as their reference, which brings the circuit to 168 MOSFETs. That
+stack gave the loads about 5 % more than
+twelve times its current, and the tail carries it. The output stage, whose
+current is that of xmref less the tail's share, then fell from 7.28 to
+6.76 uA, which took ota1's least differential margin to 64.9 degrees at
+ss_low_cold. A tail mirror of 17 to 1 instead of 16 to 1 restores 7.25 uA
+and 70.9 degrees. The modulator deck at tt now takes 366 s with a second
+run beside it. The KLU solver took a further 10 % off the same deck, with
+the same mean and power, but it was not adopted, because the corners and
+mismatch samples were not run with it.
+
 The noise deck's contributor loop failed on ``$load$finger.msky...``,
 because ngspice reads a dot as part of a variable name. Each foreach word
 carries the whole model suffix.
