@@ -111,11 +111,13 @@ DOUT   20 fF load
 4. Electrical characteristics
 -----------------------------
 
-The figures below are those of the CI run of commit e708920 on 2026-12-22,
+The figures below are those of the CI run of commit c530990 on 2026-12-23,
 which ran ``signoff run`` whole on the modulator's configuration and on the
 quantizer core's configuration at every corner. Both ended SIGNOFF PASS, with
-the three planted faults caught. Each row gives its limit from the specification, the figure at
-each corner and where the figure comes from. The sources are listed below.
+the three planted faults caught. Each row gives its limit, the figure at each
+corner and where the figure comes from. Every limit is the specification's
+except the low-power budget of 45 uW, which is the project's own. The sources
+are listed below.
 
 =================================  ===================================================
 Source                             Meaning
@@ -141,23 +143,24 @@ samples.
 The supply current at tt is split by block below, from a transient of the
 whole circuit with every block on its own supply and the quarter-scale DC
 input of the modulator bench, averaged over 128 settled periods (``make
-power`` on commit 7218966, duiquant design notes, section 12).
+power`` on commit 2ceea91, duiquant design notes, section 12).
 
 =================================  ==========  ==========
 Block                              Current     Power
 =================================  ==========  ==========
-ota1                               16.22 uA    29.19 uW
+ota1                               16.65 uA    29.98 uW
 ota2                               5.24 uA     9.43 uW
 bias core and VCMO divider         0.73 uA     1.31 uW
-quantizer                          0.54 uA     0.97 uW
+quantizer                          0.53 uA     0.96 uW
 DAC driver and DOUT buffer         0.02 uA     0.04 uW
-VREF                               0.60 uA     0.72 uW
-Total                                          41.67 uW
+VREF                               0.59 uA     0.71 uW
+Total                                          42.43 uW
 =================================  ==========  ==========
 
 VREF is the DAC's only supply. It carries a DC current through the DAC
 resistors and a charge at each DAC transition, listed below from the
-reference bench of the same runs (``signoff sim runs/power.toml vref``),
+reference bench (``signoff sim runs/power.toml vref``, commit 7218966,
+whose quantizer, DAC driver and loop passives are those of 2ceea91),
 which holds one copy of the quantizer and DAC at one decision and toggles
 another every period. A reference source must supply these while holding
 the pin within the error that the application allows.
@@ -174,7 +177,7 @@ ff      0.618 uA    71.7 fC
 ----------------------
 
 The plots below are drawn by ``doc/plots.py`` (``make datasheet``) from the
-records of the CI run of commit e708920 in ``doc/records/``, which ``make
+records of the CI run of commit c530990 in ``doc/records/``, which ``make
 records`` copied from that run's model bench folders, and each names its run
 in a footnote.
 
@@ -186,14 +189,14 @@ in a footnote.
 .. figure:: plots/model_dynamic_range.png
 
    Model SNDR against input amplitude at ss, with the specification's 74 dB
-   limit at -6 dBFS. The dynamic range is 85.3 dB at 85 C and 85.8 dB at
-   -40 C.
+   limit at -6 dBFS. The dynamic range, full scale over the level at which
+   SNDR reaches 0 dB, is 85.6 dB at ss.
 
 .. figure:: plots/quantizer_overdrive.png
 
    Comparator decision and retimed latch edge after CLK against overdrive,
-   both signs, at tt and ss, from the block runs that feed the model, on the
-   extracted quantizer core.
+   both signs, at every corner and temperature of the model runs, from the
+   block runs that feed the model, on the extracted quantizer core.
 
 .. figure:: plots/amp1_loop.png
 
@@ -202,7 +205,9 @@ in a footnote.
 
 The whole circuit on transistors, with the extracted quantizer core, was run
 once at tt with a -6 dBFS, 1 kHz sine over 8192 bits, outside CI
-(``make modulator-sine`` on commit c1b3723). Its figures are listed below
+(``make modulator-sine`` on commit c1b3723), on the circuits before the
+power work of the design notes, section 12, and read with the spectral rule
+of that day. Its figures are listed below
 (duiquant design notes, section 7). The specification takes its SNDR row
 from the model at the slow corner, not from this run.
 
@@ -242,7 +247,7 @@ Quantity                       Value
 =============================  ==========================================
 Size                           29.6 um x 23.2 um
 DRC                            no marker
-LVS                            56 devices and 7 ports match
+LVS                            63 devices and 7 ports match
 Extracted wiring               119.6 fF, capacitance only
 Transistors after extraction   65
 =============================  ==========================================
@@ -266,7 +271,8 @@ ff      13.11             12.72          0.54                23.6    +1.34
 
 Beyond the three corners of section 4, each block's shortest bench was run
 once, outside CI, at the crossings that the specification's ranges allow
-(duiquant design notes, section 10). The crossings are listed below.
+(``make -k -j 4 crossings`` on commit 2ceea91, duiquant design notes, section
+10). The crossings are listed below.
 
 ===========  =======  =======  ========  ========================
 Crossing     Process  VDD (V)  Temp (C)  Resistors and capacitors
@@ -279,28 +285,28 @@ ff_high_hot  ff       1.98     85        high
 Every row held at every crossing. The figures are listed below, with the
 extracted quantizer core in every bench that holds it. The modulator and the
 model were not run at ff_high_hot. At ss_low_cold the model's integrators
-swing 0.53 V and 0.46 V a side at -6 dBFS, inside the amplifiers' ranges, so
+swing 0.54 V and 0.48 V a side at -6 dBFS, inside the amplifiers' ranges, so
 no period is clamped (duiquant design notes, section 11).
 
 =========================================  ===========  ===========  ==========  ===========  =====
 Figure                                     Limit        ss_low_cold  ff_low_hot  ff_high_hot  Unit
 =========================================  ===========  ===========  ==========  ===========  =====
-First amplifier DC gain                    at least 60  68.10        68.32       69.57        dB
-First amplifier gain-bandwidth             at least 3   8.03         7.83        5.16         MHz
-First integrator phase margin              at least 50  82.5         87.2        101.6        deg
-First amplifier common-mode phase margin   at least 45  90.9         88.4        95.6         deg
-Second integrator phase margin             at least 45  100.1        107.4       120.0        deg
-Second amplifier common-mode phase margin  at least 45  84.9         82.4        91.7         deg
-First amplifier output range, a side       none         0.719        0.685       0.861        V
-Second amplifier output range, a side      none         0.737        0.711       0.889        V
-Input-referred noise                       at most 25   16.56        21.10       24.11        uV
-Bias settling                              at most 20   0            0           0.01         us
+First amplifier DC gain                    at least 60  69.03        68.34       70.43        dB
+First amplifier gain-bandwidth             at least 3   8.32         8.83        6.14         MHz
+First integrator phase margin              at least 50  70.9         76.6        90.6         deg
+First amplifier common-mode phase margin   at least 45  74.6         84.0        99.6         deg
+Second integrator phase margin             at least 45  87.3         89.0        101.8        deg
+Second amplifier common-mode phase margin  at least 45  73.6         70.6        81.5         deg
+First amplifier output range, a side       none         0.709        0.708       0.888        V
+Second amplifier output range, a side      none         0.745        0.726       0.904        V
+Input-referred noise                       at most 25   16.54        21.01       24.00        uV
+Bias settling                              at most 20   0.45         0.07        0.25         us
 Latch edge spread                          at most 100  13           11          2            ps
 Comparator trip point, no mismatch         none         -0.009       0.336       0.918        mV
-Bitstream mean error                       at most 2    0.039        0.025                    %FS
-Supply power                               none         55.2         72.3                     uW
-Model SNDR, -6 dBFS                        at least 74  83.50        82.38                    dB
-Model dynamic range                        at least 82  88.36        87.56                    dB
+Bitstream mean error                       at most 2    0.020        0.011                    %FS
+Supply power                               none         33.4         47.5                     uW
+Model SNDR, -6 dBFS                        at least 74  81.42        83.05                    dB
+Model dynamic range                        at least 82  85.99        86.57                    dB
 =========================================  ===========  ===========  ==========  ===========  =====
 
 8. Known limits
@@ -309,37 +315,42 @@ Model dynamic range                        at least 82  88.36        87.56      
 The weak points that the design notes keep (duiquant design notes, section 5)
 are listed below.
 
-- With ff transistors and high resistors at 85 C the noise is 24.11 uV, only
-  0.89 uV inside the limit, and no CI corner covers that case. The resistors
-  give 22.67 uV of it.
+- With ff transistors and high resistors at 85 C the noise is 24.00 uV, only
+  1.00 uV inside the limit, and no CI corner covers that case. The resistors
+  give most of it.
 - The typical bitstream-mean row rests on the first amplifier's untrimmed
-  offset, 0.233 %FS a sigma, so its four fixed samples can come within
-  0.3 %FS of the limit at three sigma.
-- The extracted comparator's offset sigma is about 1.4 times the
-  schematic's, and its slowest decision at ss is 2.29 ns. The delayed clock
-  still arrives 9.1 times later, the least margin of every corner and
-  crossing.
+  offset, 0.128 %FS a sigma with the input resistors, 0.38 %FS at three
+  sigma.
+- The first amplifier's output-stage current is the difference of two
+  mirrored currents, so a few percent on either moves it by several times
+  as much. Over 16 mismatch samples at tt it runs from 2.9 to 4.3 uA a side
+  and the differential phase margin from 78.7 to 96.3 degrees. No mismatch
+  run was made at ss or at the crossings.
+- The second amplifier's common-mode phase margin is 70.0 degrees at ff and
+  85 C, against 82.0 degrees before its current was halved.
 - The comparator offset also depends on the rise time of the clock, so the
-  offset row is reported only.
+  offset row is reported only. The extracted core and the schematic, which
+  now writes each finger of the pair as its own device, expect about 8.1
+  and 7.7 mV a sigma.
+- The delayed clock arrives 9.1 times the slowest 2 mV decision after CLK at
+  ss, the least margin of every corner and crossing.
 - At ss_low_cold the first amplifier with its first-stage common-mode loop
   broken has right-half-plane poles. The printed margin is read correctly,
-  but its stability rests on a closed-loop step run.
+  but its stability rests on a closed-loop step run made on the earlier
+  first-stage loop.
 - The first amplifier's bias follows the constant-gm reference, so its
-  gain-bandwidth spans 4.8 to 8.3 MHz over the corners.
-
+  gain-bandwidth spans 5.0 to 9.6 MHz over the corners.
 - The model's SNDR at -6 dBFS is lowest at ss and 85 C, where the noise of
-  the input and DAC resistors is largest. The model leaves out the noise of
-  the second integrator and of the comparator, which the loop shapes, and
-  its noise fit reads 2 to 3 % under the noise deck (``make model-sndr`` and
-  the CI run of commit e708920, duiquant design notes, section 11.1).
-- Without retiming the model reads 1.6 to 3.7 dB less at ss and -40 C, but
-  0.7 to 1.4 dB more where the comparator is fast, because the retimed DAC
-  edge comes later in the period (same runs and the model crossings,
-  duiquant design notes, section 11.2).
+  the input and DAC resistors is largest, and one record's SNDR moves by
+  about 0.5 dB with small changes of the parameters. The model leaves out
+  the noise of the second integrator and of the comparator, which the loop
+  shapes, and its noise fit reads 2 to 3 % under the noise deck (``make
+  model-sndr`` on commit 2ceea91, duiquant design notes, section 11).
 
 The following parts are not measured.
 
-- The whole circuit on transistors has one sine run, at tt only.
+- The whole circuit on transistors has one sine run, at tt only, made on the
+  circuits before the power work of the design notes, section 12.
 - Mismatch is simulated at tt only, so its spread at ss and ff is not
   known.
 - Only the quantizer core is drawn and extracted, with capacitance only.

@@ -375,25 +375,25 @@ curve is now drawn finer than the one before.
 
 The input-referred noise of the first integrator is an estimate from .noise
 on the schematic, integrated from 1 Hz to 4 kHz. At ss and 85 C it is
-23.36 uVrms, of which the input and DAC resistors give 21.92 uVrms and ota1
-gives 8.04 uVrms (4.02 uV at its own input). The contributors of ota1 at that
+23.34 uVrms, of which the input and DAC resistors give 21.92 uVrms and ota1
+gives 7.97 uVrms (3.98 uV at its own input). The contributors of ota1 at that
 corner are listed below, referred to the integrator input, from ``signoff sim
-signoff/duiquant.toml amp1 amp2 noise --corner tt,ss,ff -j 1`` on commit
-7218966 (the circuits of section 12) on 2026-12-23. Before that change the
+signoff/duiquant.toml amp1 amp2 noise startup --corner tt,ss,ff -j 2`` on
+commit 2ceea91 (the circuits of section 12) on 2026-12-23. Before that change the
 total was 23.41 uVrms with 8.17 uVrms from ota1.
 
 ====================  ======================  ===================
 Device                Role                    Noise (uVrms each)
 ====================  ======================  ===================
-xm1p, xm1n            input pair              4.74
-xm3pa, xm3na          first-stage load, top   2.69
-xm3pb, xm3nb          first-stage load, foot  1.60
-xm7p, xm7n            output NMOS             0.23
+xm1p, xm1n            input pair              4.70
+xm3pa, xm3na          first-stage load, top   2.66
+xm3pb, xm3nb          first-stage load, foot  1.59
+xm7p, xm7n            output NMOS             0.22
 xm8p, xm8n            output PMOS             0.08
 all others            tail, CMFB, bias        under 0.001
 ====================  ======================  ===================
 
-Each load is printed as the root sum of its twelve fingers.
+Each load is printed as the root sum of its three fingers.
 
 The tail and both CMFB loops carry only common-mode noise, which the
 differential output rejects.
@@ -416,27 +416,29 @@ spread.
 5. Known weak points
 --------------------
 
-The first amplifier keeps at least 8.4 dB of gain margin and 4.1 dB of
+The first amplifier keeps at least 8.3 dB of gain margin and 4.5 dB of
 gain-bandwidth margin at every corner, temperature and crossing (section
 8). Its bias still follows the constant-gm reference, whose current
 moves from -26 % at ss and -40 C to +31 % at ff and 85 C and also with the
-resistor corner, so its gain-bandwidth spans 4.8 to 9.1 MHz.
+resistor corner, so its gain-bandwidth spans 5.0 to 9.6 MHz.
 
-ota1's output stage runs in weak inversion, and its summed current is held
-by one sense finger a side against 28 output fingers, so mismatch of those
-fingers moves it. Over 16 samples at tt the output current of one side runs
-from 2.18 to 4.30 uA (sigma 0.61 uA), the differential phase margin from
-65.2 to 96.1 degrees and the output common mode by 31 mV a sigma
+ota1's output stage runs in weak inversion, and its summed current is that
+of xmref less the tail's share, read by one sense finger a side against 28
+output fingers. A few percent on the load mirror or on xmref therefore
+moves it by several times as much (section 2.8), and mismatch of the sense
+fingers moves it too. Over 16 samples at tt the output current of one side
+runs from 2.89 to 4.31 uA (sigma 0.39 uA), the differential phase margin
+from 78.7 to 96.3 degrees and the output common mode by 19 mV a sigma
 (``signoff sim signoff/duiquant.toml amp1 --corner tt --samples 16 -j 2`` on
-commit 7218966). No mismatch run was made at ss, where the least nominal
-margin is 80.3 degrees, and the phase-margin rows are judged without
-mismatch.
+commit 2ceea91). No mismatch run was made at ss or at the crossings, where
+the least nominal margins are 80.4 and 70.9 degrees, and the phase-margin
+rows are judged without mismatch.
 
 ota2's common-mode margin is 70.0 degrees at ff and 85 C, down from 82.0
 degrees before the current was halved (section 8).
 
-With ff transistors and high resistors at 85 C the noise is 24.02 uV, only
-0.98 uV inside the limit, and no CI corner covers that case (section 10).
+With ff transistors and high resistors at 85 C the noise is 24.00 uV, only
+1.00 uV inside the limit, and no CI corner covers that case (section 10).
 The resistors give most of it.
 
 At ss, 1.62 V and -40 C with the passives low, the first amplifier with its
@@ -445,9 +447,8 @@ that the bench prints there is read correctly, but on its own it does not
 prove stability, which rests on the closed-loop step of section 2.5, run on
 the earlier first-stage loop.
 
-The typical bitstream-mean row rests on ota1's untrimmed offset, 0.129 %FS
-a sigma with the resistors (section 9), so its four fixed samples come
-within 0.4 %FS of the limit at three sigma.
+The typical bitstream-mean row rests on ota1's untrimmed offset, 0.128 %FS
+a sigma with the resistors (section 9), 0.38 %FS at three sigma.
 
 The delayed clock arrives 9.1 times the slowest 2 mV decision after CLK at
 ss, the least margin of every corner and crossing, with the extracted core's
@@ -835,30 +836,30 @@ to 6.1 ps over 8192 periods, against 3 ps on its own bench at tt.
 The aim is at least 3 dB over the DC gain row (63 dB), a gain-bandwidth of at
 least 4.0 MHz for ota1, and at least 10 degrees over every phase-margin row,
 at every corner, temperature and crossing. The figures at the locked corners
-below are from ``signoff sim signoff/duiquant.toml amp1 amp2 noise --corner
-tt,ss,ff -j 1`` and those at the crossings from ``make -k -j 4 crossings``
-(``crossing/amp1@CROSSING`` and ``crossing/amp2@CROSSING``), all on commit
-7218966, the circuits of section 12, on 2026-12-23.
+below are from ``signoff sim signoff/duiquant.toml amp1 amp2 noise startup
+--corner tt,ss,ff -j 2`` and those at the crossings from ``make -k -j 4
+crossings`` (``crossing/amp1@CROSSING`` and ``crossing/amp2@CROSSING``), all
+on commit 2ceea91, the circuits of section 12, on 2026-12-23.
 
 ===========  =====  =========  ========  ========  ========  ========  ========
 Corner       Temp   amp1 gain  amp1 GBW  amp1 PM   amp1 CM   amp2 PM   amp2 CM
              (C)    (dB)       (MHz)     (deg)     PM (deg)  (deg)     PM (deg)
 ===========  =====  =========  ========  ========  ========  ========  ========
 Limit               60         3         50        45        45        45
-tt           -40    69.9       6.48      85.6      92.7      92.8      80.5
-tt           85     70.0       6.94      88.9      93.5      96.8      76.2
-ss           -40    68.4       4.81      80.3      85.3      92.9      83.3
-ss           85     70.0       5.42      91.1      93.6      99.6      80.7
-ff           -40    71.0       8.80      84.6      92.1      90.6      75.5
-ff           85     69.3       9.12      84.7      90.1      93.3      70.0
-ss_low_cold  -40    68.8       7.95      71.1      74.9      87.3      73.6
-ff_low_hot   85     68.5       8.36      78.7      85.8      89.0      70.6
-ff_high_hot  85     70.5       5.78      94.3      101.1     101.8     81.5
+tt           -40    70.1       6.77      85.7      93.6      92.8      80.5
+tt           85     70.2       7.38      86.6      92.2      96.8      76.2
+ss           -40    68.7       5.04      80.4      85.7      92.9      83.3
+ss           85     70.2       5.79      89.0      94.2      99.6      80.7
+ff           -40    71.2       9.17      84.6      91.8      90.6      75.5
+ff           85     69.2       9.62      82.3      88.4      93.3      70.0
+ss_low_cold  -40    69.0       8.32      70.9      74.6      87.3      73.6
+ff_low_hot   85     68.3       8.83      76.6      84.0      89.0      70.6
+ff_high_hot  85     70.4       6.14      90.6      99.6      101.8     81.5
 ===========  =====  =========  ========  ========  ========  ========  ========
 
-The least margins are 8.4 dB of gain and 4.1 dB of gain-bandwidth, both at
-ss and -40 C, 21 degrees on a differential loop (ota1 at ss_low_cold) and 25
-degrees on a common-mode loop (ota2 at ff and 85 C). Before the power work
+The least margins are 8.3 dB of gain (ff_low_hot) and 4.5 dB of
+gain-bandwidth (ss and -40 C), 21 degrees on a differential loop (ota1 at
+ss_low_cold) and 25 degrees on a common-mode loop (ota2 at ff and 85 C). Before the power work
 the least were 7.6 dB, 4.0 dB, 32 degrees and 37 degrees. ota1's new
 first-stage loop and its weak-inversion output stage cost 11 degrees of
 differential margin at ss_low_cold, and the halved ota2 cost 12 degrees of
@@ -877,11 +878,9 @@ ahead of them and do not count.
 
 ota1's offset over 16 samples (``signoff sim signoff/duiquant.toml amp1
 --corner tt --samples 16 -j 2``, signed figure input_offset_mv, on commit
-7218966 on 2026-12-23) has a mean of -0.01 mV, a standard deviation of
-0.75 mV and a largest magnitude of 1.28 mV. The same command with ``--seed
-2`` on commit a340d01, the same ota1 with the earlier second integrator as
-its load, gave 0.75 mV too. Before the power work of
-section 12 the same 16 samples read 1.38 mV (mean -0.05 mV, largest
+2ceea91 on 2026-12-23) has a standard deviation of 0.74 mV and a largest
+magnitude of 1.19 mV. Before the power work of section 12 the same 16
+samples read 1.38 mV (mean -0.05 mV, largest
 2.54 mV). That ota1 held the first stage's mean voltage at a replica through
 a difference-difference pair, while the present one holds the output
 current and has no replica. Which of its devices carried the difference was
@@ -904,14 +903,14 @@ The budget is listed below.
 ==========================================  ===========  ==========
 Contributor                                 Sigma (mV)   Sigma (%FS)
 ==========================================  ===========  ==========
-ota1 input offset, doubled                  1.49         0.124
+ota1 input offset, doubled                  1.48         0.123
 R1 and Rd1 mismatch                         0.42         0.035
 Comparator and ota2                         under 0.01   under 0.001
-Total                                       1.55         0.129
-Three sigma                                 4.64         0.39
+Total                                       1.54         0.128
+Three sigma                                 4.61         0.38
 ==========================================  ===========  ==========
 
-The typical row allows 1 %FS on each of its four samples, which is 7.7
+The typical row allows 1 %FS on each of its four samples, which is 7.8
 sigma. Before the power work the total was 0.233 %FS a sigma (2.79 mV),
 and the history below belongs to that ota1. The last CI run of the first cut (``signoff run signoff/duiquant.toml`` on commit d56c48a,
 first-cut ota1 with the same input pair) gave 0.0064 to 0.497 %FS over its
@@ -958,6 +957,23 @@ Sample  Mean error  Loop edge spread
 The worst sample is 1.9 sigma of the budget out, and no sample carries a
 flip, so the typical row's margin (0.57 %FS) is now set by ota1's offset.
 
+On the circuits of section 12 the CI run of 2026-12-23 on commit c530990
+(``bash .ci/run`` on a fresh clone) gave the four samples listed below, each
+with no late edge.
+
+======  ==========  ======================
+Sample  Mean error  Loop edge spread
+        (%FS)       (ps)
+======  ==========  ======================
+1       0.145       28.6
+2       0.170       13.1
+3       0.034       14.1
+4       0.082       26.5
+======  ==========  ======================
+
+The worst sample is 1.3 sigma of the present budget out, and the typical
+row keeps 0.83 %FS of margin.
+
 10. Crossings
 -------------
 
@@ -980,46 +996,46 @@ so every run sets it again with ``--at temp``, and signoff then prints
 ``temp=-40.0`` or ``temp=85.0`` after the crossing's name. signoff judges
 every row of a bench at the corner that ``--corner`` names, so the power
 rows, which the project sets at tt alone, are judged at the crossings too.
-The modulator at ff_low_hot draws 46.6 uW, over the 45 uW of the power_low
+The modulator at ff_low_hot draws 47.5 uW, over the 45 uW of the power_low
 row, and that run, and with it ``make crossings``, ends with an error. The
 power figures at the crossings are shown and not held to a limit. ``make
 -k`` runs the other crossings on.
 
 The results are listed below, from ``make -k -j 4 crossings`` on commit
-7218966, the circuits of section 12, on 2026-12-23. Every row held.
+2ceea91, the circuits of section 12, on 2026-12-23. Every row held.
 
 ============  ===========  ===================  ==========  ======  =========================
 Bench         Crossing     Figure               Limit       Status  Run
 ============  ===========  ===================  ==========  ======  =========================
-amp1          ss_low_cold  gain 68.80 dB        60 dB min   met     crossing/amp1@ss_low_cold
-amp1          ss_low_cold  GBW 7.95 MHz         3 MHz min   met     crossing/amp1@ss_low_cold
-amp1          ss_low_cold  PM 71.1 deg          50 deg min  met     crossing/amp1@ss_low_cold
-amp1          ss_low_cold  CM PM 74.9 deg       45 deg min  met     crossing/amp1@ss_low_cold
-amp1          ff_low_hot   gain 68.45 dB        60 dB min   met     crossing/amp1@ff_low_hot
-amp1          ff_low_hot   GBW 8.36 MHz         3 MHz min   met     crossing/amp1@ff_low_hot
-amp1          ff_low_hot   PM 78.7 deg          50 deg min  met     crossing/amp1@ff_low_hot
-amp1          ff_low_hot   CM PM 85.8 deg       45 deg min  met     crossing/amp1@ff_low_hot
-amp1          ff_high_hot  gain 70.46 dB        60 dB min   met     crossing/amp1@ff_high_hot
-amp1          ff_high_hot  GBW 5.78 MHz         3 MHz min   met     crossing/amp1@ff_high_hot
-amp1          ff_high_hot  PM 94.3 deg          50 deg min  met     crossing/amp1@ff_high_hot
-amp1          ff_high_hot  CM PM 101.1 deg      45 deg min  met     crossing/amp1@ff_high_hot
+amp1          ss_low_cold  gain 69.03 dB        60 dB min   met     crossing/amp1@ss_low_cold
+amp1          ss_low_cold  GBW 8.32 MHz         3 MHz min   met     crossing/amp1@ss_low_cold
+amp1          ss_low_cold  PM 70.9 deg          50 deg min  met     crossing/amp1@ss_low_cold
+amp1          ss_low_cold  CM PM 74.6 deg       45 deg min  met     crossing/amp1@ss_low_cold
+amp1          ff_low_hot   gain 68.34 dB        60 dB min   met     crossing/amp1@ff_low_hot
+amp1          ff_low_hot   GBW 8.83 MHz         3 MHz min   met     crossing/amp1@ff_low_hot
+amp1          ff_low_hot   PM 76.6 deg          50 deg min  met     crossing/amp1@ff_low_hot
+amp1          ff_low_hot   CM PM 84.0 deg       45 deg min  met     crossing/amp1@ff_low_hot
+amp1          ff_high_hot  gain 70.43 dB        60 dB min   met     crossing/amp1@ff_high_hot
+amp1          ff_high_hot  GBW 6.14 MHz         3 MHz min   met     crossing/amp1@ff_high_hot
+amp1          ff_high_hot  PM 90.6 deg          50 deg min  met     crossing/amp1@ff_high_hot
+amp1          ff_high_hot  CM PM 99.6 deg       45 deg min  met     crossing/amp1@ff_high_hot
 amp2          ss_low_cold  PM 87.3 deg          45 deg min  met     crossing/amp2@ss_low_cold
 amp2          ss_low_cold  CM PM 73.6 deg       45 deg min  met     crossing/amp2@ss_low_cold
 amp2          ff_low_hot   PM 89.0 deg          45 deg min  met     crossing/amp2@ff_low_hot
 amp2          ff_low_hot   CM PM 70.6 deg       45 deg min  met     crossing/amp2@ff_low_hot
 amp2          ff_high_hot  PM 101.8 deg         45 deg min  met     crossing/amp2@ff_high_hot
 amp2          ff_high_hot  CM PM 81.5 deg       45 deg min  met     crossing/amp2@ff_high_hot
-amp1          ss_low_cold  out_range_v 0.707 V  none        shown   crossing/amp1@ss_low_cold
-amp1          ff_low_hot   out_range_v 0.710 V  none        shown   crossing/amp1@ff_low_hot
+amp1          ss_low_cold  out_range_v 0.709 V  none        shown   crossing/amp1@ss_low_cold
+amp1          ff_low_hot   out_range_v 0.708 V  none        shown   crossing/amp1@ff_low_hot
 amp1          ff_high_hot  out_range_v 0.888 V  none        shown   crossing/amp1@ff_high_hot
 amp2          ss_low_cold  out_range_v 0.745 V  none        shown   crossing/amp2@ss_low_cold
 amp2          ff_low_hot   out_range_v 0.726 V  none        shown   crossing/amp2@ff_low_hot
 amp2          ff_high_hot  out_range_v 0.904 V  none        shown   crossing/amp2@ff_high_hot
-amp1          ss_low_cold  tail 113.2 mV        none        shown   crossing/amp1@ss_low_cold
+amp1          ss_low_cold  tail 111.0 mV        none        shown   crossing/amp1@ss_low_cold
 amp2          ss_low_cold  tail 187.7 mV        none        shown   crossing/amp2@ss_low_cold
-noise         ss_low_cold  16.52 uV             25 uV max   met     crossing/noise@ss_low_cold
-noise         ff_low_hot   21.03 uV             25 uV max   met     crossing/noise@ff_low_hot
-noise         ff_high_hot  24.02 uV             25 uV max   met     crossing/noise@ff_high_hot
+noise         ss_low_cold  16.54 uV             25 uV max   met     crossing/noise@ss_low_cold
+noise         ff_low_hot   21.01 uV             25 uV max   met     crossing/noise@ff_low_hot
+noise         ff_high_hot  24.00 uV             25 uV max   met     crossing/noise@ff_high_hot
 startup       ss_low_cold  0.45 us              20 us max   met     crossing/startup@ss_low_cold
 startup       ff_low_hot   0.07 us              20 us max   met     crossing/startup@ff_low_hot
 startup       ff_high_hot  0.25 us              20 us max   met     crossing/startup@ff_high_hot
@@ -1029,20 +1045,20 @@ quant_delay   ff_high_hot  2 ps                 100 ps max  met     crossing/qua
 quant_offset  ss_low_cold  -0.009 mV            none        shown   crossing/quant_offset@ss_low_cold
 quant_offset  ff_low_hot   0.336 mV             none        shown   crossing/quant_offset@ff_low_hot
 quant_offset  ff_high_hot  0.918 mV             none        shown   crossing/quant_offset@ff_high_hot
-modulator     ss_low_cold  0.018 %FS            2 %FS max   met     crossing/modulator@ss_low_cold
-modulator     ff_low_hot   0.013 %FS            2 %FS max   met     crossing/modulator@ff_low_hot
-modulator     ss_low_cold  32.8 uW              none        shown   crossing/modulator@ss_low_cold
-modulator     ff_low_hot   46.6 uW              none        shown   crossing/modulator@ff_low_hot
-model         ss_low_cold  SNDR 82.82 dB        74 dB min   met     crossing/model@ss_low_cold
-model         ff_low_hot   SNDR 82.73 dB        74 dB min   met     crossing/model@ff_low_hot
+modulator     ss_low_cold  0.020 %FS            2 %FS max   met     crossing/modulator@ss_low_cold
+modulator     ff_low_hot   0.011 %FS            2 %FS max   met     crossing/modulator@ff_low_hot
+modulator     ss_low_cold  33.4 uW              none        shown   crossing/modulator@ss_low_cold
+modulator     ff_low_hot   47.5 uW              none        shown   crossing/modulator@ff_low_hot
+model         ss_low_cold  SNDR 81.42 dB        74 dB min   met     crossing/model@ss_low_cold
+model         ff_low_hot   SNDR 83.05 dB        74 dB min   met     crossing/model@ff_low_hot
 ============  ===========  ===================  ==========  ======  =========================
 
 The output ranges at 1.62 V with the passives low are 0.71 to 0.75 V a
-side, above the 0.53 and 0.47 V that the model's integrators swing at that
-crossing (section 11). The tail of ota1's input pair keeps 113.2 mV at ss,
-1.62 V and -40 C with the passives low, against 136.6 mV at the locked ss
+side, above the 0.54 and 0.48 V that the model's integrators swing at that
+crossing (section 11). The tail of ota1's input pair keeps 111.0 mV at ss,
+1.62 V and -40 C with the passives low, against 134.3 mV at the locked ss
 corner. The noise with ff transistors and high resistors at 85 C is
-24.02 uV, 0.98 uV inside the limit and above the 23.36 uV of the locked ss
+24.00 uV, 1.00 uV inside the limit and above the 23.34 uV of the locked ss
 corner.
 
 The quantizer figures came out as before the power work, because the drawn
@@ -1050,7 +1066,7 @@ core is unchanged. The trimmed bias core settles in 0.45 us at ss_low_cold,
 against 0 us before. At ss_low_cold the delayed clock arrives 20.9 ns after CLK,
 9.1 times the slowest 2 mV decision (2.29 ns), and at ff_low_hot 18.4 ns,
 20.9 times 0.88 ns. The modulator at these crossings had no late edge and
-held the Q and QB crossing to 12.3 ps (ss_low_cold) and 6.4 ps (ff_low_hot).
+held the Q and QB crossing to 11.6 ps (ss_low_cold) and 6.6 ps (ff_low_hot).
 The earlier table of this section, on the circuits before section 12, held
 every row too, with ota1's least differential margin at 82.5 degrees and
 the noise at ff_high_hot at 24.11 uV.
@@ -1077,7 +1093,7 @@ loop (tests/test_model.py).
 The parameters that the model took at the slow corner and at two crossings
 are listed below. The ss columns come from ``make model-sndr`` and the
 crossing columns from ``make crossing/model@ss_low_cold`` and ``make
-crossing/model@ff_low_hot``, all on commit 7218966, the circuits of section
+crossing/model@ff_low_hot``, all on commit 2ceea91, the circuits of section
 12, on 2026-12-23. Swings are a side, peak over the -6 dBFS record of 66560
 periods.
 
@@ -1089,16 +1105,16 @@ C1                             3.697 pF     3.697 pF     2.923 pF     2.923 pF  
 R2                             1.648 MOhm   1.753 MOhm   1.234 MOhm   1.404 MOhm   dac_step
 Rd2                            2.563 MOhm   2.726 MOhm   1.919 MOhm   2.184 MOhm   dac_step
 C2                             1.964 pF     1.964 pF     1.547 pF     1.547 pF     dac_step
-amp1 gain, GBW                 68.4 dB,     70.0 dB,     68.8 dB,     68.5 dB,     amp1
-                               4.81 MHz     5.42 MHz     7.95 MHz     8.36 MHz
-amp1 range (clamp)             0.710 V      0.719 V      0.707 V      0.710 V      amp1
+amp1 gain, GBW                 68.7 dB,     70.2 dB,     69.0 dB,     68.3 dB,     amp1
+                               5.04 MHz     5.79 MHz     8.32 MHz     8.83 MHz
+amp1 range (clamp)             0.712 V      0.719 V      0.709 V      0.708 V      amp1
 amp2 gain, GBW                 66.5 dB,     68.6 dB,     66.9 dB,     67.9 dB,     amp2
                                2.95 MHz     3.55 MHz     4.99 MHz     5.50 MHz
 amp2 range (clamp)             0.748 V      0.728 V      0.745 V      0.726 V      amp2
-White floor (input)            277 nV/rtHz  348 nV/rtHz  241 nV/rtHz  313 nV/rtHz  noise
-Flicker corner                 48.9 Hz      30.0 Hz      59.1 Hz      34.1 Hz      noise
-Noise, deck and fit            18.84,       23.36,       16.52,       21.03,       noise
-                               18.36 uV     22.69 uV     16.13 uV     20.46 uV
+White floor (input)            277 nV/rtHz  348 nV/rtHz  241 nV/rtHz  312 nV/rtHz  noise
+Flicker corner                 49.4 Hz      29.7 Hz      59.7 Hz      33.9 Hz      noise
+Noise, deck and fit            18.85,       23.34,       16.54,       21.01,       noise
+                               18.38 uV     22.66 uV     16.15 uV     20.43 uV
 Comparator offset              -0.009 mV    -0.008 mV    -0.009 mV    0.336 mV     quant_offset
 Regeneration time constant     277 ps       123 ps       277 ps       67 ps        quant_delay
 Latch edge after CLK           21.64 ns     23.99 ns     21.64 ns     18.97 ns     quant_delay
@@ -1133,23 +1149,25 @@ in dB between the two sweep points around it, on a sweep from -100 to
 =============================  ==========  ==========  ===========  ==========
 Figure                         ss, -40 C   ss, 85 C    ss_low_cold  ff_low_hot
 =============================  ==========  ==========  ===========  ==========
-SNDR (limit 74 dB)             80.87 dB    80.82 dB    82.82 dB     82.73 dB
-SNR                            81.51 dB    82.34 dB    84.33 dB     82.94 dB
-Third harmonic                 -88.9 dBc   -89.7 dBc   -90.3 dBc    -104.5 dBc
-Dynamic range (stretch 82 dB)  85.01 dB    85.16 dB    84.89 dB     85.73 dB
-SNDR without retiming          78.29 dB    80.63 dB    79.21 dB     83.42 dB
-x1 and x2 swing                0.327,      0.323,      0.533,       0.462,
-                               0.176 V     0.164 V     0.470 V      0.355 V
+SNDR (limit 74 dB)             81.62 dB    80.31 dB    81.42 dB     83.05 dB
+SNR                            82.74 dB    80.51 dB    82.92 dB     83.02 dB
+Third harmonic                 -90.2 dBc   -90.1 dBc   -90.6 dBc    under floor
+Dynamic range (stretch 82 dB)  85.57 dB    85.36 dB    85.99 dB     86.57 dB
+SNDR without retiming          79.15 dB    80.54 dB    80.04 dB     83.52 dB
+x1 and x2 swing                0.327,      0.323,      0.536,       0.456,
+                               0.175 V     0.164 V     0.475 V      0.351 V
 Clamped periods                0           0           0            0
-Agreement (limit 1 %FS)        0.019 %FS   0.032 %FS   0.028 %FS    0.022 %FS
+Agreement (limit 1 %FS)        0.017 %FS   0.026 %FS   0.030 %FS    0.021 %FS
 =============================  ==========  ==========  ===========  ==========
 
-The least SNDR is 80.8 dB at ss and 85 C, 6.8 dB over the limit and 1.0 dB
+The least SNDR is 80.3 dB at ss and 85 C, 6.3 dB over the limit and 0.5 dB
 above the 79.78 dB of the circuits before section 12. The first integrator's
 noise is unchanged, and ota2 keeps a gain-bandwidth near 3 MHz slow and cold
-(section 2.8), so the slower second integrator costs no SNDR. At ss_low_cold
-x1 swings 0.53 V a side against a range of 0.71 V, so the clamp of design
-review F2 does not act at -6 dBFS.
+(section 2.8), so the slower second integrator costs no SNDR. The SNDR of
+one record moves by about 0.5 dB with small changes of the parameters. On
+commit 7218966, whose ota1 had 1 um load fingers, the same run read 80.87 and
+80.82 dB at -40 and 85 C. At ss_low_cold x1 swings 0.54 V a side against a
+range of 0.71 V, so the clamp of design review F2 does not act at -6 dBFS.
 
 Until commit 5a9877d the dynamic range was the mean of SNDR less the input
 level over the sweep points from -70 to -30 dBFS. A one-bit loop's noise
@@ -1163,9 +1181,9 @@ the sweep is flat below 0 dB (at ff, -4.13 dB at -90 dBFS and -3.57 dB at
 
 Without retiming, the DAC would switch at the comparator's own decision,
 which in the model moves with the overdrive by the fitted curve. At ss and
--40 C, where the 2 mV decision takes 2.3 ns, the model loses 2.6 dB, and
-3.6 dB at ss_low_cold. At ss and 85 C the two read within 0.2 dB. At
-ff_low_hot, where the comparator is fastest, the retimed loop reads 0.7 dB
+-40 C, where the 2 mV decision takes 2.3 ns, the model loses 2.5 dB, and
+1.4 dB at ss_low_cold. At ss and 85 C the two read within 0.3 dB. At
+ff_low_hot, where the comparator is fastest, the retimed loop reads 0.5 dB
 less, because its fixed edge comes 25 to 35 ns after CLK against 6 to 13 ns
 without retiming, and that extra loop delay costs more than the spread
 saves. The retiming's gain is that the edge does not depend
@@ -1175,12 +1193,15 @@ on the input at any corner, which the edge-spread row holds.
 ~~~~~~~~~~~~~~~~~~
 
 The fault ``ota1_pair_minimum_area`` draws the ota1 input pair as one 1 um
-finger at 0.35 um length. In ``signoff sim signoff/duiquant.toml model
---corner ss --at temp=85`` on commit ac8a5fe with the patch applied, the
-noise deck read 129.0 uV, the fit put the flicker corner at 1.93 kHz, amp1's
-gain fell to 51.6 dB, and the model read 72.1 dB SNDR, under the limit, with
-a dynamic range of 78.2 dB. Agreement stayed at 0.011 %FS, because the DC
-mean of either loop does not see the noise.
+finger at 0.35 um length. In the fault run of the CI run of commit c530990,
+on the circuits of section 12, the noise deck read 135.0 uV at ss and 85 C,
+the fit put the flicker corner at 1.96 kHz, amp1's gain fell to 52.9 dB, and
+the model read 71.90 dB SNDR (72.03 dB at -40 C), under the limit, with a
+dynamic range of 78.7 dB. Agreement stayed at 0.013 %FS, because the DC mean
+of either loop does not see the noise. On commit ac8a5fe, before section 12,
+the same fault read 72.1 dB. The bias fault ``kick_drain_gate_swapped`` in the
+same run left the reference off at -40 C, and the start-up row read 60 us at
+three of its six runs.
 
 11.4 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1229,29 +1250,29 @@ own 65536-point record, so an 8192-bit record scatters by about 2 dB.
 12. Power
 ---------
 
-The supply power at typical was brought from 64.7 uW to 41.7 uW, under the
+The supply power at typical was brought from 64.7 uW to 42.4 uW, under the
 45 uW of the project's power_low row, with every row that was met still met.
 Each block's current is read from the power_split bench, a transient of the
 whole circuit with every block on its own supply, averaged over 128 settled
 periods with the quarter-scale DC input of the modulator bench. ``make
 power`` runs it with the reference bench at tt. The split before the change
 comes from commit 3d94d43 (the signed-off circuits with the bench added) and
-after it from commit 7218966, both ``signoff sim runs/power.toml
-power_split --corner tt`` on 2026-12-23. The budget is the plan's.
+after it from commit 2ceea91 (``make power``), both ``signoff sim
+runs/power.toml power_split --corner tt`` on 2026-12-23. The budget is the plan's.
 
 =====================================  ======  ======  ======  ======  ======
 Item                                   Before  Before  After   After   Budget
                                        (uA)    (uW)    (uA)    (uW)    (uA)
 =====================================  ======  ======  ======  ======  ======
-ota1 input pair tail                   6.61    11.90   7.08    12.74   6.6
-ota1 output stage, both sides          7.97    14.34   7.28    13.10   7.7
-ota1 bias and CMFB, ib1 sink included  7.46    13.43   1.86    3.35    2.5
+ota1 input pair tail                   6.61    11.90   7.54    13.57   6.6
+ota1 output stage, both sides          7.97    14.34   7.25    13.05   7.7
+ota1 bias and CMFB, ib1 sink included  7.46    13.43   1.86    3.36    2.5
 ota2, all branches                     11.36   20.45   5.24    9.43    5.7
 bias core and VCMO divider             1.48    2.67    0.73    1.31    0.8
-quantizer                              0.54    0.98    0.54    0.97
+quantizer                              0.54    0.98    0.53    0.96
 DAC driver, DOUT buffer                0.03    0.05    0.02    0.04
-VREF (DAC resistors, switching)        0.77    0.92    0.60    0.72    0.6
-Total                                          64.74           41.67
+VREF (DAC resistors, switching)        0.77    0.92    0.59    0.71    0.6
+Total                                          64.74           42.43
 =====================================  ======  ======  ======  ======  ======
 
 In the first-stage loop of the earlier ota1 the output stage drew 3.3 uA a
@@ -1259,13 +1280,16 @@ side at its operating point and about 4 uA in the running loop, because the
 loop held the mean gate voltage of two near-exponential output devices, so a
 differential swing on n1 raised their summed current. The present loop holds
 that summed current itself, read by one output finger on each side against
-a reference, so it draws 7.28 uA in the loop, and 7.14 uA at the operating
-point of the amp1 deck on commit a340d01. The output stage has 28 fingers a side in weak inversion, so each sense
+a reference, so it draws 7.25 uA in the loop. On commit a340d01, with 1 um
+load fingers, it drew 7.28 uA in the loop and 7.14 uA at the operating point
+of the amp1 deck. The output stage has 28 fingers a side in weak inversion, so each sense
 finger draws a 28th of its side. This loop also takes the place of the
 replica, vbn and the difference-difference pair, and ota1 takes 0.25 uA from
-the bias cell instead of 2 uA. The tail stays 7 % over its budget, because
-it holds the gain-bandwidth at ss and -40 C and the noise at ss and 85 C
-where they were (4.81 MHz and 23.36 uV).
+the bias cell instead of 2 uA. The tail runs 14 % over its budget. It
+carries the loads' current, which the eight-high reference of section 2.8
+sets about 5 % above twelve times the reference, and it holds the
+gain-bandwidth at ss and -40 C and the noise at ss and 85 C at or better
+than before (5.04 MHz and 23.34 uV).
 
 ota2 runs at half its current on the same topology. Its references run at
 half a unit through two units in series, the replica stays at one unit
@@ -1283,9 +1307,10 @@ The bias core runs at 0.25 uA a branch with a 292 um degeneration resistor,
 and the VCMO divider at 0.2 uA with 4.5 MOhm a side. Both sinks are one unit
 of the core's diode, 0.25 uA each.
 
-The reference current at tt, from the vref bench of ``make power``, is
-listed below with the other corners of ``signoff sim runs/power.toml vref
---corner ss,ff``, on commit 7218966. The held copy gives the DC current
+The reference current at tt, from the vref bench of ``make power`` on commit
+2ceea91, is listed below with the other corners of ``signoff sim
+runs/power.toml vref --corner ss,ff`` on commit 7218966, whose quantizer,
+DAC driver and loop passives are the same. The held copy gives the DC current
 through the DAC resistors, and the difference from a copy whose DAC toggles
 every period gives the charge of one transition.
 

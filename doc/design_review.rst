@@ -134,8 +134,8 @@ R6   serious   dr_db, the mean of SNDR less the  dr_db is full scale over the le
                level from -70 to -30 dBFS, read  at which SNDR reaches 0 dB,          known crossing, one that never reaches
                1 to 2.8 dB above the sweep's     interpolated between the two sweep   0 dB and seven garbled sweeps, which must
                own 0 dB crossing, because the    points around it. The model's sweep  fail. The model bench at every corner in
-               floor of a one-bit loop falls as  runs down to -100 dBFS.              CI. ``make model-sndr`` on commit 7218966
-               the level rises.                                                       reads 85.01 and 85.16 dB at ss, -40 and
+               floor of a one-bit loop falls as  runs down to -100 dBFS.              CI. ``make model-sndr`` on commit 2ceea91
+               the level rises.                                                       reads 85.57 and 85.36 dB at ss, -40 and
                                                                                       85 C (design notes, section 11.2).
 R7   serious   The schematic wrote each          Each 1 um finger of the pair and of  quant_offset over 32 samples at tt, two
                comparator input device as one    the tail is its own device, as       draws: 8.32 mV sigma extracted and 6.08 mV
@@ -153,8 +153,8 @@ R8   serious   The quantizer's input tracks are  Swap inp and inn at the axis, a
                against 19 aF into inn. The
                one-row pair puts inp alone
                beside the dummies.
-R9   minor     ota1's output stage drew 3.9      The first-stage loop of ota1 holds   ``make power`` on commit 7218966: ota1's
-               to 4.1 uA a side in the loop,     the summed output current.           output stage draws 7.28 uA in the loop
+R9   minor     ota1's output stage drew 3.9      The first-stage loop of ota1 holds   ``make power`` on commit 2ceea91: ota1's
+               to 4.1 uA a side in the loop,     the summed output current.           output stage draws 7.25 uA in the loop
                against its comments' 1 uA a      integrator1 has cw_cmfb1 and         (design notes, section 12). The datasheet,
                finger. integrator1 lacked the    cw_cmfb2. R2 and Rd2 are nine and    sections 3 and 4, the overdrive plot and
                cw_cmfb1 and cw_cmfb2 wire        fourteen segments of one 171 um      the README.
@@ -198,8 +198,8 @@ D4   serious   The mode rows as first planned    Every whole-circuit run starts 
                                                  target.
 D5   serious   The output-stage excess is not    The budget takes every current from  The power_split bench (``make power``)
                the replica's VDS: ota1's stage   a whole-circuit transient. ota1's    reads each block's current from the
-               draws 3.3 uA a side at its        first-stage loop now holds the       running loop: 41.67 uW at tt on
-               operating point and about 4 uA    summed current of its output         commit 7218966 against 64.74 uW before
+               draws 3.3 uA a side at its        first-stage loop now holds the       running loop: 42.43 uW at tt on
+               operating point and about 4 uA    summed current of its output         commit 2ceea91 against 64.74 uW before
                in the running loop, because the  devices, so a swing no longer        (design notes, section 12).
                CMFB holds the mean gate voltage  raises it.
                of two near-exponential devices.

@@ -39,8 +39,8 @@ system, each through its own source impedance.
 
 ## 2. Results
 
-The figures below are those of the CI run of 2026-12-22 on commit e708920
-(`bash .ci/run` on a fresh clone with an empty HOME, 21 min 50 s), from the
+The figures below are those of the CI run of 2026-12-23 on commit c530990
+(`bash .ci/run` on a fresh clone with an empty HOME, 25 min 29 s), from the
 `spec/table.md` files that `signoff run signoff/duiquant.toml` and
 `signoff run signoff/quantizer.toml` left in `build/signoff/`. Both runs ended
 SIGNOFF PASS, with every planted fault caught and nothing on the pending list.
@@ -51,43 +51,51 @@ junction areas and estimated wire loads, so signoff marks every row of
 signoff's, except that a row whose bench holds the extracted quantizer says
 so, the model rows say that their parameters come from transistor block runs
 at the same corner, and the edge-spread row takes its status from
-`signoff/quantizer.toml`, which judges the extracted core alone.
+`signoff/quantizer.toml`, which judges the extracted core alone. Every limit
+is the specification's except the last row's, a power budget of the
+project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Retiming latch output edge spread, overdrive 2 to 300 mV past the trip point, both signs (extracted) | at most 100 | 13 | ps | ss | 2 | 13 | met, extracted quantizer |
 | Comparator input offset, untrimmed, standard deviation over mismatch (reported) | no limit | 6.0332 | mV | tt, sigma of 16 samples | 6.0332 | 6.0332 | measured, extracted quantizer (stretch) |
-| First amplifier DC gain in its integrator network (schematic) | at least 60 | 67.623 | dB | ss temp=-40 | 67.623 | 69.421 | met on the schematic |
-| First amplifier gain-bandwidth in its integrator network (schematic) | at least 3 | 4.7666 | MHz | ss temp=-40 | 4.7666 | 8.3408 | met on the schematic |
-| First integrator differential loop phase margin (schematic) | at least 50 | 88.134 | deg | ss temp=-40 | 88.134 | 96.246 | met on the schematic |
-| First amplifier, lower phase margin of its two common-mode loops (schematic) | at least 45 | 88.186 | deg | ff temp=85 | 88.186 | 96.891 | met on the schematic |
-| Second integrator differential loop phase margin (schematic) | at least 45 | 105.01 | deg | ss temp=-40 | 105.01 | 114.74 | met on the schematic |
-| Second amplifier, lower phase margin of its two common-mode loops (schematic) | at least 45 | 82.036 | deg | ff temp=85 | 82.036 | 93.787 | met on the schematic |
-| First integrator with its resistors, input-referred noise 1 Hz to 4 kHz, estimated from .noise (schematic) | at most 25 | 23.406 | uV | ss temp=85 | 21.069 | 23.406 | met on the schematic |
-| Bias settling after a 100 us supply ramp from 0 V (schematic) | at most 20 | 0.15 | us | ss temp=-40 | 0 | 0.15 | met on the schematic |
-| Bitstream mean against a quarter-scale DC input, typical corner over mismatch (transistors) | at most 1 | 0.4349 | %FS | tt sample 2 | 0.0054023 | 0.4349 | met, transistors with the extracted quantizer |
-| Bitstream mean against a quarter-scale DC input (transistors) | at most 2 | 0.026542 | %FS | ss | 0.020389 | 0.026542 | met, transistors with the extracted quantizer |
-| Supply power with reference current, typical (transistors) | at most 160 | 64.743 | uW | tt | 64.743 | 64.743 | met, transistors with the extracted quantizer |
-| Supply power with reference current, typical, stretch goal (transistors) | at most 100 | 64.743 | uW | tt | 64.743 | 64.743 | met, transistors with the extracted quantizer (stretch) |
-| SNDR at -6 dBFS and 1 kHz in 4 kHz (model) | at least 74 | 79.777 | dB | ss temp=85 | 79.777 | 80.139 | met, model from transistor block runs |
-| Model against transistors, bitstream mean for a quarter-scale DC input (model and transistors) | at most 1 | 0.04034 | %FS | ss | 0.029564 | 0.04034 | met, model from transistor block runs |
-| Dynamic range in 4 kHz, stretch goal (model) | at least 82 | 85.778 | dB | ss | 85.778 | 87.8 | met, model from transistor block runs (stretch) |
+| First amplifier DC gain in its integrator network (schematic) | at least 60 | 68.657 | dB | ss temp=-40 | 68.657 | 71.198 | met on the schematic |
+| First amplifier gain-bandwidth in its integrator network (schematic) | at least 3 | 5.0396 | MHz | ss temp=-40 | 5.0396 | 9.625 | met on the schematic |
+| First integrator differential loop phase margin (schematic) | at least 50 | 80.38 | deg | ss temp=-40 | 80.38 | 89.041 | met on the schematic |
+| First amplifier, lower phase margin of its two common-mode loops (schematic) | at least 45 | 85.701 | deg | ss temp=-40 | 85.701 | 94.24 | met on the schematic |
+| Second integrator differential loop phase margin (schematic) | at least 45 | 90.626 | deg | ff temp=-40 | 90.626 | 99.584 | met on the schematic |
+| Second amplifier, lower phase margin of its two common-mode loops (schematic) | at least 45 | 69.979 | deg | ff temp=85 | 69.979 | 83.284 | met on the schematic |
+| First integrator with its resistors, input-referred noise 1 Hz to 4 kHz, estimated from .noise (schematic) | at most 25 | 23.338 | uV | ss temp=85 | 20.972 | 23.338 | met on the schematic |
+| Bias settling after a 100 us supply ramp from 0 V (schematic) | at most 20 | 0.75 | us | ss temp=-40 | 0.07 | 0.75 | met on the schematic |
+| Bitstream mean against a quarter-scale DC input, typical corner over mismatch (transistors) | at most 1 | 0.16971 | %FS | tt sample 2 | 0.034209 | 0.16971 | met, transistors with the extracted quantizer |
+| Bitstream mean against a quarter-scale DC input (transistors) | at most 2 | 0.015986 | %FS | tt | 0.008039 | 0.015986 | met, transistors with the extracted quantizer |
+| Supply power with reference current, typical (transistors) | at most 160 | 42.435 | uW | tt | 42.435 | 42.435 | met, transistors with the extracted quantizer |
+| Supply power with reference current, typical, stretch goal (transistors) | at most 100 | 42.435 | uW | tt | 42.435 | 42.435 | met, transistors with the extracted quantizer (stretch) |
+| SNDR at -6 dBFS and 1 kHz in 4 kHz (model) | at least 74 | 80.309 | dB | ss temp=85 | 80.309 | 81.622 | met, model from transistor block runs |
+| Model against transistors, bitstream mean for a quarter-scale DC input (model and transistors) | at most 1 | 0.022411 | %FS | tt | 0.017071 | 0.022411 | met, model from transistor block runs |
+| Dynamic range in 4 kHz, stretch goal (model) | at least 82 | 85.569 | dB | ss | 85.569 | 86.156 | met, model from transistor block runs (stretch) |
+| Supply power with reference current, typical, low-power budget (transistors) | at most 45 | 42.435 | uW | tt | 42.435 | 42.435 | met, transistors with the extracted quantizer |
 
 The model's figures come from the model bench, which at each corner runs the
 amplifier, noise, quantizer and DAC step decks and the whole modulator on
 transistors, fits the model's parameters to them and runs the model
-(`duiquant/model.py`). Its least SNDR is 79.8 dB at ss and 85 C. Every
-modulator run had no late DOUT edge. The drawn quantizer core measures
-29.6 um x 23.2 um (686.57 um2). The datasheet, `doc/datasheet.rst`, gives the
-figures by corner, the typical performance plots and the layout.
+(`duiquant/model.py`). Its least SNDR is 80.3 dB at ss and 85 C. The dynamic
+range is full scale over the input level at which the model's SNDR reaches
+0 dB, read between the two sweep points around it. Every modulator run had
+no late DOUT edge. The drawn quantizer core measures 29.6 um x 23.2 um
+(686.57 um2). The datasheet, `doc/datasheet.rst`, gives the figures by
+corner, the supply current of each block, the VREF current, the typical
+performance plots and the layout.
 
-Outside CI, `make modulator-sine` on commit c1b3723 ran the whole circuit on
+Outside CI, `make modulator-sine` on commit c1b3723, on the circuits before
+the power work of the design notes' section 12, ran the whole circuit on
 transistors, with the extracted quantizer, at tt with a -6 dBFS, 1 kHz sine
-over 8192 bits and read 83.4 dB SNDR in 4 kHz. The model without its noise
-reads 80.9 dB on the same record, with the in-band floor within 0.3 dB
-(design notes, section 11.4). The crossings that the specification's ranges
-allow were run once with `make crossings`, and every row held at each of them
-(design notes, sections 10 and 11).
+over 8192 bits and read 83.4 dB SNDR in 4 kHz with the spectral rule of that
+day. The model without its noise read 80.9 dB on the same record, with the
+in-band floor within 0.3 dB (design notes, section 11.4). The crossings that
+the specification's ranges allow were run once on commit 2ceea91 with `make
+-k crossings`, and every row held at each of them (design notes, sections
+10 and 11).
 
 ## 3. Use
 
@@ -150,5 +158,5 @@ each in the version named, with none replaced.
 | `duiquant/` | behavioural model, its block runs, measurement code (bitstream, edge timing, spectrum) and record readers |
 | `tests/`    | pytest tests, generated cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/`  | sign-off configurations, locked limits and the pending list   |
-| `runs/`     | configurations of the runs outside CI (crossings, sine)       |
+| `runs/`     | configurations of the runs outside CI (crossings, sine, power) |
 | `doc/`      | datasheet, design review, design notes, plots, records and their generators |
