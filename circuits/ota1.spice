@@ -97,7 +97,7 @@ xmsp     csense n1p    vss    vss   sky130_fd_pr__nfet_01v8      w=2   l=1  nf=1
 xmsn     csense n1n    vss    vss   sky130_fd_pr__nfet_01v8      w=2   l=1  nf=1
 +        ad=0.58  as=0.58  pd=4.58   ps=4.58
 
-* the rest of xmref, about 0.25 uA, sets the tail's diode at 0.43 uA
+* the rest of xmref, about 0.3 uA, sets the tail's diode at 0.44 uA
 xmx      csense csense vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=1  nf=2
 +        ad=1.16  as=1.16  pd=9.16   ps=9.16
 xmc      cmfb1_out csense vss vss   sky130_fd_pr__nfet_01v8      w=6   l=1  nf=3
