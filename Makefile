@@ -8,7 +8,7 @@ LAYOUT  := build/layout/quantizer.gds
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: amp quant-delay modulator power model-sndr modulator-sine crossings check test layout layout-quant layout-png records datasheet
+.PHONY: amp quant-delay modulator power model-sndr modulator-sine offset-drift crossings check test layout layout-quant layout-png records datasheet
 
 #-----------------------------------------------------------------------
 # Python environment
@@ -49,6 +49,16 @@ model-sndr: $(VENV)/done $(LAYOUT)
 # outside CI
 modulator-sine: $(VENV)/done $(LAYOUT)
 	signoff sim runs/modulator_sine.toml modulator_sine --corner tt --out build/make/modulator_sine
+
+# DC error of the whole circuit over 16 mismatch samples at -40, 27 and
+# 85 C, chopped and unchopped, about 100 runs outside CI. signoff judges
+# the rows away from their own temperature and mode here, so its exit
+# status is not used. The summary lists every run that gave no figure,
+# and the target then fails.
+offset-drift: $(VENV)/done $(LAYOUT)
+	-signoff sim $(CONFIG) modulator --corner tt --at temp=-40,27,85 --at chop_on=1,0 \
+	    --samples 16 --out build/make/offset_drift
+	python3 -m duiquant.drift build/make/offset_drift
 
 #-----------------------------------------------------------------------
 # Quantizer layout
@@ -119,7 +129,7 @@ crossing_temp_ff_low_hot  := 85
 crossing_temp_ff_high_hot := 85
 
 CROSSING_RUNS := $(foreach corner,ss_low_cold ff_low_hot ff_high_hot,\
-                   $(foreach bench,amp1 amp2 noise startup quant_delay quant_offset,\
+                   $(foreach bench,amp1 amp2 noise startup quant_delay quant_offset chop_divider powerdown,\
                      $(bench)@$(corner)))
 CROSSING_RUNS += modulator@ss_low_cold modulator@ff_low_hot model@ss_low_cold model@ff_low_hot
 

@@ -21,7 +21,7 @@ vdd4     vdd4   0  {vdd}
 
 * bias cell on its own supply, so the amplifier's current reads alone
 * ib1 is unused here and sinks from the bias supply
-xbias    vdd3 0 vdd3 ib2 vcmo                               bias
+xbias    vdd3 0 0 vdd3 ib2 vcmo start                       bias
 cw_ib2   ib2    0  10f
 cw_vcmo  vcmo   0  10f
 

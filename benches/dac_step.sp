@@ -25,7 +25,7 @@ vqb      qb_s    0     pulse({vdd} 0 1u 100p 100p 2u 4u)
 rq       q_s     q     100
 rqb      qb_s    qb    100
 
-xdac     vdd 0 vref q qb dp dn dout  dac_driver
+xdac     vdd 0 vref 0 q qb dp dn dout  dac_driver
 cdout    dout    0     20f
 
 cw_q     q       0     10f

@@ -1,10 +1,14 @@
 duiquant modulator bench
 *-----------------------------------------------------------------------
-* modulator.sp  whole modulator, quarter-scale DC input
+* modulator.sp  whole modulator, power-down then quarter-scale DC input
 *-----------------------------------------------------------------------
 
 .include ../circuits/modulator.spice
 .include modulator_numerics.spice
+
+* chop_on = 0 runs ota1 unchopped
+.param chop_on    = 1
+.param pd_release = 15u
 
 *-----------------------------------------------------------------------
 * Supplies
@@ -17,6 +21,17 @@ rsupply     vdd_source   vdd   2
 vrefsource  vref_source  0  pwl(0 0 10u {vref})
 rref        vref_source  vref  20
 cref        vref         0     1n
+
+*-----------------------------------------------------------------------
+* Mode pins
+*-----------------------------------------------------------------------
+
+* PD follows the supply up, so the modulator comes out of the ramp powered
+* down, and falls at pd_release. Power-down current is read just before.
+vpd         pd_source    0  pwl(0 0 10u {vdd} {pd_release} {vdd} {pd_release + 1n} 0)
+rpd         pd_source    pd    1k
+vchop       chop_source  0  pwl(0 0 10u {vdd*chop_on})
+rchop       chop_source  chop  1k
 
 *-----------------------------------------------------------------------
 * Clock and input
@@ -32,7 +47,7 @@ vinn        inn_source   0  pwl(0 0 10u {vcm-0.15})
 rinp        inp_source   inp   1k
 rinn        inn_source   inn   1k
 
-xdut        vdd 0 vref clk inp inn dout  modulator
+xdut        vdd 0 vref clk chop pd inp inn dout  modulator
 
 * decimator input
 cload       dout         0     20f
@@ -41,18 +56,20 @@ cload       dout         0     20f
 * Analysis
 *-----------------------------------------------------------------------
 
-* 460 periods: ramp, bias and loop settling, then the 384-period window
+* 450 periods: ramp, power-down, wake-up, then the 384-period window,
+* which starts 50 us after PD falls
 .control
 set num_threads=1
-save v(clk) v(dout) v(xdut.q) v(xdut.qb) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)
-tran 1n 450u 0 $&max_step
+set columns = ( v(clk) v(dout) v(xdut.q) v(xdut.qb) v(inp) v(inn) v(vdd) v(vref) v(pd) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vsupply) i(vrefsource) i(vinp) i(vinn) )
+save $columns
+tran 1n 440u 0 $&max_step
 set wr_singlescale
 set wr_vecnames
 
 * Time needs every digit. With the ten that signoff sets, rows 1e-14 s apart
 * were written with equal times.
 set numdgt=15
-wrdata modulator.txt v(clk) v(dout) v(xdut.q) v(xdut.qb) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)
+wrdata modulator.txt $columns
 .endc
 
 .end

@@ -9,3 +9,7 @@
 * The quiet half-periods need no step below 20 ns.
 .option method=trap reltol=1e-4 trtol=1
 .csparam max_step = 20n
+
+* KLU solves the same matrices about a fifth faster than the default
+* sparse solver. These decks run no .noise, which KLU would break.
+.option klu

@@ -17,6 +17,16 @@ rref        vref_source  vref  20
 cref        vref         0     1n
 
 *-----------------------------------------------------------------------
+* Mode pins
+*-----------------------------------------------------------------------
+
+* powered down through the ramp as in the modulator bench, chopping on
+vpd         pd_source    0  pwl(0 0 10u {vdd} 15u {vdd} 15.001u 0)
+rpd         pd_source    pd    1k
+vchop       chop_source  0  pwl(0 0 10u {vdd})
+rchop       chop_source  chop  1k
+
+*-----------------------------------------------------------------------
 * Clock and input
 *-----------------------------------------------------------------------
 
@@ -31,7 +41,7 @@ vsinn       inn_source   in_cm  sin(0 -0.3 1k)
 rinp        inp_source   inp   1k
 rinn        inn_source   inn   1k
 
-xdut        vdd 0 vref clk inp inn dout  modulator
+xdut        vdd 0 vref clk chop pd inp inn dout  modulator
 
 cload       dout         0     20f
 
@@ -39,7 +49,8 @@ cload       dout         0     20f
 * Analysis
 *-----------------------------------------------------------------------
 
-* 8.07 ms: ramp and about 60 us of settling, then the 8192-bit record
+* 8.07 ms: ramp, power-down to 20 us, about 50 us of wake-up, then the
+* 8192-bit record
 .control
 set num_threads=1
 save v(clk) v(dout) v(xdut.q) v(xdut.qb)

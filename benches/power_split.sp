@@ -8,6 +8,7 @@ power_split bench
 .include ../circuits/quantizer.spice
 .include ../circuits/dac_driver.spice
 .include ../circuits/bias.spice
+.include ../circuits/chop_divider.spice
 .include modulator_numerics.spice
 
 *-----------------------------------------------------------------------
@@ -28,6 +29,17 @@ vota1       vdd  vdd_ota1   0
 vota2       vdd  vdd_ota2   0
 vquant      vdd  vdd_quant  0
 vdriver     vdd  vdd_driver 0
+vdivider    vdd  vdd_divider 0
+
+*-----------------------------------------------------------------------
+* Mode pins
+*-----------------------------------------------------------------------
+
+* powered down through the ramp as in the modulator bench, chopping on
+vpd         pd_source    0  pwl(0 0 10u {vdd} 15u {vdd} 15.001u 0)
+rpd         pd_source    pd    1k
+vchop       chop_source  0  pwl(0 0 10u {vdd})
+rchop       chop_source  chop  1k
 
 *-----------------------------------------------------------------------
 * Clock and input
@@ -45,11 +57,12 @@ rinn        inn_source   inn   1k
 * Modulator, blocks wired as in the top level
 *-----------------------------------------------------------------------
 
-xbias   vdd_bias   0 ib1 ib2 vcmo                       bias
-xint1   vdd_ota1   0 ib1 vcmo inp inn dp dn x1p x1n     integrator1
-xint2   vdd_ota2   0 ib2 vcmo x1p x1n dp dn x2p x2n     integrator2
-xquant  vdd_quant  0 clk x2p x2n q qb                   quantizer
-xdac    vdd_driver 0 vref q qb dp dn dout               dac_driver
+xbias   vdd_bias    0 pd ib1 ib2 vcmo start                       bias
+xchop   vdd_divider 0 clk chop pd start clk_quant chop_a chop_b  chop_divider
+xint1   vdd_ota1    0 ib1 vcmo chop_a chop_b inp inn dp dn x1p x1n  integrator1
+xint2   vdd_ota2    0 ib2 vcmo x1p x1n dp dn x2p x2n             integrator2
+xquant  vdd_quant   0 clk_quant x2p x2n q qb                      quantizer
+xdac    vdd_driver  0 vref pd q qb dp dn dout                     dac_driver
 
 cw_inp   inp   0  10f
 cw_inn   inn   0  10f
@@ -61,6 +74,12 @@ cw_x1n   x1n   0  10f
 cw_x2p   x2p   0  10f
 cw_x2n   x2n   0  10f
 cw_clk   clk   0  10f
+cw_chop  chop  0  10f
+cw_pd    pd    0  10f
+cw_start start 0  10f
+cw_clk_quant  clk_quant  0  10f
+cw_chop_a     chop_a     0  10f
+cw_chop_b     chop_b     0  10f
 cw_q     q     0  10f
 cw_qb    qb    0  10f
 cw_dp    dp    0  10f
@@ -75,10 +94,10 @@ cload    dout  0  20f
 .csparam supply_v    = {vdd}
 .csparam reference_v = {vref}
 
-* 128 settled periods after 75 us, which the bias and the loop need
+* 128 settled periods after 75 us, which wake-up from power-down needs
 .control
 set num_threads=1
-save i(vsupply) i(vrefsource) i(vbias) i(vota1) i(vota2) i(vquant) i(vdriver)
+save i(vsupply) i(vrefsource) i(vbias) i(vota1) i(vota2) i(vquant) i(vdriver) i(vdivider)
 +    @m.xint1.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
 +    @m.xint1.xota.xm8p.msky130_fd_pr__pfet_01v8_lvt[id]
 +    @m.xint1.xota.xm8n.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -91,6 +110,7 @@ meas tran ota1_a     avg i(vota1)      from=75u to=200u
 meas tran ota2_a     avg i(vota2)      from=75u to=200u
 meas tran quant_a    avg i(vquant)     from=75u to=200u
 meas tran driver_a   avg i(vdriver)    from=75u to=200u
+meas tran divider_a  avg i(vdivider)   from=75u to=200u
 meas tran tail_a     avg @m.xint1.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] from=75u to=200u
 meas tran outp_a     avg @m.xint1.xota.xm8p.msky130_fd_pr__pfet_01v8_lvt[id]   from=75u to=200u
 meas tran outn_a     avg @m.xint1.xota.xm8n.msky130_fd_pr__pfet_01v8_lvt[id]   from=75u to=200u
@@ -104,6 +124,7 @@ let ota1_other_ua  = ota1_ua - ota1_tail_ua - ota1_output_ua
 let ota2_ua        = 1e6*ota2_a
 let quant_ua       = 1e6*quant_a
 let driver_ua      = 1e6*driver_a
+let divider_ua     = 1e6*divider_a
 let vref_ua        = -1e6*vref_a
 let power_uw       = -1e6*(supply_v*supply_a + reference_v*vref_a)
 echo "bias_ua = $&bias_ua"
@@ -114,6 +135,7 @@ echo "ota1_other_ua = $&ota1_other_ua"
 echo "ota2_ua = $&ota2_ua"
 echo "quant_ua = $&quant_ua"
 echo "driver_ua = $&driver_ua"
+echo "divider_ua = $&divider_ua"
 echo "vref_ua = $&vref_ua"
 echo "power_uw = $&power_uw"
 .endc

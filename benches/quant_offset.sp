@@ -40,7 +40,7 @@ rinn     inn_s   inn   1k
 *-----------------------------------------------------------------------
 
 xdut     vdd 0 clk inp inn q qb  quantizer
-xdac     vdd 0 vref q qb dp dn dout  dac_driver
+xdac     vdd 0 vref 0 q qb dp dn dout  dac_driver
 
 * DAC resistors into the virtual grounds of both integrators
 rdp      dp      vground  0.6meg

@@ -17,24 +17,25 @@ vdd  vdd  0  pwl(0 0 100u {vdd})
 * Circuit
 *-----------------------------------------------------------------------
 
-xdut  vdd 0 ib1 ib2 vcmo  bias
+xdut  vdd 0 0 ib1 ib2 vcmo start  bias
 
 * Both amplifiers load the sinks through their input mirrors, with their
 * inputs at the virtual-ground level and their common-mode loops closed.
 vsense1  load1  ib1  0
 vsense2  load2  ib2  0
 vvg      vg     0    pwl(0 0 100u 0.75)
-xota1    vdd 0 load1 vcmo vg vg out1p out1n cm11 cm11 cm12 cm12  ota1
+xota1    vdd 0 load1 vcmo vdd 0 vg vg out1p out1n cm11 cm11 cm12 cm12  ota1
 xota2    vdd 0 load2 vcmo vg vg out2p out2n cm21 cm21 cm22 cm22  ota2
 cout1p   out1p  0  1p
 cout1n   out1n  0  1p
 cout2p   out2p  0  1p
 cout2n   out2n  0  1p
 
-* wires between blocks
+* wires between blocks, and the chop divider's reset input on start
 cw_ib1   ib1   0  10f
 cw_ib2   ib2   0  10f
 cw_vcmo  vcmo  0  10f
+cw_start start 0  10f
 
 *-----------------------------------------------------------------------
 * Analysis
@@ -42,7 +43,7 @@ cw_vcmo  vcmo  0  10f
 
 .control
 set num_threads=1
-save vdd ib1 ib2 vcmo i(vdd) i(vsense1) i(vsense2) xdut.start
+save vdd ib1 ib2 vcmo start i(vdd) i(vsense1) i(vsense2)
 tran 20n 160u 0 100n
 
 let ib1_ua = i(vsense1)*1e6
@@ -55,10 +56,11 @@ let ib1_end   = ib1_ua[last]
 let ib2_end   = ib2_ua[last]
 let vcmo_end  = v(vcmo)[last]
 let idd_end   = idd_ua[last]
-let start_end = v(xdut.start)[last]
+let start_end = v(start)[last]
 
 * idd_ua includes both amplifiers, which hang on the same supply.
-* start_v near 0 V shows that the start-up kick is off.
+* start_v near 0 V shows that the start-up kick is off and that the chop
+* divider's reset, which start drives, is released.
 echo "ib1_ua = $&ib1_end"
 echo "ib2_ua = $&ib2_end"
 echo "vcmo_v = $&vcmo_end"

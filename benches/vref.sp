@@ -50,9 +50,9 @@ rheldn   heldn_s heldn 1k
 *-----------------------------------------------------------------------
 
 xqheld   vdd 0 clk heldp heldn qh qbh                quantizer
-xdheld   vdd 0 vrefh qh qbh dph dnh douth            dac_driver
+xdheld   vdd 0 vrefh 0 qh qbh dph dnh douth          dac_driver
 xqtog    vdd 0 clk togp togn qt qbt                  quantizer
-xdtog    vdd 0 vreft qt qbt dpt dnt doutt            dac_driver
+xdtog    vdd 0 vreft 0 qt qbt dpt dnt doutt          dac_driver
 
 cw_qh    qh     0  10f
 cw_qbh   qbh    0  10f

@@ -7,28 +7,35 @@
 .include quantizer.spice
 .include dac_driver.spice
 .include bias.spice
+.include chop_divider.spice
 
-.subckt modulator vdd vss vref clk inp inn dout
+.subckt modulator vdd vss vref clk chop pd inp inn dout
 
 *-----------------------------------------------------------------------
 * Bias and common-mode reference
 *-----------------------------------------------------------------------
 
-xbias   vdd vss ib1 ib2 vcmo                        bias
+xbias   vdd vss pd ib1 ib2 vcmo start               bias
+
+*-----------------------------------------------------------------------
+* Chopper clock and quantizer clock gate
+*-----------------------------------------------------------------------
+
+xchop   vdd vss clk chop pd start clk_quant chop_a chop_b  chop_divider
 
 *-----------------------------------------------------------------------
 * Loop filter
 *-----------------------------------------------------------------------
 
-xint1   vdd vss ib1 vcmo inp inn dp dn x1p x1n      integrator1
+xint1   vdd vss ib1 vcmo chop_a chop_b inp inn dp dn x1p x1n  integrator1
 xint2   vdd vss ib2 vcmo x1p x1n dp dn x2p x2n      integrator2
 
 *-----------------------------------------------------------------------
 * Quantizer and DAC
 *-----------------------------------------------------------------------
 
-xquant  vdd vss clk x2p x2n q qb                    quantizer
-xdac    vdd vss vref q qb dp dn dout                dac_driver
+xquant  vdd vss clk_quant x2p x2n q qb              quantizer
+xdac    vdd vss vref pd q qb dp dn dout             dac_driver
 
 *-----------------------------------------------------------------------
 * Wire loads between blocks
@@ -44,6 +51,12 @@ cw_x1n   x1n   vss  10f
 cw_x2p   x2p   vss  10f
 cw_x2n   x2n   vss  10f
 cw_clk   clk   vss  10f
+cw_chop  chop  vss  10f
+cw_pd    pd    vss  10f
+cw_start start vss  10f
+cw_clk_quant  clk_quant  vss  10f
+cw_chop_a     chop_a     vss  10f
+cw_chop_b     chop_b     vss  10f
 cw_q     q     vss  10f
 cw_qb    qb    vss  10f
 cw_dp    dp    vss  10f

@@ -1,8 +1,8 @@
 *-----------------------------------------------------------------------
-* ota1.spice  first integrator amplifier, two-stage Miller
+* ota1.spice  first integrator amplifier, chopped two-stage Miller
 *-----------------------------------------------------------------------
 
-.subckt ota1 vdd vss ibias vcmo inp inn outp outn cmfb1_out cmfb1_in
+.subckt ota1 vdd vss ibias vcmo chop_a chop_b inp inn outp outn cmfb1_out cmfb1_in
 + cmfb2_out cmfb2_in
 
 *-----------------------------------------------------------------------
@@ -18,14 +18,32 @@ xmref    csense ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=44  l=2  nf=1
 +        ad=12.76 as=12.76 pd=94.38  ps=94.38
 
 *-----------------------------------------------------------------------
+* Input chopper
+*-----------------------------------------------------------------------
+
+* Straight with chop_a high, crossed with chop_b high. The switches sit
+* at the virtual grounds' fixed 0.75 V, so the charge that they inject
+* does not follow the signal. At 2 um a switch is 3.9 kOhm slow and cold
+* and costs at most 3.3 degrees of phase margin against the pair's
+* 0.4 pF. A wider switch would inject more charge at each swap.
+xmcgpa   gp     chop_a inp    vss   sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  nf=1
++        ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmcgna   gn     chop_a inn    vss   sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  nf=1
++        ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmcgpb   gp     chop_b inn    vss   sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  nf=1
++        ad=0.58  as=0.58  pd=4.58   ps=4.58
+xmcgnb   gn     chop_b inp    vss   sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  nf=1
++        ad=0.58  as=0.58  pd=4.58   ps=4.58
+
+*-----------------------------------------------------------------------
 * Input pair
 *-----------------------------------------------------------------------
 
 * 192 um2 a side for flicker noise. The well sits on the tail to keep the
 * body effect out of the headroom.
-xm1p     n1p    inp    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=96  l=2  nf=12
+xm1p     d1p    gp     tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=96  l=2  nf=12
 +        ad=27.84 as=27.84 pd=198.96 ps=198.96
-xm1n     n1n    inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=96  l=2  nf=12
+xm1n     d1n    gn     tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=96  l=2  nf=12
 +        ad=27.84 as=27.84 pd=198.96 ps=198.96
 
 *-----------------------------------------------------------------------
@@ -38,11 +56,11 @@ xm1n     n1n    inn    tail   tail  sky130_fd_pr__pfet_01v8_lvt  w=96  l=2  nf=1
 * covers. The 12 um of width keeps the upper device saturated, ff and hot,
 * with n1 at the VGS of an output stage in weak inversion. Fingers of 4 um
 * rather than 1 um keep the device count, and the loop's transient, down.
-xm3pa1   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
+xm3pa1   d1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
-xm3pa2   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
+xm3pa2   d1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
-xm3pa3   n1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
+xm3pa3   d1p    vfix   m3p    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
 xm3pb1   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
@@ -50,11 +68,11 @@ xm3pb2   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
 xm3pb3   m3p    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
-xm3na1   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
+xm3na1   d1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
-xm3na2   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
+xm3na2   d1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
-xm3na3   n1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
+xm3na3   d1n    vfix   m3n    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
 xm3nb1   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
@@ -81,6 +99,24 @@ xmfg     mf6    vfix   mf7    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
 xmfh     mf7    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+*-----------------------------------------------------------------------
+* Output chopper
+*-----------------------------------------------------------------------
+
+* Swaps the first stage's drains d1p and d1n onto the second stage's
+* inputs n1p and n1n in step with the input chopper, so the signal
+* passes straight and the first stage's offset moves to the chop rate.
+* No DC flows here, and at n1's 0.57 V a 1 um switch is 2.1 kOhm slow
+* and cold.
+xmcnpa   n1p    chop_a d1p    vss   sky130_fd_pr__nfet_01v8_lvt  w=1   l=0.15  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmcnna   n1n    chop_a d1n    vss   sky130_fd_pr__nfet_01v8_lvt  w=1   l=0.15  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmcnpb   n1p    chop_b d1n    vss   sky130_fd_pr__nfet_01v8_lvt  w=1   l=0.15  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmcnnb   n1n    chop_b d1p    vss   sky130_fd_pr__nfet_01v8_lvt  w=1   l=0.15  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 *-----------------------------------------------------------------------
 * First-stage common-mode loop
@@ -170,6 +206,10 @@ xmdb     cmfb2_out cmfb2_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1
 *-----------------------------------------------------------------------
 
 cw_tail       tail       vss  2f
+cw_gp         gp         vss  2f
+cw_gn         gn         vss  2f
+cw_d1p        d1p        vss  2f
+cw_d1n        d1n        vss  2f
 cw_n1p        n1p        vss  2f
 cw_n1n        n1n        vss  2f
 cw_vfix       vfix       vss  2f

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# bitstream.py  bitstream sampling, sinc3 mean and supply power
+# bitstream.py  bitstream mean, supply power, power-down and wake-up
 # ---------------------------------------------------------------------------
 
 """Figures of the modulator bench, read from the waveforms that its deck writes.
@@ -7,7 +7,18 @@
 The deck writes one table with ngspice's wrdata (wr_singlescale and wr_vecnames
 set): a header of vector names, then one row per time point. The columns used
 are time, v(clk), v(dout), v(xdut.q), v(xdut.qb), v(inp), v(inn), v(vdd),
-v(vref), i(vsupply) and i(vrefsource).
+v(vref), v(pd), v(xdut.x1p), v(xdut.x1n), v(xdut.x2p), v(xdut.x2n),
+i(vsupply), i(vrefsource), i(vinp) and i(vinn).
+
+The run starts powered down and PD falls once. The power-down current is
+the average over the PD_WINDOW_US before that edge. Wake-up ends at the
+first period after which every period holds its supply current within
+WAKE_CURRENT_SHARE of the settled value and both integrator outputs, read at
+the period's falling clock edge, within the range that they span in the
+settled window. The settled window is the last WINDOW_PERIODS periods, which
+also give the mean and the power, and it must start after wake-up. The
+reading by sinc3 windows, the first window whose mean lies within
+WAKE_SINC3_PCT of the settled mean, is printed beside it.
 """
 
 import argparse
@@ -20,7 +31,11 @@ from duiquant.edges import EdgeError, crossings
 
 DECIMATION = 128
 WINDOW_PERIODS = 3 * DECIMATION
-SETTLE_US = 40.0
+PD_WINDOW_US = 4.0
+PD_EDGE_GAP_US = 0.5
+SUPPLY_SETTLED = 0.99
+WAKE_CURRENT_SHARE = 0.02
+WAKE_SINC3_PCT = 0.1
 
 
 class MeasurementError(Exception):
@@ -143,28 +158,32 @@ def average(time, values, start, stop):
 # Figures
 # ---------------------------------------------------------------------------
 
-def figures(table, full_scale, vdd, window_periods=WINDOW_PERIODS, settle_us=SETTLE_US):
-    """Bitstream mean against the input, supply power and edge timing over the last window_periods settled periods.
+def figures(table, full_scale, vdd, window_periods=WINDOW_PERIODS):
+    """Bitstream mean against the input, supply power, power-down, wake-up and edge timing.
 
-    Late DOUT edges are counted over the whole settled run, edge spreads over the window.
+    Mean and power are taken over the last window_periods periods, which must
+    start after wake-up. Late DOUT edges are counted from the end of wake-up,
+    edge spreads over the window.
     """
     time = column(table, "time")
     instants, bits = sample_bits(time, column(table, "v(clk)"), column(table, "v(dout)"), vdd)
     if len(bits) < window_periods:
         raise MeasurementError(f"the run holds {len(bits)} clock periods, fewer than the window of {window_periods}")
-
     start, stop = instants[-window_periods], instants[-1]
-    if start < settle_us * 1e-6:
-        raise MeasurementError(f"the window starts at {start * 1e6:.1f} us, before the loop has settled at {settle_us:g} us")
+
+    release = release_time(table, vdd)
+    down = powerdown_figures(table, vdd, release)
+    wake = wake_figures(table, instants, bits, release, window_periods)
+    woken = release + wake["wake_us"] * 1e-6
+    if start < woken:
+        raise MeasurementError(f"the window starts at {start * 1e6:.1f} us, before wake-up ends at {woken * 1e6:.1f} us")
 
     mean = sinc3_mean(bits[-window_periods:])
     differential = column(table, "v(inp)") - column(table, "v(inn)")
     target = average(time, differential, start, stop) / full_scale
-    supply = column(table, "v(vdd)") * -column(table, "i(vsupply)")
-    reference = column(table, "v(vref)") * -column(table, "i(vrefsource)")
-    power = average(time, supply + reference, start, stop)
+    power = average(time, supply_power(table), start, stop)
 
-    late = late_edge_times(table, vdd, settle_us)
+    late = late_edge_times(table, vdd, woken)
     timing = edge_figures(table, vdd, start, stop)
 
     return {
@@ -174,8 +193,99 @@ def figures(table, full_scale, vdd, window_periods=WINDOW_PERIODS, settle_us=SET
         "mean_error_pct": 100 * abs(mean - target),
         "power_uw": power * 1e6,
         "window_periods": float(window_periods),
+        "window_start_us": start * 1e6,
         "late_edges": float(len(late)),
+        **down,
+        **wake,
         **timing,
+    }
+
+
+def supply_power(table):
+    """Power drawn from VDD and VREF together, at each time point."""
+    supply = column(table, "v(vdd)") * -column(table, "i(vsupply)")
+    reference = column(table, "v(vref)") * -column(table, "i(vrefsource)")
+    return supply + reference
+
+
+def supply_current(table):
+    """Current drawn from VDD and VREF together, at each time point."""
+    return -column(table, "i(vsupply)") - column(table, "i(vrefsource)")
+
+
+# ---------------------------------------------------------------------------
+# Power-down and wake-up
+# ---------------------------------------------------------------------------
+
+def release_time(table, vdd):
+    """The instant at which PD falls through vdd / 2, which must happen exactly once."""
+    falls = crossings(column(table, "time"), column(table, "v(pd)"), vdd / 2, rising=False)
+    if len(falls) != 1:
+        raise MeasurementError(f"PD falls {len(falls)} times in the run, once expected")
+    return float(falls[0])
+
+
+def powerdown_figures(table, vdd, release):
+    """Supply and input-pin currents averaged over PD_WINDOW_US that end PD_EDGE_GAP_US before PD falls."""
+    time = column(table, "time")
+    stop = release - PD_EDGE_GAP_US * 1e-6
+    start = stop - PD_WINDOW_US * 1e-6
+    if start < time[0]:
+        raise MeasurementError(f"PD falls at {release * 1e6:.3f} us, too early for a {PD_WINDOW_US:g} us power-down window")
+    inside = (time >= start) & (time <= stop)
+    if np.min(column(table, "v(vdd)")[inside]) < SUPPLY_SETTLED * vdd:
+        raise MeasurementError(f"the supply has not reached {SUPPLY_SETTLED:g} of {vdd:g} V "
+                               f"in the power-down window from {start * 1e6:.3f} us")
+    return {
+        "pd_current_ua": 1e6 * average(time, supply_current(table), start, stop),
+        "pd_inp_na": 1e9 * average(time, -column(table, "i(vinp)"), start, stop),
+        "pd_inn_na": 1e9 * average(time, -column(table, "i(vinn)"), start, stop),
+    }
+
+
+def period_averages(time, values, boundaries):
+    """Average of a sampled waveform over each interval between successive boundaries."""
+    if boundaries[0] < time[0] or boundaries[-1] > time[-1]:
+        raise MeasurementError("a period lies outside the run")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    at = np.interp(boundaries, time, integral)
+    return np.diff(at) / np.diff(boundaries)
+
+
+def wake_figures(table, instants, bits, release, window_periods=WINDOW_PERIODS):
+    """Wake-up times after PD falls, by the periods' settling and by sinc3 windows, in us."""
+    time = column(table, "time")
+    after = instants > release
+    edges, bits = instants[after], bits[after]
+    if len(edges) < window_periods + 1:
+        raise MeasurementError(f"{len(edges)} clock periods follow PD's fall, fewer than the window of {window_periods}")
+
+    # each period runs from one falling clock edge to the next
+    current = period_averages(time, supply_current(table), edges)
+    outputs = [np.interp(edges[:-1], time, column(table, f"v(xdut.{stage}p)") - column(table, f"v(xdut.{stage}n)"))
+               for stage in ("x1", "x2")]
+    settled = slice(len(current) - (window_periods - 1), None)
+    level = np.mean(current[settled])
+    if not level > 0:
+        raise MeasurementError(f"the settled supply current reads {level * 1e6:.4g} uA, not a positive current")
+    holds = np.abs(current - level) <= WAKE_CURRENT_SHARE * level
+    for output in outputs:
+        holds &= (output >= np.min(output[settled])) & (output <= np.max(output[settled]))
+    failing = np.flatnonzero(~holds)
+    first = failing[-1] + 1 if len(failing) else 0
+    if first > settled.start:
+        raise MeasurementError(f"the period from {edges[failing[-1]] * 1e6:.1f} us, inside the settled window, "
+                               "leaves the settled supply current or integrator range")
+
+    # first sinc3 window whose mean lies near the settled mean
+    weights = sinc3_weights()
+    means = np.convolve(bits, weights[::-1], mode="valid")
+    near = np.flatnonzero(np.abs(means - means[-1]) <= WAKE_SINC3_PCT / 100)
+
+    return {
+        "wake_us": (edges[first] - release) * 1e6,
+        "wake_sinc3_us": (edges[near[0]] - release) * 1e6,
+        "wake_current_ua": level * 1e6,
     }
 
 
@@ -198,11 +308,11 @@ def edge_figures(table, vdd, start, stop):
     }
 
 
-def late_edge_times(table, vdd, settle_us=SETTLE_US):
-    """DOUT edges of the settled run that fell late after their clock edge."""
+def late_edge_times(table, vdd, start):
+    """DOUT edges after start (in seconds) that fell late after their clock edge."""
     try:
         return edges.late_edges(column(table, "time"), column(table, "v(clk)"), column(table, "v(dout)"),
-                                vdd, settle_us * 1e-6)
+                                vdd, start)
     except EdgeError as error:
         raise MeasurementError(str(error)) from None
 
@@ -227,7 +337,8 @@ def main(argv=None):
     try:
         table = read_table(arguments.table)
         values = figures(table, arguments.full_scale, arguments.vdd)
-        late = late_edge_times(table, arguments.vdd)
+        start = release_time(table, arguments.vdd) + values["wake_us"] * 1e-6
+        late = late_edge_times(table, arguments.vdd, start)
     except MeasurementError as error:
         print(f"Error: {error}")
         return 1

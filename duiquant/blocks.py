@@ -402,7 +402,8 @@ def run(environment):
     def figures(name, names):
         return parse_figures(logs[name], names, name)
 
-    amp1 = figures("amp1", ["dc_gain_db", "gbw_mhz", "out_range_v", "input_offset_mv", "pm_deg"])
+    amp1 = figures("amp1", ["dc_gain_db", "gbw_mhz", "out_range_v", "input_offset_mv", "input_offset_b_mv",
+                            "pm_deg"])
     amp2 = figures("amp2", ["dc_gain_db", "gbw_mhz", "out_range_v", "pm_deg"])
     noise = figures("noise", ["in_uvrms"])
     delay = figures("quant_delay", ["delay_ns", "dac_delay_ns", "clk_late_ns"])
@@ -436,7 +437,8 @@ def run(environment):
         },
         "amp1": {
             "dc_gain_db": amp1["dc_gain_db"], "gbw_hz": amp1["gbw_mhz"] * 1e6, "out_range_v": amp1["out_range_v"],
-            "offset_v": amp1["input_offset_mv"] / 1e3, "pm_deg": amp1["pm_deg"],
+            "offset_v": amp1["input_offset_mv"] / 1e3, "offset_b_v": amp1["input_offset_b_mv"] / 1e3,
+            "pm_deg": amp1["pm_deg"],
         },
         "amp2": {
             "dc_gain_db": amp2["dc_gain_db"], "gbw_hz": amp2["gbw_mhz"] * 1e6, "out_range_v": amp2["out_range_v"],

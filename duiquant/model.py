@@ -29,6 +29,12 @@ edge is not delayed but replaced by the latch's measured zero-input outcome:
 a fixed bit when Q and QB come out complementary, else DP = DN and no
 feedback for that period.
 
+The first amplifier is chopped: its offset is Vres + s(t) Vchop, where s(t)
+is a square wave of period CHOP_PERIODS clock periods that changes sign half a
+period after a decision, on CLK's falling edge. Vres and Vchop come from the
+amplifier's offsets in its two static chopper phases, (Va + Vb) / 2 and
+(Va - Vb) / 2. Unchopped, the offset is Va alone.
+
 The input-referred noise of the first integrator, S(f) = S_white (1 +
 f_corner / f), is added to the input as one seeded sample a period, shaped in
 the frequency domain. The noise of the second stage and of the comparator is
@@ -47,6 +53,7 @@ from duiquant.bitstream import sinc3_mean, sinc3_weights
 CLOCK_HZ = 1.024e6
 BAND_HZ = 4e3
 SUBSTEPS = 8
+CHOP_PERIODS = 16
 SETTLE_PERIODS = 1024
 SINE_HZ = 1e3
 SINE_DBFS = -6.0
@@ -70,6 +77,7 @@ class Amplifier:
     gbw_hz: float = math.inf
     out_range_v: float = math.inf
     offset_v: float = 0.0
+    chop_offset_v: float = 0.0
 
     @property
     def ideal(self):
@@ -160,14 +168,17 @@ def fit_decision(overdrive, delay, clock_late):
     return Decision(t0_s=float(intercept), tau_s=float(-slope), clock_late_s=clock_late)
 
 
-def from_parameters(table):
-    """A Loop from the parameter record of the block runs (SI units)."""
+def from_parameters(table, chopped=True):
+    """A Loop from the parameter record of the block runs (SI units), with amp1 chopped or not."""
     def amplifier(name, offset):
+        phase_a = required(table, (name, "offset_v")) if offset else 0.0
+        phase_b = required(table, (name, "offset_b_v")) if offset else 0.0
         return Amplifier(
             dc_gain=10 ** (required(table, (name, "dc_gain_db")) / 20),
             gbw_hz=positive(table, (name, "gbw_hz")),
             out_range_v=positive(table, (name, "out_range_v")),
-            offset_v=required(table, (name, "offset_v")) if offset else 0.0,
+            offset_v=(phase_a + phase_b) / 2 if chopped else phase_a,
+            chop_offset_v=(phase_a - phase_b) / 2 if chopped else 0.0,
         )
 
     quantizer = table.get("quantizer") if isinstance(table, dict) else None
@@ -211,32 +222,40 @@ def from_parameters(table):
 # State equations
 # ---------------------------------------------------------------------------
 
-# inputs: modulator input, DAC into the first stage, DAC into the second, 1
-INPUT, DAC1, DAC2, ONE = range(4)
+# inputs: modulator input, DAC into the first stage, DAC into the second, 1,
+# and the chopper's sign
+INPUT, DAC1, DAC2, ONE, CHOP = range(5)
 
 
 def stage(resistor, dac_resistor, capacitor, amplifier):
-    """(A, B from w, B from d, B from 1) of one integrator; state [x] or [x, v]."""
+    """(A, B from w, B from d, B from 1, B from the chopper's sign) of one integrator; state [x] or [x, v]."""
     if amplifier.ideal:
         return (np.zeros((1, 1)), np.array([1 / (resistor * capacitor)]),
-                np.array([-1 / (dac_resistor * capacitor)]), np.zeros(1))
+                np.array([-1 / (dac_resistor * capacitor)]), np.zeros(1), np.zeros(1))
     gain = amplifier.dc_gain
     tau = gain / (2 * math.pi * amplifier.gbw_hz)
     leak = (1 / resistor + 1 / dac_resistor) / capacitor
     a = np.array([[-1 / tau, gain / tau],
                   [1 / tau, -leak - gain / tau]])
     offset = gain * amplifier.offset_v / tau
+    chop = gain * amplifier.chop_offset_v / tau
     return (a, np.array([0.0, 1 / (resistor * capacitor)]),
-            np.array([0.0, -1 / (dac_resistor * capacitor)]), np.array([-offset, offset]))
+            np.array([0.0, -1 / (dac_resistor * capacitor)]), np.array([-offset, offset]), np.array([-chop, chop]))
+
+
+def chop_sign(times, period_s):
+    """The chopper's square wave at the given times: +1 from half a period after 0, for CHOP_PERIODS / 2 periods."""
+    half = CHOP_PERIODS // 2
+    return np.where(np.floor((times / period_s - 0.5) / half) % 2 == 0, 1.0, -1.0)
 
 
 def state_equations(loop):
-    """x' = A x + B [u, d1, d2, 1]; returns A, B and the indices of x1 and x2."""
-    a1, w1, d1, one1 = stage(loop.r1, loop.rd1, loop.c1, loop.amp1)
-    a2, w2, d2, one2 = stage(loop.r2, loop.rd2, loop.c2, loop.amp2)
+    """x' = A x + B [u, d1, d2, 1, s]; returns A, B and the indices of x1 and x2."""
+    a1, w1, d1, one1, chop1 = stage(loop.r1, loop.rd1, loop.c1, loop.amp1)
+    a2, w2, d2, one2, chop2 = stage(loop.r2, loop.rd2, loop.c2, loop.amp2)
     n1, n2 = len(a1), len(a2)
     a = np.zeros((n1 + n2, n1 + n2))
-    b = np.zeros((n1 + n2, 4))
+    b = np.zeros((n1 + n2, 5))
     a[:n1, :n1] = a1
     a[n1:, n1:] = a2
     a[n1:, 0] += w2
@@ -245,6 +264,8 @@ def state_equations(loop):
     b[n1:, DAC2] = d2
     b[:n1, ONE] = one1
     b[n1:, ONE] = one2
+    b[:n1, CHOP] = chop1
+    b[n1:, CHOP] = chop2
     return a, b, 0, n1
 
 
@@ -323,6 +344,12 @@ def simulate(loop, sources, periods, seed=SEED, retimed=True, trace=None):
     carry = np.array([np.linalg.matrix_power(phi_step, SUBSTEPS - 1 - index) @ gamma_step[:, INPUT]
                       for index in range(SUBSTEPS)])
     inputs = np.einsum("mn,pmc->pnc", carry, drive) + gamma[:, ONE][None, :, None]
+
+    # the chopper's sign, held over each step, which never straddles its change
+    sign = chop_sign(times, period_s)
+    chop_carry = np.array([np.linalg.matrix_power(phi_step, SUBSTEPS - 1 - index) @ gamma_step[:, CHOP]
+                           for index in range(SUBSTEPS)])
+    inputs = inputs + (sign @ chop_carry)[:, :, None]
     feedback, feedback_step = gamma[:, DAC1] + gamma[:, DAC2], gamma_step[:, DAC1] + gamma_step[:, DAC2]
 
     def edge_response(compare, whole):
@@ -369,12 +396,14 @@ def simulate(loop, sources, periods, seed=SEED, retimed=True, trace=None):
         # again in steps, clamped
         clamped += np.any(np.abs(state) > limits, axis=0)
         response = edge_response(compare, whole=False)
-        state = phi_step @ start + np.outer(gamma_step[:, INPUT], drive[period, 0]) + gamma_step[:, [ONE]]
+        state = (phi_step @ start + np.outer(gamma_step[:, INPUT], drive[period, 0]) + gamma_step[:, [ONE]]
+                 + gamma_step[:, [CHOP]] * sign[period, 0])
         state += np.outer(feedback_step, old) + (response[0] + response[1]) * (new - old)
         np.clip(state, -limits, limits, out=state)
         for index in range(1, SUBSTEPS):
             state = (phi_step @ state + np.outer(gamma_step[:, INPUT], drive[period, index])
-                     + gamma_step[:, [ONE]] + np.outer(feedback_step, new))
+                     + gamma_step[:, [ONE]] + gamma_step[:, [CHOP]] * sign[period, index]
+                     + np.outer(feedback_step, new))
             np.clip(state, -limits, limits, out=state)
         np.maximum(peak, np.abs(state[[first, second]]), out=peak)
         previous = level

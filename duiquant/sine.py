@@ -18,7 +18,7 @@ from duiquant.bitstream import (MeasurementError, column, edge_figures, late_edg
                                 sample_bits)
 from duiquant.spectrum import SpectrumError
 
-SETTLE_US = 40.0
+SETTLE_US = 60.0
 RATE_TOLERANCE = 1e-3
 
 
@@ -42,7 +42,7 @@ def figures(table, vdd, bits, rate, band, frequency, settle_us=SETTLE_US):
     except SpectrumError as error:
         raise MeasurementError(str(error)) from None
 
-    late = late_edge_times(table, vdd, settle_us)
+    late = late_edge_times(table, vdd, settle_us * 1e-6)
     values = spectrum.figures(result)
     values.update({"record_bits": float(bits), "late_edges": float(len(late))})
     values.update(edge_figures(table, vdd, start, stop))
@@ -62,7 +62,7 @@ def main(argv=None):
     try:
         table = read_table(arguments.table)
         values = figures(table, arguments.vdd, arguments.bits, arguments.rate, arguments.band, arguments.frequency)
-        late = late_edge_times(table, arguments.vdd)
+        late = late_edge_times(table, arguments.vdd, SETTLE_US * 1e-6)
     except MeasurementError as error:
         print(f"Error: {error}")
         return 1

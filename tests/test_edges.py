@@ -2,6 +2,8 @@
 # test_edges.py  tests of the loop edge timing
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -245,11 +247,7 @@ def test_window_without_a_falling_clock_edge():
 
 
 def test_missing_latch_column_fails_the_modulator_figures():
-    table = waveforms(alternating(480), np.full(480, LATCH_DELAY))
-    table.update({"v(inp)": np.full_like(table["time"], 1.05), "v(inn)": np.full_like(table["time"], 0.75),
-                  "v(vdd)": np.full_like(table["time"], VDD), "v(vref)": np.full_like(table["time"], 1.2),
-                  "i(vsupply)": np.full_like(table["time"], -4e-5),
-                  "i(vrefsource)": np.full_like(table["time"], -5e-7)})
+    table = bitstream.read_table(Path(__file__).parent / "cases" / "ideal_loop_quarter.txt")
     assert bitstream.figures(table, 1.2, VDD)["late_edges"] == 0
     del table["v(xdut.qb)"]
     with pytest.raises(bitstream.MeasurementError, match="no column"):

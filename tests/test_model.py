@@ -69,6 +69,29 @@ def test_finite_gain_raises_noise():
     assert noise[30] > noise[1e4] + 3
 
 
+def test_chop_sign_has_period_sixteen_and_changes_on_the_falling_edge():
+    period = 1 / model.CLOCK_HZ
+    times = (np.arange(64) + 0.25) * period
+    early, late = model.chop_sign(times, period), model.chop_sign(times + period / 2, period)
+    assert np.array_equal(early[1:9], np.ones(8)) and np.array_equal(early[9:17], -np.ones(8))
+    assert np.array_equal(early[1:33], early[17:49])
+    assert np.array_equal(late[:8], np.ones(8)) and late[8] == -1.0
+
+
+@pytest.mark.parametrize("offset", [2e-3, -3e-3])
+def test_chopping_removes_the_first_amplifier_offset(offset):
+    amplifier = Amplifier(dc_gain=10 ** (68 / 20), gbw_hz=5e6)
+    plain = dataclasses.replace(model.ideal_loop(), amp1=dataclasses.replace(amplifier, offset_v=offset))
+    chopped = dataclasses.replace(model.ideal_loop(), amp1=dataclasses.replace(amplifier, chop_offset_v=offset))
+
+    clean = dataclasses.replace(model.ideal_loop(), amp1=amplifier)
+
+    # the loop balances the offset across R1 and Rd1, so it doubles at the input
+    reference = model.dc_mean(clean, 0.25)
+    assert model.dc_mean(plain, 0.25) - reference == pytest.approx(-2 * offset / 1.2, rel=0.05)
+    assert abs(model.dc_mean(chopped, 0.25) - reference) < 0.05 * abs(2 * offset / 1.2)
+
+
 def test_input_noise_density():
     loop = dataclasses.replace(model.ideal_loop(), noise_white_v2_hz=1e-12)
     sequence = model.input_noise(loop, 1 << 16, seed=3)
@@ -196,7 +219,8 @@ def record():
     return {
         "generator": "duiquant.blocks", "corner": "tt", "process": "tt", "vdd": 1.8, "temp": 27.0, "vref": 1.2,
         "passives": {"r1": 1.2e6, "rd1": 1.2e6, "c1": 3.3e-12, "r2": 0.77e6, "rd2": 1.2e6, "c2": 3.5e-12},
-        "amp1": {"dc_gain_db": 68.0, "gbw_hz": 6e6, "out_range_v": 0.78, "offset_v": 1e-4, "pm_deg": 90.0},
+        "amp1": {"dc_gain_db": 68.0, "gbw_hz": 6e6, "out_range_v": 0.78, "offset_v": 1e-4, "offset_b_v": -0.6e-4,
+                 "pm_deg": 90.0},
         "amp2": {"dc_gain_db": 62.0, "gbw_hz": 4e6, "out_range_v": 0.78, "pm_deg": 100.0},
         "noise": {"white_v2_hz": 1.1e-13, "flicker_corner_hz": 20.0, "in_uvrms": 21.5, "fit_uvrms": 21.6},
         "quantizer": {"offset_v": 2e-4, "latch_delay_s": 15.5e-9, "driver_delay_s": 0.4e-9, "clock_late_s": 15e-9,
@@ -217,7 +241,17 @@ def test_parameters_read():
     assert loop.zero_input_level == 1.0
 
 
-@pytest.mark.parametrize("path", [("amp1", "gbw_hz"), ("noise", "white_v2_hz"), ("dac", "rd2_delay_s"),
+def test_chopped_offset_splits_into_residual_and_square_wave():
+    loop = model.from_parameters(record())
+    assert loop.amp1.offset_v == pytest.approx(0.2e-4)
+    assert loop.amp1.chop_offset_v == pytest.approx(0.8e-4)
+    plain = model.from_parameters(record(), chopped=False)
+    assert plain.amp1.offset_v == pytest.approx(1e-4)
+    assert plain.amp1.chop_offset_v == 0.0
+
+
+@pytest.mark.parametrize("path", [("amp1", "gbw_hz"), ("amp1", "offset_b_v"), ("noise", "white_v2_hz"),
+                                  ("dac", "rd2_delay_s"),
                                   ("quantizer", "zero_input")])
 def test_missing_parameter_fails(path):
     table = record()

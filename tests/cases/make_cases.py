@@ -5,10 +5,16 @@
 
 """Writes ideal_loop_*.txt, the waveform tables that tests/test_bitstream.py reads.
 
-Each table has the columns of the modulator deck's wrdata output. The bits
-come from an ideal discrete-time second-order loop at a DC input, so their
-sinc3 mean is the input to far better than the tests' tolerance. Run it from
-the project's root: python3 tests/cases/make_cases.py
+Each table has the columns of the modulator deck's wrdata output. The run
+starts powered down, with DOUT low and the currents of power-down, and PD
+falls a quarter period after the rising clock edge of period PD_PERIODS.
+From the next falling edge on, the bits come from an ideal discrete-time
+second-order loop at a DC input, so their sinc3 mean is the input to far
+better than the tests' tolerance, and the integrator outputs are the loop's
+states scaled by STATE_SCALE. For WAKE_PERIODS periods after the release the
+supply draws twice its settled current, so wake-up ends at the falling clock
+edge that closes them. Run it from the project's root:
+python3 tests/cases/make_cases.py
 """
 
 from pathlib import Path
@@ -23,43 +29,83 @@ VREF = 1.2
 VCM = 0.9
 SUPPLY_CURRENT = 40e-6
 REFERENCE_CURRENT = 0.5e-6
-PERIODS = 430
+PD_SUPPLY_CURRENT = 0.3e-6
+PD_REFERENCE_CURRENT = 0.05e-6
+PD_INP_CURRENT = 2e-9
+PD_INN_CURRENT = -1e-9
+RUN_INPUT_CURRENT = 0.125e-6
+STATE_SCALE = 0.1
+PD_PERIODS = 20
+WAKE_PERIODS = 30
+PERIODS = 460
+
+RELEASE = (PD_PERIODS + 0.25) * PERIOD
+WAKE_END = (PD_PERIODS + WAKE_PERIODS + 0.5) * PERIOD + EDGE / 2
 
 CASES = {"ideal_loop_quarter.txt": 0.25, "ideal_loop_negative.txt": -0.4}
 
 
-def ideal_loop(level, periods):
+def ideal_loop(level, periods, states=None):
     """Bits of x1 += u - v, x2 += x1 - 2 v, v = sign(x2), the loop with NTF (1 - 1/z)^2.
 
-    The input u is one level or a sequence of periods levels.
+    The input u is one level or a sequence of periods levels. A list given as
+    states receives (x1, x2) at each decision.
     """
     first, second, bits = 0.0, 0.0, []
     for sample in np.broadcast_to(np.asarray(level, dtype=float), (periods,)):
         bit = 1.0 if second >= 0 else -1.0
         bits.append(bit)
+        if states is not None:
+            states.append((first, second))
         first += sample - bit
         second += first - 2 * bit
     return np.array(bits)
 
 
-def table(bits, level):
+def run_bits(level, periods=PERIODS):
+    """DOUT low through power-down, then the ideal loop, and the loop's states, one of each a period."""
+    down = PD_PERIODS + 1
+    states = []
+    bits = np.concatenate((-np.ones(down), ideal_loop(level, periods - down, states)))
+    return bits, np.concatenate((np.zeros((down, 2)), states))
+
+
+def currents(time):
+    """Supply, reference and input-pin currents into the circuit at a time."""
+    if time < RELEASE:
+        return PD_SUPPLY_CURRENT, PD_REFERENCE_CURRENT, PD_INP_CURRENT, PD_INN_CURRENT
+    supply = 2 * SUPPLY_CURRENT if time < WAKE_END else SUPPLY_CURRENT
+    return supply, REFERENCE_CURRENT, RUN_INPUT_CURRENT, -RUN_INPUT_CURRENT
+
+
+def table(bits, states, level):
     """Rows of the deck's columns: the clock, and dout, q and qb moving DAC_DELAY after each rising edge."""
     rows = []
     previous = bits[0]
     for index, bit in enumerate(bits):
         start = index * PERIOD
         half = start + PERIOD / 2
+        state = states[index] if start + DAC_DELAY >= RELEASE else (0.0, 0.0)
         for time, clock, dout in ((start, 0, previous), (start + EDGE, VDD, previous),
                                   (start + DAC_DELAY, VDD, previous), (start + DAC_DELAY + EDGE, VDD, bit),
                                   (half, VDD, bit), (half + EDGE, 0, bit)):
-            rows.append((time, clock, VDD * (dout > 0)))
+            rows.append((time, clock, VDD * (dout > 0), state))
+        if start < RELEASE < half:
+            rows.append((RELEASE - EDGE, VDD, 0.0, (0.0, 0.0)))
+            rows.append((RELEASE, VDD, 0.0, (0.0, 0.0)))
+            rows.sort(key=lambda row: row[0])
         previous = bit
 
     inp, inn = VCM + level * VREF / 2, VCM - level * VREF / 2
-    lines = ["time v(clk) v(dout) v(xdut.q) v(xdut.qb) v(inp) v(inn) v(vdd) v(vref) i(vsupply) i(vrefsource)"]
-    for time, clock, dout in rows:
+    lines = ["time v(clk) v(dout) v(xdut.q) v(xdut.qb) v(inp) v(inn) v(vdd) v(vref) v(pd) "
+             "v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vsupply) i(vrefsource) i(vinp) i(vinn)"]
+    for time, clock, dout, (first, second) in rows:
+        pd = VDD if time < RELEASE else 0.0
+        supply, reference, pin_p, pin_n = currents(time)
+        x1, x2 = STATE_SCALE * first, STATE_SCALE * second
         lines.append(f"{time:.10e} {clock:g} {dout:g} {dout:g} {VDD - dout:g} {inp:g} {inn:g} {VDD:g} {VREF:g} "
-                     f"{-SUPPLY_CURRENT:g} {-REFERENCE_CURRENT:g}")
+                     f"{pd:g} {VDD / 2 + x1 / 2:.6g} {VDD / 2 - x1 / 2:.6g} {VDD / 2 + x2 / 2:.6g} "
+                     f"{VDD / 2 - x2 / 2:.6g} {-supply:g} {-reference:g} {-pin_p:g} {-pin_n:g}")
     return "\n".join(lines) + "\n"
 
 
@@ -67,7 +113,8 @@ def main():
     folder = Path(__file__).parent
     for name, level in CASES.items():
         header = f"# Generated by tests/cases/make_cases.py: ideal second-order loop at {level:g} of full scale\n"
-        (folder / name).write_text(header + table(ideal_loop(level, PERIODS), level))
+        bits, states = run_bits(level)
+        (folder / name).write_text(header + table(bits, states, level))
 
 
 if __name__ == "__main__":

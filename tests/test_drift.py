@@ -1,0 +1,60 @@
+# ---------------------------------------------------------------------------
+# test_drift.py  tests of the DC error summary over samples
+# ---------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from duiquant import drift
+from duiquant.drift import DriftError
+
+
+def write_runs(root, runs):
+    for name, log in runs.items():
+        folder = root / "spec" / "modulator" / name
+        folder.mkdir(parents=True)
+        if log is not None:
+            (folder / "post.log").write_text(log)
+
+
+def log(value):
+    return f"mean_pct = 25.1\nmean_signed_error_pct = {value}\nmean_error_pct = {abs(value)}\n"
+
+
+def test_groups_by_mode_and_temperature(tmp_path):
+    write_runs(tmp_path, {
+        "tt_temp_85.0_chop_on_1_sample_1": log(0.01), "tt_temp_85.0_chop_on_1_sample_2": log(-0.03),
+        "tt_temp_85.0_chop_on_0_sample_1": log(0.4), "tt_temp_85.0_chop_on_0_sample_2": log(-0.2),
+        "tt_temp_85.0_chop_on_0": log(9.0),
+    })
+    rows = {row[0]: row for row in drift.summary(drift.collect(tmp_path))}
+    assert set(rows) == {"tt_temp_85.0_chop_on_1", "tt_temp_85.0_chop_on_0"}
+    _, runs, failures, mean, sigma, worst = rows["tt_temp_85.0_chop_on_0"]
+    assert (runs, failures) == (2, 0)
+    assert mean == pytest.approx(0.1)
+    assert sigma == pytest.approx(math.sqrt(0.09 + 0.09))
+    assert worst == pytest.approx(0.4)
+    assert rows["tt_temp_85.0_chop_on_1"][5] == pytest.approx(0.03)
+
+
+def test_failed_run_is_counted_and_listed(tmp_path, capsys):
+    write_runs(tmp_path, {"tt_sample_1": log(0.1), "tt_sample_2": "Error: the waveform table has no column v(pd)\n",
+                          "tt_sample_3": None})
+    assert drift.main([str(tmp_path)]) == 1
+    printed = capsys.readouterr().out
+    assert "failed: tt_sample_2" in printed and "failed: tt_sample_3" in printed
+
+
+def test_garbled_figure_is_a_failure(tmp_path):
+    write_runs(tmp_path, {"tt_sample_1": "mean_signed_error_pct = 0.1x\n", "tt_sample_2": log(0.2)})
+    values, failed = drift.collect(tmp_path)["tt"]
+    assert values == [0.2] and failed == ["tt_sample_1"]
+
+
+def test_missing_folder_fails(tmp_path, capsys):
+    assert drift.main([str(tmp_path / "none")]) == 1
+    assert capsys.readouterr().out.startswith("Error:")
+    with pytest.raises(DriftError, match="no mismatch samples"):
+        write_runs(tmp_path, {"tt": log(0.1)})
+        drift.collect(tmp_path)
