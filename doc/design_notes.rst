@@ -1327,3 +1327,191 @@ Before the change the same bench read 0.750 uA and 58.4 fC at tt (commit
 e02449d). The DC current fell with the doubled Rd2. The charge rose because
 Rd2 is twice as long, with twice the distributed capacitance to the
 substrate, and has 13 joints with wire loads against 3.
+
+13. Modes
+---------
+
+The modulator has two mode pins, CHOP and PD. CHOP chops ota1 at fs/16,
+and PD powers the whole block down. Every whole-circuit run starts powered
+down, so the power-down current and the wake-up time come from the corner
+runs that CI makes anyway. The figures of sections 13.1 to 13.4 come from
+``signoff sim`` runs of single benches on the circuits of commit 3d5d704
+(before it, in the working tree, with the same cells), and the whole-circuit
+runs there used a 430 us transient where the committed bench runs 440 us.
+
+13.1 Chopper
+~~~~~~~~~~~~
+
+ota1 has four NMOS switches (nfet_01v8_lvt) between the virtual grounds and
+the pair's gates, and four between the first stage's drains and the second
+stage's gates, ahead of the Miller capacitors. chop_a high is the straight
+phase, chop_b high the crossed one. The input switches are 2 um wide, 3.9
+kOhm at ss and -40 C against the pair's 408 fF. At 1 um (10.8 kOhm) they took
+6.3 degrees of phase margin at that corner, at 2 um 2.8 degrees. The output
+switches carry no DC and are 1 um wide, 2.1 kOhm at the same corner.
+
+The amp1 and noise benches run with the switches static, once in each phase,
+and print each row's figure as the worse phase. Both phases gave the same
+figures at every nominal corner. The worst figures of amp1 are 68.66 dB,
+5.03 MHz, 77.6 and 85.7 degrees, all at ss and -40 C (80.4 degrees without
+the switches). The switches add 0.04 uV to the noise at ss and 85 C (23.38
+against 23.34 uV).
+
+Three things failed on the way.
+
+- Tight tolerances set before amp1's operating point made every later AC
+  analysis start from true gmin stepping. The operating point and the AC
+  runs now use the default tolerances and only the output sweep the tight
+  ones.
+- A const vector shadows a plot vector of the same name, so a ``let`` in the
+  second phase's pass wrote into the first phase's copy. Every copy now
+  carries the phase as a suffix.
+- amp1 now takes 125 to 152 s a corner against 47 s. Each of the 201 points
+  of the output sweep already needed gmin stepping before the change, about
+  45 s a sweep, and with the switches dynamic gmin stepping fails there and
+  true gmin stepping takes 70 s. Running the sweep in both phases doubles
+  it. The cause lies in ota1 with its own network and was not found.
+
+The offset over 16 mismatch samples is read from a separate short bench,
+``amp1_offset``, which runs only the operating point in both phases (3 s
+against 130 s for amp1). The mean of the two phases' signed input offsets
+cancels the first stage's offset and leaves the second stage's divided by
+the first stage's gain. The switches carry no DC there, so their charge
+injection, clock feedthrough and the settling after each swap do not show,
+and the static figure is a lower bound of the residual. The chopped whole
+circuit carries all of them (section 13.5).
+
+13.2 Chop divider
+~~~~~~~~~~~~~~~~~
+
+The divider is a ripple counter of four static master-slave toggle
+flip-flops with clocked feedback, 90 MOSFETs in all with the clock gate,
+the reset and the output drivers. The first stage toggles on CLK's falling
+edge, so chop_a and chop_b swap every eight periods, 1.0 to 2.6 ns after the
+falling edge, half a period away from the decision. The reset holds every
+stage while PD is high, while the bias cell's start node is high (section
+13.3) or while CHOP is low, and the clock of every later stage is then
+frozen, so each reset device pulls a node that nothing drives. The cell
+also gates the quantizer's clock, which is held low in power-down.
+
+The following failed on the way.
+
+- Times read back alone near 50 us keep seven digits, so skews came out on a
+  10 ps grid. Every delay is now a trig/targ measure.
+- At ff and 85 C a pfet_01v8 of L = 0.15 um leaks about 50 nA/um off, and
+  the first cut drew 364 nA in power-down. Every PMOS of the cell has L =
+  0.18 um, which gives 12.3 nA.
+- A 1 um clock PMOS in the gate gave clk_quant 0.22 ns rise and 0.35 ns fall
+  at tt. 3 um gives 0.26 and 0.30 ns.
+- With minimum-length master pass gates a stage toggled twice at ff when 20
+  fF was added on one of its clock nodes. Master gates of L = 0.5 um hold to
+  40 fF there.
+- A start pulse shorter than half a clock period did not reset the first
+  stage's slave. An NMOS on that node makes the reset asynchronous.
+
+A leaner cell was tried because of CPU time (section 13.4). Without the
+output drivers it has 86 devices and twice the skew between chop_a and
+chop_b (213 against 102 ps at ss and -40 C), and every static flip-flop with
+fewer than 16 devices either has a race on the master's hold loop or writes
+against a weak keeper. The 90-device cell was kept.
+
+13.3 Power-down
+~~~~~~~~~~~~~~~
+
+In the bias cell PD pulls nbias low through its own NMOS, which stops the
+core, holds the start node low through another, and opens the start-up's
+pull-up stack and the VCMO divider with a PMOS each. Without the last three
+the start-up fires whenever nbias is low, and the cell draws about 14 uA.
+The start node is a port now, because it also resets the chop divider.
+Each DAC switch in the DAC driver has its own gate, a NAND2 of q and pdb on
+the PMOS and a NOR2 of q and pd on the NMOS, so that PD turns both off and
+dp and dn float. The two NANDs share their footer and the two NORs their
+header. DOUT is the inverse of the dp PMOS gate, so it is held low in
+power-down.
+
+The following failed on the way.
+
+- The startup bench read ``v(xdut.start)``, which is a port of the cell now,
+  and gave no value. It reads ``v(start)``.
+- At ff and 85 C the first cut drew 688 nA in power-down, 219 nA of it in the
+  DAC driver's minimum-length PMOS and 46 nA in the divider switch. Every
+  PMOS that is off with the full supply across it in power-down has L =
+  0.25 um now, and the two cells draw 0.44 nA together.
+- With 1 um NAND pull-downs dp rose in 200 ps and fell in 172 ps at tt. 1.5
+  um pull-downs and a 2.5 um header keep rise and fall within 25 ps at
+  every corner.
+- A 2/0.15 um divider switch lowered vcmo by 0.18 mV and leaked 45 nA at ff.
+  4/0.25 um lowers it by 0.13 mV and leaks under 0.3 nA.
+
+The DAC delay after the latch fell from 0.23 to 0.06 ns at tt, because q and
+qb now drive small gates. The latch edge spread stays at 3, 10 and 3 ps at
+tt, ss and ff on the quant_delay bench.
+
+The powerdown bench holds the bias cell, both amplifiers in their
+integrators and the DAC driver in power-down after a supply ramp. The
+current in power-down, VDD and VREF together, is listed below (``signoff sim
+signoff/duiquant.toml powerdown``). Most of it is the leakage of the
+amplifiers' pfet_01v8_lvt devices, whose gates sit at their sources once
+the bias stops.
+
+======  ======  ==========  ==========  ==========  ==========
+Corner  Temp    Total (nA)  ota1 (nA)   ota2 (nA)   INP (nA)
+======  ======  ==========  ==========  ==========  ==========
+tt      27      18.3        12.8        5.3         125
+ss      -40     0.18        0.07        0.08        84
+ss      85      29.4        20.9        8.3         130
+ff      85      393         287         105         177
+ff      -40     7.9         4.9         2.9         116
+======  ======  ==========  ==========  ==========  ==========
+
+The input pins still carry 40 to 180 nA in power-down. dp and dn float, but
+a path runs from each pin through R1, Rd1, the floating DAC node and Rd2 to
+R2 and x1, where ota1's output NMOS sinks it, because its gate sits near 1 V
+with the first stage's tail leaking into it.
+
+13.4 CPU time of the whole circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The modes took the whole circuit from 168 to 286 MOSFETs, 90 of them in the
+chop divider, and one tt run of the modulator bench from 5.8 to 12.4
+minutes. The time points stayed nearly the same (236,000 against 204,000),
+so the time follows the device count. A 90 us copy of the tt deck took 132 s
+as it stands and 85 s with the divider replaced by four devices, with the
+same number of time points. The same copy took 108 s with ``.option
+bypass=1``, but its bits differed from 69 us on and x1 by up to 7 mV before
+that, so bypass was not taken. With ``.option klu`` it took 109 s and gave the
+same bits over the whole run, with x1 within 0.04 mV. The modulator decks
+use KLU now, which no .noise deck includes. PD falls at 15 us and the run
+ends at 440 us, 50 us after PD falls, against 450 us before. One tt run
+then took 10.0 minutes (430 us).
+
+13.5 Wake-up
+~~~~~~~~~~~~
+
+Wake-up ends at the first period after which every period holds its
+supply current within 2 % of the settled value and both integrator outputs
+within the range that they span in the settled window, the last 384
+periods. A sinc3 window weights its first periods too little to show the
+loop's own settling (design review, D9), and its reading is printed beside
+as wake_sinc3_us. At tt the two read 19.9 and 0.42 us, at ss 26.8 and 0.42
+us, at ff 34.6 and 0.42 us (modulator bench, 430 us run). In the settled
+window one period's supply current departs from the settled mean by at most
+0.8 % at tt. The DC mean window starts 40 us after PD falls in a 430 us run
+and 50 us in the 440 us run of the bench, and the bench fails if it starts
+before wake-up ends.
+
+The whole circuit at the three corners (430 us run) read the figures below.
+
+======  ==========  ==========  ==========  ==========  ==========  ==========
+Corner  Mean error  Power       PD current  INP in PD   INN in PD   Wake-up
+        (%FS)       (uW)        (uA)        (nA)        (nA)        (us)
+======  ==========  ==========  ==========  ==========  ==========  ==========
+tt      0.058       42.70       0.062       225         114         19.9
+ss      0.049       25.65       0.0013      183         83          26.8
+ff      0.024       66.46       0.923       297         218         34.6
+======  ==========  ==========  ==========  ==========  ==========  ==========
+
+At ff and 85 C the power-down current is 0.923 uA, 8 % inside the project's
+1 uA row. The blocks of the powerdown bench give 0.39 uA of it, and the
+quantizer core, whose minimum-length PMOS cannot be redrawn in this step,
+and the divider most of the rest.
