@@ -22,23 +22,28 @@ GROUPS = [
     ("Quantizer", ["quant_delay", "quant_offset"],
      "The quantizer figures are listed below. The edge spread is held once on the extracted core "
      "alone and once inside the modulator's configuration."),
-    ("Amplifiers", ["amp1", "amp2"],
-     "The figures of the two integrator amplifiers, each in its own integrator network, are listed below."),
+    ("Amplifiers", ["amp1", "amp2", "amp1_offset"],
+     "The figures of the two integrator amplifiers, each in its own integrator network, are listed below. "
+     "The first amplifier's rows hold in both static chopper phases, and each figure is the worse phase's."),
     ("Noise", ["noise"],
      "The input-referred noise of the first integrator with its resistors is listed below. It is an "
      "estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent "
      "in a transient."),
     ("Bias", ["startup"],
      "The settling time of the bias after a supply ramp is listed below."),
+    ("Modes", ["chop_divider", "powerdown"],
+     "The chop divider's timing and the power-down current of the bias, amplifiers and DAC driver, "
+     "each from its own short bench at both ends of the temperature range, are listed below."),
     ("Whole circuit", ["modulator"],
-     "The figures of the whole circuit for a quarter-scale DC input are listed below."),
+     "The figures of the whole circuit are listed below. Each run starts powered down, leaves power-down "
+     "5 us after the supply ramp and then converts a quarter-scale DC input with the first amplifier chopped."),
     ("Model", ["model"],
      "The figures of the behavioural model, with parameters taken from block runs at the same corner, "
      "are listed below."),
 ]
 
 TRANSISTOR_BENCHES = {"quant_delay", "quant_offset", "modulator"}
-SCHEMATIC_BENCHES = {"amp1", "amp2", "noise", "startup"}
+SCHEMATIC_BENCHES = {"amp1", "amp2", "amp1_offset", "noise", "startup", "chop_divider", "powerdown"}
 
 
 # ---------------------------------------------------------------------------

@@ -19,6 +19,10 @@ switches on that delayed edge, so its timing does not depend on how long the
 comparator took to regenerate. The DAC is driven by scaled inverters powered
 from VREF, which swing each feedback node between ground and 1.2 V.
 
+The first amplifier is chopped at fs/16 by default, which removes its input
+offset from the DC error, and a power-down pin stops the whole block
+(section 5).
+
 ::
 
     INP ─R1─┬──────────┐         ┌─R2─┬──────────┐         ┌────────────── quantizer ───────────────┐
@@ -49,15 +53,16 @@ The circuit is made of the leaf cells listed below. Only the quantizer core is
 drawn. The other cells are schematics simulated with the junction areas of
 their devices and estimated wire loads.
 
-==========  ===========================================================  =========
-Cell        Content                                                      Netlist
-==========  ===========================================================  =========
-ota1        first integrator amplifier, two-stage Miller                 schematic
-ota2        second integrator amplifier, two-stage Miller                schematic
-bias        constant-gm reference, sink currents and VCMO                schematic
-quantizer   clock buffer, comparator, delay chain, retiming latch        extracted
-dac_driver  DAC switches on VREF and the DOUT buffer                     schematic
-==========  ===========================================================  =========
+============  ===========================================================  =========
+Cell          Content                                                      Netlist
+============  ===========================================================  =========
+ota1          first integrator amplifier, two-stage Miller, chopped        schematic
+ota2          second integrator amplifier, two-stage Miller                schematic
+bias          constant-gm reference, sink currents and VCMO                schematic
+quantizer     clock buffer, comparator, delay chain, retiming latch        extracted
+dac_driver    DAC switches on VREF and the DOUT buffer                     schematic
+chop_divider  fs/16 chopper clock and quantizer clock gate                  schematic
+============  ===========================================================  =========
 
 2. Pins
 -------
@@ -75,6 +80,8 @@ CLK   input      1.024 MHz clock, 1.8 V CMOS, 50 % duty
 INP   input      positive input
 INN   input      negative input
 DOUT  output     bitstream, 1.8 V CMOS, 1 means the DAC feeds back +FS
+CHOP  input      1 chops the first amplifier at fs/16, 0 runs it unchopped
+PD    input      1 powers the block down and holds DOUT low, 0 runs it
 ====  =========  ======================================================
 
 3. Operating conditions
@@ -106,18 +113,24 @@ CLK    1.8 V pulse with 1 ns edges through 1 kOhm
 INP    through 1 kOhm
 INN    through 1 kOhm
 DOUT   20 fF load
+CHOP   1.8 V from 1 kOhm, high from the supply ramp on
+PD     1.8 V from 1 kOhm, high through the ramp, low 5 us after it
 =====  ==========================================================
 
 4. Electrical characteristics
 -----------------------------
 
-The figures below are those of the CI run of commit c530990 on 2026-12-23,
-which ran ``signoff run`` whole on the modulator's configuration and on the
-quantizer core's configuration at every corner. Both ended SIGNOFF PASS, with
-the three planted faults caught. Each row gives its limit, the figure at each
-corner and where the figure comes from. Every limit is the specification's
-except the low-power budget of 45 uW, which is the project's own. The sources
-are listed below.
+The figures below are those of the CI run of commit ded140d on 2026-12-23
+(``bash .ci/run`` on a fresh clone with an empty HOME), which ran ``signoff
+run`` whole on the modulator's configuration and on the quantizer core's
+configuration at every corner. Both ended SIGNOFF PASS, with the four
+planted faults of that commit caught. The fault startup_armed_in_power_down
+was added after that run and was checked on a patched copy with ``signoff
+sim``, where the blocks' power-down current read 14.3 uA at tt. Each row
+gives its limit, the figure at each corner and where the figure comes from.
+Every limit is the specification's except the rows of the project's own:
+the low-power budget of 45 uW and the rows of the modes. The sources are
+listed below.
 
 =================================  ===================================================
 Source                             Meaning
@@ -157,6 +170,11 @@ VREF                               0.59 uA     0.71 uW
 Total                                          42.43 uW
 =================================  ==========  ==========
 
+The split above was taken before the modes were added, and ``make power``
+was not run on the present circuits. The chop divider draws about 0.12 uA
+at tt on its own bench, and the DAC driver's gates add about 0.04 uA, while
+the whole circuit's supply power at tt is 42.70 uW in the CI run of commit ded140d on 2026-12-23.
+
 VREF is the DAC's only supply. It carries a DC current through the DAC
 resistors and a charge at each DAC transition, listed below from the
 reference bench (``signoff sim runs/power.toml vref``, commit 7218966,
@@ -173,24 +191,130 @@ ss      0.526 uA    94.1 fC
 ff      0.618 uA    71.7 fC
 ======  ==========  ====================
 
-5. Typical performance
+5. Modes
+--------
+
+5.1 Chopping
+~~~~~~~~~~~~
+
+With CHOP high, switches at the first amplifier's virtual grounds and at its
+first-stage outputs, ahead of the second stage and its Miller capacitors,
+swap both paths every eight clock periods, on CLK's falling edge, half a
+period away from the decision and the DAC edge. The signal passes straight
+through, while the first stage's offset becomes a 64 kHz square wave that C1
+integrates into a triangle of a few millivolts at x1. Its harmonics lie on
+multiples of 64 kHz, none of which folds into the 4 kHz band, and the sinc3
+window of the DC figures has a zero on each of them. With CHOP low the
+switches stay in their straight phase. The swap is driven by the chop
+divider, a ripple counter of four static flip-flops in transistors, reset
+while PD or the bias cell's start-up node is high, so a PD pin tied low
+through the supply ramp still starts it from a known state.
+
+The divider's timing is listed below, from the chop_divider bench of
+the CI run of commit ded140d on 2026-12-23, at the worse of -40 and 85 C.
+
+======  ==============  ================  ==============  ==============  ===============
+Corner  Swap after CLK  Skew of chop_a    clk_quant       Current         Current in
+        falls (ns)      and chop_b (ps)   delay (ns)      running (nA)    power-down (nA)
+======  ==============  ================  ==============  ==============  ===============
+tt      1.57            63                0.34            127             1.7
+ss      2.62            102               0.47            108             0.35
+ff      1.02            43                0.24            169             12.3
+======  ==============  ================  ==============  ==============  ===============
+
+The period is exactly 16 clock periods at every corner and temperature.
+
+The DC error of the whole circuit for a quarter-scale input, chopped and
+unchopped, is listed below. The chopped samples are the four of the
+typical bitstream-mean rows in the CI run of commit ded140d on 2026-12-23. The unchopped samples are the same
+four seeds run by hand on the same circuits (``signoff sim signoff/duiquant.toml modulator --corner tt --at chop_on=0 --samples 4``, outside CI). The residual with
+chopping comes from the mismatch of R1 and Rd1 and from the switches' charge
+injection.
+
+======  ==============  ==============
+Sample  Chopped (%FS)   Unchopped (%FS)
+======  ==============  ==============
+1       -0.008          -0.072
+2       -0.006          -0.046
+3       +0.027          +0.198
+4       -0.030          +0.168
+Mean    -0.004          +0.062
+Sigma   0.024           0.141
+======  ==============  ==============
+
+Without mismatch the chopped error is +0.058 %FS at tt, 0.051 %FS at ss and
+0.025 %FS at ff.
+
+The first amplifier's own offsets over 16 mismatch samples at tt, from its
+operating point in each static chopper phase, are listed below (the
+amp1_offset rows of section 4). The mean of the two phases leaves only the
+second stage's offset over the first stage's gain, since no DC flows in the
+switches, so that figure is a lower bound of the residual and the whole
+circuit's figures above are the ones to use.
+
+==================================  ==========  ==============
+Figure                              Sigma       Samples
+==================================  ==========  ==============
+Input offset, straight phase        1.10 mV     16 at tt
+Mean of the two phases              20.2 uV     16 at tt
+==================================  ==========  ==============
+
+5.2 Power-down
+~~~~~~~~~~~~~~
+
+With PD high the bias core is stopped, its start-up held off and its VCMO
+divider opened, so both amplifiers lose their bias, the quantizer's clock is
+held low, DOUT is held low and both DAC switches of each side are off, so DP
+and DN float. A current from the input pins remains through R1, Rd1 and Rd2
+into the first integrator's output, which the application's source must
+supply. When PD falls the bias restarts through its start-up, the chop
+divider leaves reset and the loop settles. Wake-up ends at the first clock
+period after which every period holds its supply current within 2 % of the
+settled value and both integrator outputs within the range that they span
+once settled. The DC figures are read after it.
+
+The power-down current and the wake-up time are listed below, from the
+whole-circuit runs of the CI run of commit ded140d on 2026-12-23, which start powered down and release PD 5 us
+after the supply ramp.
+
+======  ===========  ==========  ==========  ==========  ===============
+Corner  Current      INP (nA)    INN (nA)    Wake-up     Sinc3 reading
+        (uA)                                 (us)        (us)
+======  ===========  ==========  ==========  ==========  ===============
+tt      0.062        225         114         19.9        0.42
+ss      0.0013       183         83          26.8        0.42
+ff      0.923        297         218         50.2        0.42
+======  ===========  ==========  ==========  ==========  ===============
+
+The sinc3 reading is the start of the first 382-period sinc3 window whose
+mean lies within 0.1 %FS of the settled mean. It is printed beside, because
+such a window weights its first periods too little to show the loop's own
+settling. At ff the wake-up reads 50.2 us, against 34.6 us in a run 10 us
+shorter. The supply current there is settled from 13 us after PD falls,
+and the later periods that fail are those in which x1 or x2 lies just
+outside the range that the 384 settled periods span, the last of them 1 us
+before the DC window. The figure is therefore an upper bound set by the
+rule's finite settled window, and it sits 0.0004 us inside the start of
+that window, which the bench requires.
+
+6. Typical performance
 ----------------------
 
 The plots below are drawn by ``doc/plots.py`` (``make datasheet``) from the
-records of the CI run of commit c530990 in ``doc/records/``, which ``make
+records of the CI run of commit ded140d in ``doc/records/``, which ``make
 records`` copied from that run's model bench folders, and each names its run
 in a footnote.
 
 .. figure:: plots/model_spectrum.png
 
    Model output spectrum at ss, -6 dBFS and 1 kHz, from the ss run with the
-   least SNDR (85 C), 65536 points, 4-term Blackman-Harris window.
+   least SNDR (-40 C), 65536 points, 4-term Blackman-Harris window.
 
 .. figure:: plots/model_dynamic_range.png
 
    Model SNDR against input amplitude at ss, with the specification's 74 dB
    limit at -6 dBFS. The dynamic range, full scale over the level at which
-   SNDR reaches 0 dB, is 85.6 dB at ss.
+   SNDR reaches 0 dB, is 85.7 dB at ss.
 
 .. figure:: plots/quantizer_overdrive.png
 
@@ -222,7 +346,7 @@ Late DOUT edges                   0
 Q and QB crossing spread          6.1 ps
 ================================  ==========
 
-6. Quantizer layout
+7. Quantizer layout
 -------------------
 
 The quantizer core is drawn with the kit's Magic device generators, placed in
@@ -266,7 +390,7 @@ ss      21.64             20.87          2.29                9.1     +0.22
 ff      13.11             12.72          0.54                23.6    +1.34
 ======  ================  =============  ==================  ======  ==========
 
-7. Crossings
+8. Crossings
 ------------
 
 Beyond the three corners of section 4, each block's shortest bench was run
@@ -309,7 +433,7 @@ Model SNDR, -6 dBFS                        at least 74  81.42        83.05      
 Model dynamic range                        at least 82  85.99        86.57                    dB
 =========================================  ===========  ===========  ==========  ===========  =====
 
-8. Known limits
+9. Known limits
 ---------------
 
 The weak points that the design notes keep (duiquant design notes, section 5)
@@ -318,9 +442,23 @@ are listed below.
 - With ff transistors and high resistors at 85 C the noise is 24.00 uV, only
   1.00 uV inside the limit, and no CI corner covers that case. The resistors
   give most of it.
-- The typical bitstream-mean row rests on the first amplifier's untrimmed
-  offset, 0.128 %FS a sigma with the input resistors, 0.38 %FS at three
-  sigma.
+- Unchopped, the typical bitstream-mean row rests on the first amplifier's
+  untrimmed offset, 0.128 %FS a sigma with the input resistors, 0.38 %FS at
+  three sigma. Chopped, the whole circuit's DC error has been run over four
+  mismatch samples at tt and 27 C only (section 5.1). The 16-sample runs at
+  -40, 27 and 85 C of ``make offset-drift`` were not run.
+- In power-down the block draws 0.92 uA at ff and 85 C, 8 % inside the
+  project's 1 uA row. Most of it is leakage of the amplifiers' low-threshold
+  PMOS, whose gates sit at their sources once the bias stops, and of the
+  quantizer core's minimum-length PMOS.
+- In power-down each input pin still carries 80 to 300 nA, which flows
+  through R1, Rd1 and Rd2 into the first integrator's output.
+- The noise rows are read in each static chopper phase from .noise, so they
+  keep the first stage's flicker noise that chopping moves out of the band,
+  and the model takes its noise from them.
+- The static residual offset of the first amplifier leaves out the
+  switches' charge injection and the settling after each swap, which only
+  the whole circuit carries.
 - The first amplifier's output-stage current is the difference of two
   mirrored currents, so a few percent on either moves it by several times
   as much. Over 16 mismatch samples at tt it runs from 2.9 to 4.3 uA a side

@@ -1511,7 +1511,61 @@ ss      0.049       25.65       0.0013      183         83          26.8
 ff      0.024       66.46       0.923       297         218         34.6
 ======  ==========  ==========  ==========  ==========  ==========  ==========
 
+In the 440 us run of CI (commit ded140d) the wake-up reads 19.9, 26.8 and
+50.2 us at tt, ss and ff. At ff the supply current is settled from 13 us on,
+and the periods that fail after it are those in which x1 or x2 lies just
+outside the range that the 384 settled periods span, the last of them
+48.3 us (x1) and 49.2 us (x2) after PD falls, 1 us ahead of the DC window.
+The rule's settled range comes from a finite window of a chaotic loop, so
+an excursion of the states shortly before the window sets the figure, and
+the ff run passed the bench's check that the window starts after wake-up
+by 0.0004 us. A rule with a margin on the settled range, or a longer run,
+would remove that hazard. Neither was tried in this step.
+
 At ff and 85 C the power-down current is 0.923 uA, 8 % inside the project's
 1 uA row. The blocks of the powerdown bench give 0.39 uA of it, and the
 quantizer core, whose minimum-length PMOS cannot be redrawn in this step,
 and the divider most of the rest.
+
+13.6 DC error with chopping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The four mismatch samples of the typical bitstream-mean rows read the
+signed errors below, chopped in the CI run of commit ded140d and unchopped
+with the same seeds in ``signoff sim signoff/duiquant.toml modulator
+--corner tt --at chop_on=0 --samples 4`` on the same commit. The nominal
+circuit read +0.058 %FS chopped (CI) and +0.012 %FS unchopped.
+
+======  ==============  ==============
+Sample  Chopped (%FS)   Unchopped (%FS)
+======  ==============  ==============
+1       -0.008          -0.072
+2       -0.006          -0.046
+3       +0.027          +0.198
+4       -0.030          +0.168
+======  ==============  ==============
+
+The worst chopped sample is 0.030 %FS against the dc_mean_chopped row's
+0.15 %FS, and the worst unchopped one 0.198 %FS. The unchopped sample 2
+woke up in 47.3 us, 2.7 us ahead of its DC window.
+
+``make offset-drift`` (16 samples at -40, 27 and 85 C, chopped and
+unchopped, about 100 runs of 10 CPU-minutes) was not run whole in this
+step, because it needs about two hours of the machine. Only the unchopped
+samples above were run. A start of the 85 C runs (``--at temp=85 --at
+chop_on=1,0 --samples 2``) was stopped before any of them finished, so no
+figure exists at -40 or 85 C, and the chopped spread rests on four samples.
+
+13.7 CI time
+~~~~~~~~~~~~
+
+The CI run of commit ded140d took 48 min 42 s, of which the modulator's
+specification rows took 2042 s and its planted faults 756 s, against 25 min
+29 s for commit c530990. Throughout it, one or two whole-circuit runs of
+section 13.6 shared the machine's eight cores with it. Each whole-circuit
+run takes about 10 minutes at tt against 6 before (section 13.4), CI holds
+eleven of them in its specification rows and two in the model fault, and
+the two fault runs at ss run alone at the end. The 30-minute aim is
+therefore missed. The means left are a leaner chop divider, which section
+13.2 found hard without losing robustness, and the merged extraction that
+the plan keeps for the drawn top level.

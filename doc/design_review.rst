@@ -173,26 +173,29 @@ R9   minor     ota1's output stage drew 3.9      The first-stage loop of ota1 ho
 
 The plan's later sections (power, modes, drawn blocks, decimator and the
 third-order loop) were reviewed by reading, with a few short runs of the
-kit's models and of the model. Rows D1 to D4 are covered by the steps that
-build the modes and the decimator, and stay open until then.
+kit's models and of the model. D1, D2, D4 and D6 are closed by the modes
+(design notes, section 13), and D3 stays open until the decimator is built.
 
 ===  ========  ================================  ===================================  ==========================================
 No.  Severity  Failing case                      Fix                                  Covered by
 ===  ========  ================================  ===================================  ==========================================
-D1   serious   In power-down the bias start-up   PD holds the start node low through  Open. Covered by the power-down current
-               fires, because nbias is low, and  its own NMOS and opens the pull-up   row at every corner, when the modes are
-               the bias cell draws 14.2 uA.      stack and the VCMO divider.          built.
-D2   serious   In power-down the latch holds     Separate PMOS and NMOS gate drives   Open. Covered by the power-down current
-               its bit, so VREF pushes 125 nA    in each DAC inverter, both off in    row with the input pins' current, when the
-               into INN and INP sources 375 nA   power-down, so DP and DN float.      modes are built.
+D1   serious   In power-down the bias start-up   PD holds the start node low through  The pd_current row at every corner and the
+               fires, because nbias is low, and  its own NMOS and opens the pull-up   pd_current_blocks row at both ends of the
+               the bias cell draws 14.2 uA.      stack and the VCMO divider.          temperature range, in CI. The planted fault
+                                                                                      startup_armed_in_power_down reads 14.3 uA.
+D2   serious   In power-down the latch holds     Separate PMOS and NMOS gate drives   The pd_current row in CI, with the input
+               its bit, so VREF pushes 125 nA    in each DAC inverter, both off in    pins' currents printed beside it (design
+               into INN and INP sources 375 nA   power-down, so DP and DN float.      notes, section 13.3).
                into the grounded side.
 D3   serious   A half-band cannot correct the    A plain half-band, then a three-tap  Open. Covered by the decimator's bench,
                CIC's droop: lifting 4 kHz by     corrector at 16 kS/s, and a          when the decimator is built.
                0.67 dB forces H(12 kHz) to       fourth-order CIC for the
                -21.9 dB, and a -6 dBFS tone at   third-order loop.
                12.5 kHz aliases to -37 dBFS.
-D4   serious   The mode rows as first planned    Every whole-circuit run starts in    Open. Covered when the modes are built, by
-               add 66 to 242 CPU-minutes to CI.  power-down, so the mode rows come    the CI time of that step.
+D4   serious   The mode rows as first planned    Every whole-circuit run starts in    The modulator bench: pd_current and wake
+               add 66 to 242 CPU-minutes to CI.  power-down, so the mode rows come    come from its corner runs, and
+                                                                                      dc_mean_chopped from its four samples. The
+                                                                                      CI time of the closing note.
                                                  from runs CI makes now, and the
                                                  long mismatch runs are a make
                                                  target.
@@ -204,8 +207,14 @@ D5   serious   The output-stage excess is not    The budget takes every current 
                CMFB holds the mean gate voltage  raises it.
                of two near-exponential devices.
 D6   minor     ota2's CMFB2 sense resistors      ota2's sense resistors are 2.4 MOhm  amp2 at every corner in CI and at the
-               must double with R2 and Rd2. A    a side. The reset from the bias      crossings: at least 70.0 degrees of
-               PD pin tied low through the       start node is open until the chop    common-mode margin (design notes,
-               supply ramp would leave the chop  divider is built.                    section 8). The divider's reset is open
-               divider without a reset.                                               until the modes are built.
+               must double with R2 and Rd2. A    a side. The chop divider is reset    crossings: at least 70.0 degrees of
+               PD pin tied low through the       while PD or the bias start node is   common-mode margin (design notes,
+               supply ramp would leave the chop  high.                                section 8). The chop_divider bench, whose
+               divider without a reset.                                               start pulse follows a ramp with PD low,
+                                                                                      and the chop_period row in CI.
+D9   serious   A sinc3 window puts 0.07 % of     Wake-up ends at the first period     The wake row at every corner in CI, with
+               its weight on its first 20        after which every period holds its   the sinc3 reading printed beside it
+               periods, so a wake-up read from   supply current within 2 % and both   (19.9 against 0.42 us at tt, design
+               windows near the settled mean     integrators inside their settled     notes, section 13.5). The bench fails if
+               misses the loop's settling.       range. The DC window starts after.   the DC window starts before wake-up ends.
 ===  ========  ================================  ===================================  ==========================================

@@ -11,7 +11,9 @@ The loop is a chain of two active-RC integrators with distributed feedback
 amplifiers. A StrongARM comparator decides on the rising clock edge, and a
 retiming latch clocked from an inverter delay chain takes the decision about
 15 ns later. The resistor DAC therefore switches on an edge that does not depend
-on how long the comparator took to regenerate.
+on how long the comparator took to regenerate. ota1 is chopped at fs/16 by
+default, which takes its offset out of the DC error, and a power-down pin
+stops the block.
 
 ```
  INP ─R1─┬──────────┐         ┌─R2─┬──────────┐         ┌────────────── quantizer ───────────────┐
@@ -36,66 +38,72 @@ system, each through its own source impedance.
 | INP  | input     | positive input, common mode 0.9 V                     |
 | INN  | input     | negative input, common mode 0.9 V                     |
 | DOUT | output    | bitstream, 1.8 V CMOS, 1 means the DAC feeds back +FS |
+| CHOP | input     | 1 chops ota1 at fs/16, 0 runs it unchopped            |
+| PD   | input     | 1 powers the block down and holds DOUT low, 0 runs it |
 
 ## 2. Results
 
-The figures below are those of the CI run of 2026-12-23 on commit c530990
-(`bash .ci/run` on a fresh clone with an empty HOME, 25 min 29 s), from the
-`spec/table.md` files that `signoff run signoff/duiquant.toml` and
-`signoff run signoff/quantizer.toml` left in `build/signoff/`. Both runs ended
-SIGNOFF PASS, with every planted fault caught and nothing on the pending list.
-The quantizer core is drawn, and every bench that holds it simulates its
-extracted netlist (capacitance only). The other blocks are schematics with
-junction areas and estimated wire loads, so signoff marks every row of
-`signoff/duiquant.toml` "on the schematic". The Status column below is
-signoff's, except that a row whose bench holds the extracted quantizer says
-so, the model rows say that their parameters come from transistor block runs
-at the same corner, and the edge-spread row takes its status from
-`signoff/quantizer.toml`, which judges the extracted core alone. Every limit
-is the specification's except the last row's, a power budget of the
-project's own.
+The figures below are those of the CI run of 2026-12-23 on commit ded140d
+(`bash .ci/run` on a fresh clone with an empty HOME, 48 min 42 s, with two
+whole-circuit runs of the offset-drift set, started by hand, sharing the
+machine throughout), copied from the `spec/table.md` files that `signoff run
+signoff/duiquant.toml` and `signoff run signoff/quantizer.toml` left in
+`build/signoff/`. Both runs ended SIGNOFF PASS, with every planted fault of
+that commit caught and nothing on the pending list. The quantizer core is
+drawn, and every bench that holds it simulates its extracted netlist
+(capacitance only). The other blocks are schematics with junction areas and
+estimated wire loads, and signoff marks every row of
+`signoff/duiquant.toml` "on the schematic", including those whose bench
+holds the extracted quantizer or whose figure comes from the model. The
+first row is the quantizer configuration's, judged on the extracted core
+alone. The rows from the low-power budget on are the project's own, and
+every other limit is the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Retiming latch output edge spread, overdrive 2 to 300 mV past the trip point, both signs (extracted) | at most 100 | 13 | ps | ss | 2 | 13 | met, extracted quantizer |
-| Comparator input offset, untrimmed, standard deviation over mismatch (reported) | no limit | 6.0332 | mV | tt, sigma of 16 samples | 6.0332 | 6.0332 | measured, extracted quantizer (stretch) |
-| First amplifier DC gain in its integrator network (schematic) | at least 60 | 68.657 | dB | ss temp=-40 | 68.657 | 71.198 | met on the schematic |
-| First amplifier gain-bandwidth in its integrator network (schematic) | at least 3 | 5.0396 | MHz | ss temp=-40 | 5.0396 | 9.625 | met on the schematic |
-| First integrator differential loop phase margin (schematic) | at least 50 | 80.38 | deg | ss temp=-40 | 80.38 | 89.041 | met on the schematic |
-| First amplifier, lower phase margin of its two common-mode loops (schematic) | at least 45 | 85.701 | deg | ss temp=-40 | 85.701 | 94.24 | met on the schematic |
-| Second integrator differential loop phase margin (schematic) | at least 45 | 90.626 | deg | ff temp=-40 | 90.626 | 99.584 | met on the schematic |
-| Second amplifier, lower phase margin of its two common-mode loops (schematic) | at least 45 | 69.979 | deg | ff temp=85 | 69.979 | 83.284 | met on the schematic |
-| First integrator with its resistors, input-referred noise 1 Hz to 4 kHz, estimated from .noise (schematic) | at most 25 | 23.338 | uV | ss temp=85 | 20.972 | 23.338 | met on the schematic |
-| Bias settling after a 100 us supply ramp from 0 V (schematic) | at most 20 | 0.75 | us | ss temp=-40 | 0.07 | 0.75 | met on the schematic |
-| Bitstream mean against a quarter-scale DC input, typical corner over mismatch (transistors) | at most 1 | 0.16971 | %FS | tt sample 2 | 0.034209 | 0.16971 | met, transistors with the extracted quantizer |
-| Bitstream mean against a quarter-scale DC input (transistors) | at most 2 | 0.015986 | %FS | tt | 0.008039 | 0.015986 | met, transistors with the extracted quantizer |
-| Supply power with reference current, typical (transistors) | at most 160 | 42.435 | uW | tt | 42.435 | 42.435 | met, transistors with the extracted quantizer |
-| Supply power with reference current, typical, stretch goal (transistors) | at most 100 | 42.435 | uW | tt | 42.435 | 42.435 | met, transistors with the extracted quantizer (stretch) |
-| SNDR at -6 dBFS and 1 kHz in 4 kHz (model) | at least 74 | 80.309 | dB | ss temp=85 | 80.309 | 81.622 | met, model from transistor block runs |
-| Model against transistors, bitstream mean for a quarter-scale DC input (model and transistors) | at most 1 | 0.022411 | %FS | tt | 0.017071 | 0.022411 | met, model from transistor block runs |
-| Dynamic range in 4 kHz, stretch goal (model) | at least 82 | 85.569 | dB | ss | 85.569 | 86.156 | met, model from transistor block runs (stretch) |
-| Supply power with reference current, typical, low-power budget (transistors) | at most 45 | 42.435 | uW | tt | 42.435 | 42.435 | met, transistors with the extracted quantizer |
+| Retiming latch output edge spread, overdrive 2 to 300 mV past the trip point, both signs (extracted) | at most 100 | 10 | ps | ss | 3 | 10 | met |
+| Retiming latch output edge spread, overdrive 2 to 300 mV past the trip point, both signs (extracted once drawn) | at most 100 | 10 | ps | ss | 3 | 10 | met on the schematic |
+| Comparator input offset, untrimmed, standard deviation over mismatch (reported) | no limit | 6.0331 | mV | tt, sigma of 16 samples | 6.0331 | 6.0331 | measured on the schematic (stretch) |
+| First amplifier DC gain in its integrator network (transistors, drawn cells extracted) | at least 60 | 68.657 | dB | ss temp=-40 | 68.657 | 71.198 | met on the schematic |
+| First amplifier gain-bandwidth in its integrator network (transistors, drawn cells extracted) | at least 3 | 5.0326 | MHz | ss temp=-40 | 5.0326 | 9.6137 | met on the schematic |
+| First integrator differential loop phase margin (transistors, drawn cells extracted) | at least 50 | 77.605 | deg | ss temp=-40 | 77.605 | 85.74 | met on the schematic |
+| First amplifier, lower phase margin of its two common-mode loops (transistors, drawn cells extracted) | at least 45 | 85.718 | deg | ss temp=-40 | 85.718 | 94.231 | met on the schematic |
+| Second integrator differential loop phase margin (transistors, drawn cells extracted) | at least 45 | 90.625 | deg | ff temp=-40 | 90.625 | 99.583 | met on the schematic |
+| Second amplifier, lower phase margin of its two common-mode loops (transistors, drawn cells extracted) | at least 45 | 69.979 | deg | ff temp=85 | 69.979 | 83.284 | met on the schematic |
+| First integrator with its resistors, input-referred noise 1 Hz to 4 kHz, estimated from .noise (transistors, drawn cells extracted) | at most 25 | 23.379 | uV | ss temp=85 | 20.981 | 23.379 | met on the schematic |
+| Bias settling after a 100 us supply ramp from 0 V (transistors, drawn cells extracted) | at most 20 | 0.72384 | us | ss temp=-40 | 0.07 | 0.72384 | met on the schematic |
+| Bitstream mean against a quarter-scale DC input, typical corner over mismatch (transistors) | at most 1 | 0.029604 | %FS | tt sample 4 | 0.0064146 | 0.029604 | met on the schematic |
+| Bitstream mean against a quarter-scale DC input (transistors) | at most 2 | 0.057662 | %FS | tt | 0.024585 | 0.057662 | met on the schematic |
+| Supply power with reference current, typical (transistors) | at most 160 | 42.698 | uW | tt | 42.698 | 42.698 | met on the schematic |
+| Supply power with reference current, typical, stretch goal (transistors) | at most 100 | 42.698 | uW | tt | 42.698 | 42.698 | met on the schematic (stretch) |
+| SNDR at -6 dBFS and 1 kHz in 4 kHz (model) | at least 74 | 80.676 | dB | ss temp=-40 | 80.676 | 80.994 | met on the schematic |
+| Model against transistors, bitstream mean for a quarter-scale DC input (model and transistors) | at most 1 | 0.064087 | %FS | tt | 0.034046 | 0.064087 | met on the schematic |
+| Dynamic range in 4 kHz, stretch goal (model) | at least 82 | 85.734 | dB | ss | 85.734 | 87.194 | met on the schematic (stretch) |
+| Supply power with reference current, typical, low-power budget (transistors) | at most 45 | 42.698 | uW | tt | 42.698 | 42.698 | met on the schematic |
+| Bitstream mean against a quarter-scale DC input, first amplifier chopped, typical corner over mismatch (transistors) | at most 0.15 | 0.029604 | %FS | tt sample 4 | 0.0064146 | 0.029604 | met on the schematic |
+| Supply current from VDD and VREF together in power-down (transistors) | at most 1 | 0.92275 | uA | ff | 0.0012656 | 0.92275 | met on the schematic |
+| Wake-up from PD falling until the supply current and both integrators hold their settled values (transistors) | at most 100 | 50.223 | us | ff | 19.949 | 50.223 | met on the schematic |
+| Chopper phase edges after CLK falls, the later of the two phases (transistors) | at most 100 | 2.6225 | ns | ss temp=-40 | 0.96168 | 2.6225 | met on the schematic |
+| Chopper period in clock periods (transistors) | at least 16, at most 16 | 16 | clocks | tt temp=-40 | 16 | 16 | met on the schematic |
+| First amplifier input offset, unchopped, standard deviation over mismatch (reported) | no limit | 1.0977 | mV | tt, sigma of 16 samples | 1.0977 | 1.0977 | measured on the schematic (stretch) |
+| First amplifier residual offset, mean of the two static chopper phases, standard deviation over mismatch (reported) | no limit | 20.181 | uV | tt, sigma of 16 samples | 20.181 | 20.181 | measured on the schematic (stretch) |
+| Supply current of bias, amplifiers and DAC driver in power-down, VDD and VREF together (transistors) | at most 1000 | 393.12 | nA | ff temp=85 | 0.18349 | 393.12 | met on the schematic |
 
-The model's figures come from the model bench, which at each corner runs the
-amplifier, noise, quantizer and DAC step decks and the whole modulator on
-transistors, fits the model's parameters to them and runs the model
-(`duiquant/model.py`). Its least SNDR is 80.3 dB at ss and 85 C. The dynamic
-range is full scale over the input level at which the model's SNDR reaches
-0 dB, read between the two sweep points around it. Every modulator run had
-no late DOUT edge. The drawn quantizer core measures 29.6 um x 23.2 um
-(686.57 um2). The datasheet, `doc/datasheet.rst`, gives the figures by
+The specification's rows run with ota1 chopped, the default mode. The
+modes, their figures and the chop divider's timing are described in the
+datasheet, `doc/datasheet.rst`, section 5, which also gives the figures by
 corner, the supply current of each block, the VREF current, the typical
-performance plots and the layout.
+performance plots and the layout. CI took 48.7 minutes, over its 30-minute
+aim, because each whole-circuit run now takes about 10 minutes at tt
+against about 6 before the modes (design notes, section 13.4).
 
 Outside CI, `make modulator-sine` on commit c1b3723, on the circuits before
-the power work of the design notes' section 12, ran the whole circuit on
-transistors, with the extracted quantizer, at tt with a -6 dBFS, 1 kHz sine
-over 8192 bits and read 83.4 dB SNDR in 4 kHz with the spectral rule of that
-day. The model without its noise read 80.9 dB on the same record, with the
-in-band floor within 0.3 dB (design notes, section 11.4). The crossings that
-the specification's ranges allow were run once on commit 2ceea91 with `make
--k crossings`, and every row held at each of them (design notes, sections
-10 and 11).
+the power work and the modes, ran the whole circuit on transistors at tt
+with a -6 dBFS, 1 kHz sine over 8192 bits and read 83.4 dB SNDR in 4 kHz
+with the spectral rule of that day (design notes, section 11.4). The
+crossings were run with `make -k crossings` on commit 2ceea91, before the
+modes, and every row held at each of them (design notes, sections 10 and
+11). Neither was repeated on the present circuits.
 
 ## 3. Use
 
@@ -121,6 +129,7 @@ items of `signoff/pending`. The other targets are listed below.
 | `layout-png`     | `doc/quantizer_layout.png` from the drawn core                    |
 | `power`          | the supply current of each block in the running loop, and the VREF current, at tt |
 | `modulator-sine` | the whole circuit at tt, -6 dBFS and 1 kHz, 8192 bits (about 90 CPU-minutes) |
+| `offset-drift`   | the whole circuit's DC error over 16 mismatch samples at -40, 27 and 85 C, chopped and unchopped (about 100 runs of 10 CPU-minutes) |
 | `model-sndr`     | the model bench at ss, -40 and 85 C, with its block runs          |
 | `crossings`      | each block's shortest bench at the three crossings (`runs/crossings.toml`); run it with `make -k`, because the modulator at ff_low_hot reads over the tt-only power_low row |
 | `records`        | the datasheet's records from a whole sign-off run (`RUN="..."` names it) |
