@@ -341,15 +341,13 @@ def simulate(loop, sources, periods, seed=SEED, retimed=True, trace=None):
     times = (np.arange(periods)[:, None] + (np.arange(SUBSTEPS)[None, :] + 0.5) / SUBSTEPS) * period_s
     drive = np.stack([np.broadcast_to(source(times), times.shape) for source in sources], axis=-1)
     drive = drive + input_noise(loop, periods, seed)[:, None, None]
-    carry = np.array([np.linalg.matrix_power(phi_step, SUBSTEPS - 1 - index) @ gamma_step[:, INPUT]
-                      for index in range(SUBSTEPS)])
+    powers = np.array([np.linalg.matrix_power(phi_step, SUBSTEPS - 1 - index) for index in range(SUBSTEPS)])
+    carry = powers @ gamma_step[:, INPUT]
     inputs = np.einsum("mn,pmc->pnc", carry, drive) + gamma[:, ONE][None, :, None]
 
     # the chopper's sign, held over each step, which never straddles its change
     sign = chop_sign(times, period_s)
-    chop_carry = np.array([np.linalg.matrix_power(phi_step, SUBSTEPS - 1 - index) @ gamma_step[:, CHOP]
-                           for index in range(SUBSTEPS)])
-    inputs = inputs + (sign @ chop_carry)[:, :, None]
+    inputs = inputs + (sign @ (powers @ gamma_step[:, CHOP]))[:, :, None]
     feedback, feedback_step = gamma[:, DAC1] + gamma[:, DAC2], gamma_step[:, DAC1] + gamma_step[:, DAC2]
 
     def edge_response(compare, whole):
