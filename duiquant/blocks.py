@@ -7,7 +7,8 @@
 Each project deck is rebuilt to run on the corner's header and cell netlist,
 run with ngspice in the run folder, and read back from its printed figures.
 The whole modulator's DC run goes in the background while the block decks run
-one after another beside it.
+one after another beside it; duiquant.store shares it with the modulator bench
+at the same corner, so the two benches simulate it once.
 """
 
 import json
@@ -21,7 +22,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from duiquant import bitstream
+from duiquant import bitstream, store
 from duiquant.bitstream import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,6 +47,7 @@ SWEEP_LINE = re.compile(r"^\s*edge\s+(\d+):\s*comparator\s+(\S+)\s+ns,\s*latch\s
 ZERO_LINE = re.compile(r"^\s*edge\s+(\d+):.*\bq\s+(\S+)\s+V,\s*qb\s+(\S+)\s+V\s+before CLK falls\s*$")
 INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 SUBCIRCUIT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
+PARAM_LINE = re.compile(r"^\s*\.param\s+([A-Za-z_]\w*)\s*=", re.IGNORECASE)
 
 
 class BlockError(Exception):
@@ -119,16 +121,47 @@ def compose(deck, header, netlist, folder, parameters=None):
 # Runs
 # ---------------------------------------------------------------------------
 
-def simulator_setup(folder):
-    """Environment for ngspice with its start-up file written into folder.
+# The kit's models need the HSPICE compatibility mode. Model parameter checks
+# are off because some ss bins fail them at -40 C (Pclm below zero), which
+# ngspice otherwise treats as fatal.
+SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 
-    The kit's models need the HSPICE compatibility mode. Model parameter checks
-    are off because some ss bins fail them at -40 C (Pclm below zero), which
-    ngspice otherwise treats as fatal.
-    """
-    Path(folder, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-                                          "set norefvalue\nset numdgt=10\n")
+
+def simulator_setup(folder):
+    """Environment for ngspice with its start-up file written into folder."""
+    Path(folder, ".spiceinit").write_text(SPICE_INIT)
     return {**os.environ, "SPICE_USERINIT_DIR": str(Path(folder).resolve())}
+
+
+def deck_parameters(deck, environment):
+    """{name: value} for each .param of the deck that the run sets as SIGNOFF_<NAME>, as signoff sets a sweep's."""
+    values = {}
+    for line in read_text(deck, "the deck").splitlines():
+        match = PARAM_LINE.match(line)
+        if match and f"SIGNOFF_{match.group(1).upper()}" in environment:
+            values[match.group(1)] = environment[f"SIGNOFF_{match.group(1).upper()}"]
+    return values
+
+
+def whole_circuit(setting, folder, simulator):
+    """The modulator deck's run at the corner, started, shared with any bench that composes the same deck."""
+    deck = BENCHES / "modulator.sp"
+    text = compose(deck, setting["SIGNOFF_HEADER"], setting["SIGNOFF_NETLIST"], folder,
+                   deck_parameters(deck, setting["environment"]))
+    path = Path(folder) / "modulator.sp"
+    path.write_text(text)
+    try:
+        return store.SharedRun("modulator", path, folder, simulator, SPICE_INIT, ["modulator.txt"]).start()
+    except store.StoreError as error:
+        raise BlockError(str(error)) from None
+
+
+def finish_whole_circuit(run):
+    """The log of a run from whole_circuit, once it has ended without an error."""
+    try:
+        return run.finish(check_log)
+    except store.StoreError as error:
+        raise BlockError(str(error)) from None
 
 
 class Run:
@@ -369,6 +402,7 @@ def settings(environment):
     values = {name: environment[name] for name in ENVIRONMENT}
     for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VREF"):
         values[name] = number(values[name], name)
+    values["environment"] = dict(environment)
     if not Path(values["SIGNOFF_DIR"]).is_dir():
         raise BlockError(f"the run folder {values['SIGNOFF_DIR']} does not exist")
     return values
@@ -387,7 +421,7 @@ def run(environment):
         (folder / name).unlink(missing_ok=True)
 
     simulator = simulator_setup(folder)
-    modulator = Run("modulator", deck("modulator"), folder, simulator)
+    modulator = whole_circuit(setting, folder, simulator)
     try:
         logs = {}
         for name, bench, parameters in (("amp1", "amp1", None), ("amp2", "amp2", None), ("noise", "noise", None),
@@ -395,7 +429,7 @@ def run(environment):
                                         ("quant_zero", "quant_delay", {"oneoff_uv": 0}),
                                         ("quant_offset", "quant_offset", None), ("dac_step", "dac_step", None)):
             logs[name] = Run(name, deck(bench, parameters), folder, simulator).finish()
-        logs["modulator"] = modulator.finish()
+        logs["modulator"] = finish_whole_circuit(modulator)
     finally:
         modulator.stop()
 

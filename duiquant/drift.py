@@ -6,8 +6,9 @@
 
 Reads the run folders that `signoff sim ... modulator --samples N` leaves
 under OUT/spec/modulator/, one folder a run, named CORNER[_NAME_VALUE...] and
-ending in _sample_K for a mismatch sample. Each run's post.log holds the
-bench's figures, and the signed error mean_signed_error_pct is taken from it.
+ending in _sample_K for a mismatch sample. Each run's command.log holds the
+bench's figures (post.log, where the bench was a deck with a post script),
+and the signed error mean_signed_error_pct is taken from it.
 Runs are grouped by the folder name less its sample number. A run whose log
 holds no such figure is counted as a failure of its group and listed.
 """
@@ -21,6 +22,7 @@ from pathlib import Path
 import numpy as np
 
 FIGURE = "mean_signed_error_pct"
+LOGS = ("command.log", "post.log")
 SAMPLE = re.compile(r"^(?P<group>.+)_sample_(?P<number>\d+)$")
 
 
@@ -52,8 +54,8 @@ def collect(root):
         if not run.is_dir() or not match:
             continue
         values, failed = groups.setdefault(match["group"], ([], []))
-        log = run / "post.log"
-        value = read_figure(log.read_text()) if log.is_file() else None
+        logs = [run / name for name in LOGS if (run / name).is_file()]
+        value = read_figure(logs[0].read_text()) if logs else None
         if value is None:
             failed.append(run.name)
         else:

@@ -75,6 +75,13 @@ def test_missing_parameter_fails(project):
         compose(project, {"absent": 0})
 
 
+def test_deck_parameters_are_those_that_the_run_sets(project):
+    deck = project / "benches" / "bench.sp"
+    environment = {"SIGNOFF_TRIAL": "0.0", "SIGNOFF_VDD": "1.8"}
+    assert blocks.deck_parameters(deck, environment) == {"trial": "0.0"}
+    assert blocks.deck_parameters(deck, {"SIGNOFF_VDD": "1.8"}) == {}
+
+
 def test_missing_include_fails(project):
     (project / "circuits" / "inner.spice").unlink()
     with pytest.raises(BlockError, match="inner.spice"):

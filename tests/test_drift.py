@@ -10,12 +10,12 @@ from duiquant import drift
 from duiquant.drift import DriftError
 
 
-def write_runs(root, runs):
-    for name, log in runs.items():
-        folder = root / "spec" / "modulator" / name
+def write_runs(root, runs, name="command.log"):
+    for run, log in runs.items():
+        folder = root / "spec" / "modulator" / run
         folder.mkdir(parents=True)
         if log is not None:
-            (folder / "post.log").write_text(log)
+            (folder / name).write_text(log)
 
 
 def log(value):
@@ -58,3 +58,10 @@ def test_missing_folder_fails(tmp_path, capsys):
     with pytest.raises(DriftError, match="no mismatch samples"):
         write_runs(tmp_path, {"tt": log(0.1)})
         drift.collect(tmp_path)
+
+
+def test_a_deck_bench_post_log_is_read(tmp_path):
+    write_runs(tmp_path, {"tt_chop_on_1_sample_1": log(0.02), "tt_chop_on_1_sample_2": log(0.04)}, "post.log")
+    (row,) = drift.summary(drift.collect(tmp_path))
+    assert row[:3] == ("tt_chop_on_1", 2, 0)
+    assert row[3] == pytest.approx(0.03)
