@@ -51,13 +51,16 @@ modulator-sine: $(VENV)/done $(LAYOUT)
 	signoff sim runs/modulator_sine.toml modulator_sine --corner tt --out build/make/modulator_sine
 
 # DC error of the whole circuit over 16 mismatch samples at -40, 27 and
-# 85 C, chopped and unchopped, about 100 runs outside CI. signoff judges
-# the rows away from their own temperature and mode here, so its exit
-# status is not used. The summary lists every run that gave no figure,
-# and the target then fails.
+# 85 C, chopped and unchopped, 96 runs outside CI. signoff judges the rows
+# away from their own temperature and mode here, so its exit status is not
+# used. The summary lists every run that gave no figure, and the target
+# then fails.
+DRIFT_SAMPLES ?= 16
+DRIFT_TEMPS   ?= -40,27,85
+
 offset-drift: $(VENV)/done $(LAYOUT)
-	-signoff sim $(CONFIG) modulator --corner tt --at temp=-40,27,85 --at chop_on=1,0 \
-	    --samples 16 --out build/make/offset_drift
+	-signoff sim $(CONFIG) modulator --corner tt --at temp=$(DRIFT_TEMPS) --at chop_on=1,0 \
+	    --samples $(DRIFT_SAMPLES) --out build/make/offset_drift
 	python3 -m duiquant.drift build/make/offset_drift
 
 #-----------------------------------------------------------------------

@@ -129,7 +129,7 @@ items of `signoff/pending`. The other targets are listed below.
 | `layout-png`     | `doc/quantizer_layout.png` from the drawn core                    |
 | `power`          | the supply current of each block in the running loop, and the VREF current, at tt |
 | `modulator-sine` | the whole circuit at tt, -6 dBFS and 1 kHz, 8192 bits (about 90 CPU-minutes) |
-| `offset-drift`   | the whole circuit's DC error over 16 mismatch samples at -40, 27 and 85 C, chopped and unchopped (about 100 runs of 10 CPU-minutes) |
+| `offset-drift`   | the whole circuit's DC error over 16 mismatch samples at -40, 27 and 85 C, chopped and unchopped (96 runs of 20 to 35 CPU-minutes); `DRIFT_SAMPLES` and `DRIFT_TEMPS` narrow it |
 | `model-sndr`     | the model bench at ss, -40 and 85 C, with its block runs          |
 | `crossings`      | each block's shortest bench at the three crossings (`runs/crossings.toml`); run it with `make -k`, because the modulator at ff_low_hot reads over the tt-only power_low row |
 | `records`        | the datasheet's records from a whole sign-off run (`RUN="..."` names it) |
@@ -146,6 +146,13 @@ PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/duiquant.toml model --corner 
 ```
 
 Without it the model bench stops with "No module named 'scipy'".
+
+The modulator and model benches both simulate the whole circuit at a corner
+from the same deck, and `duiquant.store` runs it once for both. A run is kept
+in `build/store/`, under a hash of the deck with every included file read in
+place, the simulator's start-up file and ngspice's version, so a later
+command on the same checkout takes a kept run whose inputs are unchanged.
+Removing `build/store/` makes every run simulate anew.
 
 The project needs the following tools of the machine, which it does not build:
 `signoff` (the sign-off command, which runs the benches at every corner and
