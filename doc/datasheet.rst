@@ -245,6 +245,19 @@ Sigma   0.024           0.141
 Without mismatch the chopped error is +0.058 %FS at tt, 0.051 %FS at ss and
 0.025 %FS at ff.
 
+The same four seeds at both ends of the temperature range (``make
+offset-drift DRIFT_SAMPLES=4 DRIFT_TEMPS=-40,85`` on commit 74113f8) give
+the mean and the standard deviation below, in %FS. The 16-sample set of
+the target was not run.
+
+=====  ===============  ===============
+Temp   Chopped          Unchopped
+=====  ===============  ===============
+-40 C  +0.012, 0.009    +0.056, 0.139
+27 C   -0.004, 0.024    +0.062, 0.141
+85 C   +0.017, 0.077    +0.061, 0.140
+=====  ===============  ===============
+
 The first amplifier's own offsets over 16 mismatch samples at tt, from its
 operating point in each static chopper phase, are listed below (the
 amp1_offset rows of section 4). The mean of the two phases leaves only the

@@ -1550,11 +1550,31 @@ The worst chopped sample is 0.030 %FS against the dc_mean_chopped row's
 woke up in 47.3 us, 2.7 us ahead of its DC window.
 
 ``make offset-drift`` (16 samples at -40, 27 and 85 C, chopped and
-unchopped, about 100 runs of 10 CPU-minutes) was not run whole in this
-step, because it needs about two hours of the machine. Only the unchopped
-samples above were run. A start of the 85 C runs (``--at temp=85 --at
-chop_on=1,0 --samples 2``) was stopped before any of them finished, so no
-figure exists at -40 or 85 C, and the chopped spread rests on four samples.
+unchopped) holds 96 whole-circuit runs of 20 to 40 CPU-minutes each on
+this machine (section 13.7), more than a working session of the machine
+holds, and it was not run whole. A start of the whole set was stopped
+after 40 minutes, before any run finished. ``make offset-drift
+DRIFT_SAMPLES=4 DRIFT_TEMPS=-40,85`` on commit 74113f8 ran the first four
+samples at both ends of the range in both modes, and with the 27 C
+samples above it gives the table below, each cell the mean and the
+standard deviation of four samples in %FS.
+
+=====  ===============  ===============
+Temp   Chopped (%FS)    Unchopped (%FS)
+=====  ===============  ===============
+-40 C  +0.012, 0.009    +0.056, 0.139
+27 C   -0.004, 0.024    +0.062, 0.141
+85 C   +0.017, 0.077    +0.061, 0.140
+=====  ===============  ===============
+
+Every run gave a figure. The worst chopped sample is +0.112 %FS at 85 C
+(sample 1, with -0.075 %FS for sample 3), against 0.021 %FS at -40 C and
+0.030 %FS at 27 C, and the worst unchopped one 0.194 %FS. The unchopped
+error keeps its sign and size from sample to sample over temperature, as
+an input offset would. The chopped residual grows at 85 C with a sign that
+follows the sample, and its cause was not looked into in this step. The
+nominal runs of the target at -40 and 85 C were stopped before they
+finished, and the other twelve samples of each group were not run.
 
 13.7 CI time
 ~~~~~~~~~~~~
@@ -1562,10 +1582,61 @@ figure exists at -40 or 85 C, and the chopped spread rests on four samples.
 The CI run of commit ded140d took 48 min 42 s, of which the modulator's
 specification rows took 2042 s and its planted faults 756 s, against 25 min
 29 s for commit c530990. Throughout it, one or two whole-circuit runs of
-section 13.6 shared the machine's eight cores with it. Each whole-circuit
-run takes about 10 minutes at tt against 6 before (section 13.4), CI holds
-eleven of them in its specification rows and two in the model fault, and
-the two fault runs at ss run alone at the end. The 30-minute aim is
-therefore missed. The means left are a leaner chop divider, which section
-13.2 found hard without losing robustness, and the merged extraction that
-the plan keeps for the drawn top level.
+section 13.6 shared the machine's eight cores with it. CI then held eleven
+whole-circuit runs in its specification rows and two in the model fault.
+
+Two changes take whole-circuit runs out of CI. The model bench and the
+modulator bench simulated the same deck at tt, ss and ff, each on its own.
+Both benches now compose the deck in the same way and run it through
+``duiquant.store``, which keeps one run for each hash of the deck with its
+included files read in place, the simulator's start-up file and ngspice's
+version. The second bench to reach a run waits for the first and takes its
+files. In ``signoff sim signoff/duiquant.toml modulator model --corner tt
+--at temp=27 --samples 0`` on commit 1585dce the whole circuit was
+simulated once, and the two benches read the figures of the CI run of
+ded140d (mean error 0.057662 %FS, power 42.698 uW, model agreement
+0.0640869 %FS). The planted fault ``ota1_pair_minimum_area`` was aimed at
+the sndr row, whose rerun holds two whole-circuit model runs at ss. It is
+now aimed at the noise row, which the pair's area sets directly. On a
+patched copy the noise deck read 116 to 135 uV against the 25 uV limit at
+the three corners, in 16 s.
+
+This machine runs the whole circuit about 1.8 times as slowly as the one
+of section 13.4, where a 90 us copy took 132 s. A 60 us copy of the tt deck
+took 158 s here with one other run beside it, 187 s with two and 314 s with
+seven. In the first CI run of
+this step (commit 67faad4) the whole-circuit runs took 36 to 39 minutes
+each with seven side by side, and the run at ss passed the bench's
+40-minute allowance and was stopped, so that run was abandoned. The
+modulator and model benches now allow 120 minutes, because a bench that
+waits for another's run counts that wait too.
+
+Looser step control was tried on the 60 us copy to cut the time points. A
+clock period holds about 530 of them: 154 within 15 ns of the rising edge,
+90 at the delayed edge, 224 around the falling edge, where the comparator
+resets and the divider toggles, and 64 across the quiet stretches. trtol
+2, 4 and 7 cut the Newton iterations by 16, 29 and 38 % and reltol 2e-4 by
+17 %, with the same 44 bits, but x1 at the clock edges moved by up to 8.4,
+22.1, 50.3 and 2.7 mV against the present settings. ``xmu=0.3`` saved
+nothing and moved the DOUT edges by 35 ps. None was taken, because the
+largest saving falls far short of the factor of two that the 30-minute aim
+needs on this machine, and the edge timing is what the bench must hold.
+
+The CI run of commit 74113f8 took 93 min 32 s and ended SIGNOFF PASS in
+both configurations, with 201 tests passed and nothing pending. Its
+specification rows took 4692 s and its planted faults 608 s. It held eight
+whole-circuit runs, the modulator bench's at tt, ss and ff and at four
+mismatch samples, which the model bench shared at its own corners, and the
+model bench's at ss and 85 C, against thirteen before. Every figure
+matched the CI run of ded140d. Eight whole-circuit runs of section 13.6
+ran beside it at the lowest priority and took the cores that it left idle.
+
+The 30-minute aim is missed. On this machine a single whole-circuit run
+takes longer than that once eight share the cores, so the aim needs fewer
+devices in the whole circuit or fewer corners of its own run, and neither
+is open to this step. signoff starts the model benches only after the
+modulator benches have taken every job slot, so the model run at ss and
+85 C, the one run that no other bench shares, starts about 40 minutes
+late. More job slots than cores (``signoff run -j``) would start it at
+once, because a bench that waits for a shared run uses no core, but this
+was not tried.
