@@ -1595,7 +1595,13 @@ files. In ``signoff sim signoff/duiquant.toml modulator model --corner tt
 --at temp=27 --samples 0`` on commit 1585dce the whole circuit was
 simulated once, and the two benches read the figures of the CI run of
 ded140d (mean error 0.057662 %FS, power 42.698 uW, model agreement
-0.0640869 %FS). The planted fault ``ota1_pair_minimum_area`` was aimed at
+0.0640869 %FS). The first key took in the comment lines of the cell file,
+whose first line names the bench, so the two benches never met on a key;
+comments and blank lines are now left out of it. A bench that signoff stops
+at its time limit leaves its ngspice running, and the next bench that
+takes the key's lock clears the folder and simulates anew beside it. The
+run is then made twice but its result is not mixed, and ngspice is not yet
+tied to its bench's process. The planted fault ``ota1_pair_minimum_area`` was aimed at
 the sndr row, whose rerun holds two whole-circuit model runs at ss. It is
 now aimed at the noise row, which the pair's area sets directly. On a
 patched copy the noise deck read 116 to 135 uV against the 25 uV limit at
