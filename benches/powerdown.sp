@@ -9,6 +9,10 @@ powerdown bench
 .include ../circuits/dac_driver.spice
 .include modulator_numerics.spice
 
+* KLU loses Newton convergence on the nodes that float in power-down and
+* takes forty iterations a step there, so this bench solves with Sparse.
+.option sparse
+
 *-----------------------------------------------------------------------
 * Supplies
 *-----------------------------------------------------------------------
