@@ -120,13 +120,11 @@ PD     1.8 V from 1 kOhm, high through the ramp, low 5 us after it
 4. Electrical characteristics
 -----------------------------
 
-The figures below are those of the CI run of commit 74113f8 on 2026-12-23
+The figures below are those of the CI run of commit a7bab32 on 2026-12-24
 (``bash .ci/run`` on a fresh clone with an empty HOME), which ran ``signoff
 run`` whole on the modulator's configuration and on the quantizer core's
-configuration at every corner. Both ended SIGNOFF PASS, with the four
-planted faults of that commit caught. The fault startup_armed_in_power_down
-was added after that run and was checked on a patched copy with ``signoff
-sim``, where the blocks' power-down current read 14.3 uA at tt. Each row
+configuration at every corner. Both ended SIGNOFF PASS, with the five
+planted faults of that commit caught. Each row
 gives its limit, the figure at each corner and where the figure comes from.
 Every limit is the specification's except the rows of the project's own:
 the low-power budget of 45 uW and the rows of the modes. The sources are
@@ -173,7 +171,7 @@ Total                                          42.43 uW
 The split above was taken before the modes were added, and ``make power``
 was not run on the present circuits. The chop divider draws about 0.12 uA
 at tt on its own bench, and the DAC driver's gates add about 0.04 uA, while
-the whole circuit's supply power at tt is 42.70 uW in the CI run of commit 74113f8 on 2026-12-23.
+the whole circuit's supply power at tt is 42.70 uW in the CI run of commit a7bab32 on 2026-12-24.
 
 VREF is the DAC's only supply. It carries a DC current through the DAC
 resistors and a charge at each DAC transition, listed below from the
@@ -211,7 +209,7 @@ while PD or the bias cell's start-up node is high, so a PD pin tied low
 through the supply ramp still starts it from a known state.
 
 The divider's timing is listed below, from the chop_divider bench of
-the CI run of commit 74113f8 on 2026-12-23, at the worse of -40 and 85 C.
+the CI run of commit a7bab32 on 2026-12-24, at the worse of -40 and 85 C.
 
 ======  ==============  ================  ==============  ==============  ===============
 Corner  Swap after CLK  Skew of chop_a    clk_quant       Current         Current in
@@ -226,7 +224,7 @@ The period is exactly 16 clock periods at every corner and temperature.
 
 The DC error of the whole circuit for a quarter-scale input, chopped and
 unchopped, is listed below. The chopped samples are the four of the
-typical bitstream-mean rows in the CI run of commit 74113f8 on 2026-12-23. The unchopped samples are the same
+typical bitstream-mean rows in the CI run of commit a7bab32 on 2026-12-24. The unchopped samples are the same
 four seeds run by hand on the same circuits (``signoff sim signoff/duiquant.toml modulator --corner tt --at chop_on=0 --samples 4``, outside CI). The residual with
 chopping comes from the mismatch of R1 and Rd1 and from the switches' charge
 injection.
@@ -287,7 +285,7 @@ settled value and both integrator outputs within the range that they span
 once settled. The DC figures are read after it.
 
 The power-down current and the wake-up time are listed below, from the
-whole-circuit runs of the CI run of commit 74113f8 on 2026-12-23, which start powered down and release PD 5 us
+whole-circuit runs of the CI run of commit a7bab32 on 2026-12-24, which start powered down and release PD 5 us
 after the supply ramp.
 
 ======  ===========  ==========  ==========  ==========  ===============
@@ -314,7 +312,7 @@ that window, which the bench requires.
 ----------------------
 
 The plots below are drawn by ``doc/plots.py`` (``make datasheet``) from the
-records of the CI run of commit 74113f8 in ``doc/records/``, which ``make
+records of the CI run of commit a7bab32 in ``doc/records/``, which ``make
 records`` copied from that run's model bench folders, and each names its run
 in a footnote.
 

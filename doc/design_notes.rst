@@ -1637,12 +1637,32 @@ model bench's at ss and 85 C, against thirteen before. Every figure
 matched the CI run of ded140d. Eight whole-circuit runs of section 13.6
 ran beside it at the lowest priority and took the cores that it left idle.
 
-The 30-minute aim is missed. On this machine a single whole-circuit run
-takes longer than that once eight share the cores, so the aim needs fewer
-devices in the whole circuit or fewer corners of its own run, and neither
-is open to this step. signoff starts the model benches only after the
-modulator benches have taken every job slot, so the model run at ss and
-85 C, the one run that no other bench shares, starts about 40 minutes
-late. More job slots than cores (``signoff run -j``) would start it at
-once, because a bench that waits for a shared run uses no core, but this
-was not tried.
+The 30-minute aim was read as missed from that run, but its whole-circuit
+runs had shared the cores with eight more. The third attempt, commit
+a7bab32, made two changes. The powerdown bench solves with Sparse: with KLU,
+Newton lost convergence on the nodes that float in power-down, the time
+step alternated between 20 and 0.3 ns at about 45 iterations a step, and
+the bench took 256 s at tt and 85 C, against 8 s with Sparse and the same
+figures within 1e-4 relative (pd_current_blocks 393.119 nA at ff and 85 C
+in ``signoff sim signoff/duiquant.toml powerdown``, against 393.118 in CI).
+The planted fault startup_armed_in_power_down, aimed at that bench, had
+taken 601 s of the faults' 608 s. And ``make check`` gives the modulator's
+configuration one job slot more than cores, so that the model's own whole
+circuit at ss and 85 C starts beside the modulator bench's seven instead of
+after them.
+
+The amp1 bench spends half its time (50 of 96 s, alone, at tt and 27 C) in
+the output-range sweep, whose 402 points each took dynamic gmin stepping,
+about 700 Newton iterations a point, alike with the present tolerances,
+with ngspice's default ones, with a 1 Ohm servo resistor and without the
+quantizer load. The cause was not found, and the sweep stands.
+
+The CI run of commit a7bab32, with nothing else on the machine, took 21 min
+55 s and ended SIGNOFF PASS in both configurations, with 201 tests passed
+in 45 s, the modulator's specification rows in 1140 s and its faults in
+53 s. Its eight whole-circuit runs took 709 to 817 s each, eight side by
+side with the model bench's block decks. Every row's figure and every
+model record matched the CI run of 74113f8 except pd_current_blocks, which
+moved in its sixth digit with Sparse. The share of each change in the time saved against 93.5 minutes was
+not measured apart, and whether this session's machine differs from that
+run's was not checked.

@@ -194,11 +194,9 @@ D3   serious   A half-band cannot correct the    A plain half-band, then a three
                12.5 kHz aliases to -37 dBFS.
 D4   serious   The mode rows as first planned    Every whole-circuit run starts in    The modulator bench: pd_current and wake
                add 66 to 242 CPU-minutes to CI.  power-down, so the mode rows come    come from its corner runs, and
-                                                                                      dc_mean_chopped from its four samples. The
-                                                                                      CI time of the closing note.
-                                                 from runs CI makes now, and the
-                                                 long mismatch runs are a make
-                                                 target.
+                                                 from runs CI makes now, and the      dc_mean_chopped from its four samples. The
+                                                 long mismatch runs are a make        CI run of commit a7bab32 took 21 min 55 s
+                                                 target.                              (design notes, section 13.7).
 D5   serious   The output-stage excess is not    The budget takes every current from  The power_split bench (``make power``)
                the replica's VDS: ota1's stage   a whole-circuit transient. ota1's    reads each block's current from the
                draws 3.3 uA a side at its        first-stage loop now holds the       running loop: 42.43 uW at tt on

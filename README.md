@@ -43,13 +43,14 @@ system, each through its own source impedance.
 
 ## 2. Results
 
-The figures below are those of the CI run of 2026-12-23 on commit 74113f8
-(`bash .ci/run` on a fresh clone with an empty HOME, 93 min 32 s, with eight
-whole-circuit runs of the offset-drift set, started by hand at the lowest
-priority, taking the cores that CI left idle), copied from the `spec/table.md` files that `signoff run
+The figures below are those of the CI run of 2026-12-24 on commit a7bab32
+(`bash .ci/run` on a fresh clone with an empty HOME, 21 min 55 s, with
+nothing else running on the machine), copied from the `spec/table.md` files that `signoff run
 signoff/duiquant.toml` and `signoff run signoff/quantizer.toml` left in
 `build/signoff/`. Both runs ended SIGNOFF PASS, with every planted fault of
-that commit caught and nothing on the pending list. The quantizer core is
+that commit caught. The pending list of that commit held only the project's
+own item on the time of a CI run, which that run met, and it was taken off
+after the run. The quantizer core is
 drawn, and every bench that holds it simulates its extracted netlist
 (capacitance only). The other blocks are schematics with junction areas and
 estimated wire loads, and signoff marks every row of
@@ -93,11 +94,11 @@ The specification's rows run with ota1 chopped, the default mode. The
 modes, their figures and the chop divider's timing are described in the
 datasheet, `doc/datasheet.rst`, section 5, which also gives the figures by
 corner, the supply current of each block, the VREF current, the typical
-performance plots and the layout. CI took 93.5 minutes, over its 30-minute
-aim. It holds eight whole-circuit runs, one for each corner and mismatch
-sample that the modulator and model benches share, and on this machine
-each took 36 to 40 minutes with seven side by side (design notes, section
-13.7).
+performance plots and the layout. The CI run of commit a7bab32 took 21 min
+55 s, within its 30-minute aim. It holds eight whole-circuit runs, one for
+each corner and mismatch sample that the modulator and model benches share,
+and in that run each took 12 to 14 minutes with eight side by side (design
+notes, section 13.7).
 
 Outside CI, `make modulator-sine` on commit c1b3723, on the circuits before
 the power work and the modes, ran the whole circuit on transistors at tt
