@@ -243,18 +243,18 @@ Sigma   0.024           0.141
 Without mismatch the chopped error is +0.058 %FS at tt, 0.051 %FS at ss and
 0.025 %FS at ff.
 
-The same four seeds at both ends of the temperature range (``make
-offset-drift DRIFT_SAMPLES=4 DRIFT_TEMPS=-40,85`` on commit 74113f8) give
-the mean and the standard deviation below, in %FS. The 16-sample set of
-the target was not run.
+Sixteen mismatch samples at -40, 27 and 85 C in both modes (``make
+offset-drift`` on commit a7bab32, outside CI) give the mean, the standard
+deviation and the largest magnitude below, in %FS. Every one of the 102
+runs, the nominal circuit's included, gave a figure.
 
-=====  ===============  ===============
-Temp   Chopped          Unchopped
-=====  ===============  ===============
--40 C  +0.012, 0.009    +0.056, 0.139
-27 C   -0.004, 0.024    +0.062, 0.141
-85 C   +0.017, 0.077    +0.061, 0.140
-=====  ===============  ===============
+=====  ========================  ========================
+Temp   Chopped                   Unchopped
+=====  ========================  ========================
+-40 C  +0.000, 0.039, 0.095      -0.060, 0.193, 0.348
+27 C   +0.013, 0.035, 0.063      -0.056, 0.194, 0.341
+85 C   +0.035, 0.066, 0.122      -0.055, 0.193, 0.338
+=====  ========================  ========================
 
 The first amplifier's own offsets over 16 mismatch samples at tt, from its
 operating point in each static chopper phase, are listed below (the

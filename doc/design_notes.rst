@@ -1549,32 +1549,31 @@ The worst chopped sample is 0.030 %FS against the dc_mean_chopped row's
 0.15 %FS, and the worst unchopped one 0.198 %FS. The unchopped sample 2
 woke up in 47.3 us, 2.7 us ahead of its DC window.
 
-``make offset-drift`` (16 samples at -40, 27 and 85 C, chopped and
-unchopped) holds 96 whole-circuit runs of 20 to 40 CPU-minutes each on
-this machine (section 13.7), more than a working session of the machine
-holds, and it was not run whole. A start of the whole set was stopped
-after 40 minutes, before any run finished. ``make offset-drift
-DRIFT_SAMPLES=4 DRIFT_TEMPS=-40,85`` on commit 74113f8 ran the first four
-samples at both ends of the range in both modes, and with the 27 C
-samples above it gives the table below, each cell the mean and the
-standard deviation of four samples in %FS.
+``make offset-drift`` on commit a7bab32 ran the whole set, 16 samples and
+the nominal circuit at -40, 27 and 85 C, chopped and unchopped, 102
+whole-circuit runs eight side by side in 2 h 51 min, and every run gave a
+figure. Each cell below gives the mean, the standard deviation and the
+largest magnitude of the 16 samples' signed errors, in %FS, as
+``duiquant.drift`` printed them.
 
-=====  ===============  ===============
-Temp   Chopped (%FS)    Unchopped (%FS)
-=====  ===============  ===============
--40 C  +0.012, 0.009    +0.056, 0.139
-27 C   -0.004, 0.024    +0.062, 0.141
-85 C   +0.017, 0.077    +0.061, 0.140
-=====  ===============  ===============
+=====  ========================  ========================
+Temp   Chopped (%FS)             Unchopped (%FS)
+=====  ========================  ========================
+-40 C  +0.000, 0.039, 0.095      -0.060, 0.193, 0.348
+27 C   +0.013, 0.035, 0.063      -0.056, 0.194, 0.341
+85 C   +0.035, 0.066, 0.122      -0.055, 0.193, 0.338
+=====  ========================  ========================
 
-Every run gave a figure. The worst chopped sample is +0.112 %FS at 85 C
-(sample 1, with -0.075 %FS for sample 3), against 0.021 %FS at -40 C and
-0.030 %FS at 27 C, and the worst unchopped one 0.194 %FS. The unchopped
-error keeps its sign and size from sample to sample over temperature, as
-an input offset would. The chopped residual grows at 85 C with a sign that
-follows the sample, and its cause was not looked into in this step. The
-nominal runs of the target at -40 and 85 C were stopped before they
-finished, and the other twelve samples of each group were not run.
+The first four samples at 27 C read as in the table above, in both modes. The
+worst chopped
+sample is 0.122 %FS at 85 C, inside the 0.15 %FS of the dc_mean_chopped
+row, which is judged at 27 C; the worst unchopped one is 0.348 %FS at
+-40 C. Chopping divides the spread by five at 27 C and by three at 85 C.
+The unchopped error keeps its size over temperature sample by sample, as
+an input offset would, while the chopped residual grows at 85 C with a
+sign that follows the sample; its cause was not looked into. The nominal
+circuit read +0.062, +0.058 and +0.020 %FS chopped and +0.010, +0.012 and
++0.018 %FS unchopped at -40, 27 and 85 C.
 
 13.7 CI time
 ~~~~~~~~~~~~

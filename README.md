@@ -132,7 +132,7 @@ items of `signoff/pending`. The other targets are listed below.
 | `layout-png`     | `doc/quantizer_layout.png` from the drawn core                    |
 | `power`          | the supply current of each block in the running loop, and the VREF current, at tt |
 | `modulator-sine` | the whole circuit at tt, -6 dBFS and 1 kHz, 8192 bits (about 90 CPU-minutes) |
-| `offset-drift`   | the whole circuit's DC error over 16 mismatch samples at -40, 27 and 85 C, chopped and unchopped (96 runs of 20 to 35 CPU-minutes); `DRIFT_SAMPLES` and `DRIFT_TEMPS` narrow it |
+| `offset-drift`   | the whole circuit's DC error over 16 mismatch samples at -40, 27 and 85 C, chopped and unchopped (102 runs with the nominal ones, 2 h 51 min eight side by side on commit a7bab32); `DRIFT_SAMPLES` and `DRIFT_TEMPS` narrow it |
 | `model-sndr`     | the model bench at ss, -40 and 85 C, with its block runs          |
 | `crossings`      | each block's shortest bench at the three crossings (`runs/crossings.toml`); run it with `make -k`, because the modulator at ff_low_hot reads over the tt-only power_low row |
 | `records`        | the datasheet's records from a whole sign-off run (`RUN="..."` names it) |
