@@ -53,8 +53,8 @@ modulator-sine: $(VENV)/done $(LAYOUT)
 # DC error of the whole circuit over 16 mismatch samples at -40, 27 and
 # 85 C, chopped and unchopped, 102 runs with the nominal ones, outside CI.
 # signoff judges the rows away from their own temperature and mode here,
-# so its exit status is not used. The summary lists every run that gave no figure, and the target
-# then fails.
+# so its exit status is not used. The summary lists every run that gave no
+# figure, and the target then fails.
 DRIFT_SAMPLES ?= 16
 DRIFT_TEMPS   ?= -40,27,85
 

@@ -10,7 +10,7 @@ powerdown bench
 .include modulator_numerics.spice
 
 * KLU loses Newton convergence on the nodes that float in power-down and
-* takes forty iterations a step there, so this bench solves with Sparse.
+* takes over forty iterations a step there, so this bench solves with Sparse.
 .option sparse
 
 *-----------------------------------------------------------------------
