@@ -1564,11 +1564,10 @@ Temp   Chopped (%FS)             Unchopped (%FS)
 85 C   +0.035, 0.066, 0.122      -0.055, 0.193, 0.338
 =====  ========================  ========================
 
-The first four samples at 27 C read as in the table above, in both modes. The
-worst chopped
-sample is 0.122 %FS at 85 C, inside the 0.15 %FS of the dc_mean_chopped
-row, which is judged at 27 C; the worst unchopped one is 0.348 %FS at
--40 C. Chopping divides the spread by five at 27 C and by three at 85 C.
+The first four samples at 27 C read as in the table above, in both
+modes. The worst chopped sample is 0.122 %FS at 85 C, inside the 0.15 %FS
+of the dc_mean_chopped row, which is judged at 27 C; the worst unchopped
+one is 0.348 %FS at -40 C. Chopping divides the spread by five at 27 C and by three at 85 C.
 The unchopped error keeps its size over temperature sample by sample, as
 an input offset would, while the chopped residual grows at 85 C with a
 sign that follows the sample; its cause was not looked into. The nominal
@@ -1662,6 +1661,6 @@ in 45 s, the modulator's specification rows in 1140 s and its faults in
 53 s. Its eight whole-circuit runs took 709 to 817 s each, eight side by
 side with the model bench's block decks. Every row's figure and every
 model record matched the CI run of 74113f8 except pd_current_blocks, which
-moved in its sixth digit with Sparse. The share of each change in the time saved against 93.5 minutes was
-not measured apart, and whether this session's machine differs from that
-run's was not checked.
+moved in its sixth digit with Sparse. The share of each change in the
+time saved against 93.5 minutes was not measured apart, and whether this
+session's machine differs from that run's was not checked.
