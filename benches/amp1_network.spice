@@ -56,7 +56,7 @@ rdn2     dns2   dn2   3k
 *-----------------------------------------------------------------------
 
 xrc1     0 inp inn dp1 dn1 vgp vgn x1p x1n                   integrator1_rc
-xota1    vdd1 0 ib1 vcmo chopa chopb vgp vgn yp yn cm1y cm1x cm2y cm2x  ota1
+xota1    vdd1 0 0 ib1 vcmo chopa chopb vgp vgn yp yn cm1y cm1x cm2y cm2x  ota1
 
 * static chopper drive, set for each phase by alter
 vchopa   chopas 0  {vdd}
@@ -84,7 +84,7 @@ cw_x1n   x1n    0  10f
 * Load
 *-----------------------------------------------------------------------
 
-xint2    vdd2 0 ib2 vcmo x1p x1n dp2 dn2 x2p x2n   integrator2
+xint2    vdd2 0 0 ib2 vcmo x1p x1n dp2 dn2 x2p x2n   integrator2
 
 cw_x2p   x2p    0  10f
 cw_x2n   x2n    0  10f

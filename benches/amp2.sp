@@ -53,7 +53,7 @@ rdn2     dns2   dn2   3k
 *-----------------------------------------------------------------------
 
 xrc2     0 inp inn dp2 dn2 vgp vgn x2p x2n                   integrator2_rc
-xota2    vdd2 0 ib2 vcmo vgp vgn yp yn cm1y cm1x cm2y cm2x    ota2
+xota2    vdd2 0 0 ib2 vcmo vgp vgn yp yn cm1y cm1x cm2y cm2x    ota2
 
 * Loop probes (Tian): a series source from the driving side y to the
 * loaded side x, and a current into x, each set by alter

@@ -60,8 +60,8 @@ rdn2     dns2   dn2   3k
 * Device under test and load
 *-----------------------------------------------------------------------
 
-xint1    vdd1 0 ib1 vcmo chopa chopb inp inn dp1 dn1 x1p x1n  integrator1
-xint2    vdd2 0 ib2 vcmo x1p x1n dp2 dn2 x2p x2n   integrator2
+xint1    vdd1 0 0 ib1 vcmo chopa chopb inp inn dp1 dn1 x1p x1n  integrator1
+xint2    vdd2 0 0 ib2 vcmo x1p x1n dp2 dn2 x2p x2n   integrator2
 
 * static chopper drive, set for each phase by alter
 vchopa   chopas 0  {vdd}

@@ -59,8 +59,8 @@ rinn        inn_source   inn   1k
 
 xbias   vdd_bias    0 pd ib1 ib2 vcmo start                       bias
 xchop   vdd_divider 0 clk chop pd start clk_quant chop_a chop_b  chop_divider
-xint1   vdd_ota1    0 ib1 vcmo chop_a chop_b inp inn dp dn x1p x1n  integrator1
-xint2   vdd_ota2    0 ib2 vcmo x1p x1n dp dn x2p x2n             integrator2
+xint1   vdd_ota1    0 pd ib1 vcmo chop_a chop_b inp inn dp dn x1p x1n  integrator1
+xint2   vdd_ota2    0 pd ib2 vcmo x1p x1n dp dn x2p x2n             integrator2
 xquant  vdd_quant   0 clk_quant x2p x2n q qb                      quantizer
 xdac    vdd_driver  0 vref pd q qb dp dn dout                     dac_driver
 

@@ -57,8 +57,8 @@ rinn        inn_source   inn   1k
 
 xbias   vdd_bias    0 pd ib1 ib2 vcmo start                    bias
 vib1    ibias1      ib1 0
-xint1   vdd_ota1    0 ibias1 vcmo vdd 0 inp inn dp dn x1p x1n  integrator1
-xint2   vdd_ota2    0 ib2 vcmo x1p x1n dp dn x2p x2n           integrator2
+xint1   vdd_ota1    0 pd ibias1 vcmo vdd 0 inp inn dp dn x1p x1n  integrator1
+xint2   vdd_ota2    0 pd ib2 vcmo x1p x1n dp dn x2p x2n           integrator2
 xdac    vdd_driver  0 vref pd q qb dp dn dout                  dac_driver
 
 cw_inp    inp    0  10f

@@ -24,8 +24,8 @@ xdut  vdd 0 0 ib1 ib2 vcmo start  bias
 vsense1  load1  ib1  0
 vsense2  load2  ib2  0
 vvg      vg     0    pwl(0 0 100u 0.75)
-xota1    vdd 0 load1 vcmo vdd 0 vg vg out1p out1n cm11 cm11 cm12 cm12  ota1
-xota2    vdd 0 load2 vcmo vg vg out2p out2n cm21 cm21 cm22 cm22  ota2
+xota1    vdd 0 0 load1 vcmo vdd 0 vg vg out1p out1n cm11 cm11 cm12 cm12  ota1
+xota2    vdd 0 0 load2 vcmo vg vg out2p out2n cm21 cm21 cm22 cm22  ota2
 cout1p   out1p  0  1p
 cout1n   out1n  0  1p
 cout2p   out2p  0  1p

@@ -54,10 +54,10 @@ cw_rdn3   rdn3   vss  2f
 * Integrator
 *-----------------------------------------------------------------------
 
-.subckt integrator1 vdd vss ibias vcmo chop_a chop_b inp inn dp dn outp outn
+.subckt integrator1 vdd vss pd ibias vcmo chop_a chop_b inp inn dp dn outp outn
 
 xrc      vss inp inn dp dn vgp vgn outp outn                integrator1_rc
-xota     vdd vss ibias vcmo chop_a chop_b vgp vgn outp outn cmfb1 cmfb1 cmfb2 cmfb2  ota1
+xota     vdd vss pd ibias vcmo chop_a chop_b vgp vgn outp outn cmfb1 cmfb1 cmfb2 cmfb2  ota1
 
 cw_vgp    vgp    vss  10f
 cw_vgn    vgn    vss  10f

@@ -117,10 +117,10 @@ cw_rdn13  rdn13  vss  2f
 * Integrator
 *-----------------------------------------------------------------------
 
-.subckt integrator2 vdd vss ibias vcmo inp inn dp dn outp outn
+.subckt integrator2 vdd vss pd ibias vcmo inp inn dp dn outp outn
 
 xrc      vss inp inn dp dn vgp vgn outp outn                integrator2_rc
-xota     vdd vss ibias vcmo vgp vgn outp outn cmfb1 cmfb1 cmfb2 cmfb2  ota2
+xota     vdd vss pd ibias vcmo vgp vgn outp outn cmfb1 cmfb1 cmfb2 cmfb2  ota2
 
 cw_vgp    vgp    vss  10f
 cw_vgn    vgn    vss  10f

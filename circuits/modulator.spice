@@ -27,8 +27,8 @@ xchop   vdd vss clk chop pd start clk_quant chop_a chop_b  chop_divider
 * Loop filter
 *-----------------------------------------------------------------------
 
-xint1   vdd vss ib1 vcmo chop_a chop_b inp inn dp dn x1p x1n  integrator1
-xint2   vdd vss ib2 vcmo x1p x1n dp dn x2p x2n      integrator2
+xint1   vdd vss pd ib1 vcmo chop_a chop_b inp inn dp dn x1p x1n  integrator1
+xint2   vdd vss pd ib2 vcmo x1p x1n dp dn x2p x2n      integrator2
 
 *-----------------------------------------------------------------------
 * Quantizer and DAC

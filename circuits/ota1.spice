@@ -2,7 +2,7 @@
 * ota1.spice  first integrator amplifier, chopped two-stage Miller
 *-----------------------------------------------------------------------
 
-.subckt ota1 vdd vss ibias vcmo chop_a chop_b inp inn outp outn cmfb1_out cmfb1_in
+.subckt ota1 vdd vss pd ibias vcmo chop_a chop_b inp inn outp outn cmfb1_out cmfb1_in
 + cmfb2_out cmfb2_in
 
 *-----------------------------------------------------------------------
@@ -202,6 +202,32 @@ xmdb     cmfb2_out cmfb2_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1
 +        ad=0.435 as=0.435 pd=3.58   ps=3.58
 
 *-----------------------------------------------------------------------
+* Power-down
+*-----------------------------------------------------------------------
+
+* With the bias stopped, the tail leaks into the first stage, n1 floats up
+* to about 1 V and the output NMOS conducts, so each input pin sinks about
+* 120 nA through the loop's resistors. pd therefore holds the mirror
+* input, the tail and the output PMOS gates at vdd and n1 at vss. Every
+* PMOS that is off with the full supply across it has L = 0.25 um, and the
+* n1 pull-downs have L = 0.5 um, since their leakage reaches the second
+* stage as an offset that chopping does not remove.
+xpdb_p   pdb    pd     vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+xpdb_n   pdb    pd     vss    vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoff_ib  ibias  pdb    vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoff_tail cmfb1_out pdb vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoff_top cmfb2_out pdb vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoff_n1p n1p    pd     vss    vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoff_n1n n1n    pd     vss    vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+
+*-----------------------------------------------------------------------
 * Wire loads
 *-----------------------------------------------------------------------
 
@@ -238,5 +264,6 @@ cw_sp3        sp3        vss  2f
 cw_sn1        sn1        vss  2f
 cw_sn2        sn2        vss  2f
 cw_sn3        sn3        vss  2f
+cw_pdb        pdb        vss  2f
 
 .ends ota1

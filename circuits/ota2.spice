@@ -2,7 +2,7 @@
 * ota2.spice  second integrator amplifier, two-stage Miller
 *-----------------------------------------------------------------------
 
-.subckt ota2 vdd vss ibias vcmo inp inn outp outn cmfb1_out cmfb1_in
+.subckt ota2 vdd vss pd ibias vcmo inp inn outp outn cmfb1_out cmfb1_in
 + cmfb2_out cmfb2_in
 
 *-----------------------------------------------------------------------
@@ -165,6 +165,27 @@ xmdb     cmfb2_out cmfb2_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1
 +        ad=0.435 as=0.435 pd=3.58   ps=3.58
 
 *-----------------------------------------------------------------------
+* Power-down
+*-----------------------------------------------------------------------
+
+* as in ota1, pd holds the mirror input, the tail and the output PMOS
+* gates at vdd and n1 at vss, so that no current-setting node floats
+xpdb_p   pdb    pd     vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+xpdb_n   pdb    pd     vss    vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoff_ib  ibias  pdb    vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoff_tail cmfb1_out pdb vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoff_top cmfb2_out pdb vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoff_n1p n1p    pd     vss    vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+xoff_n1n n1n    pd     vss    vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  nf=1
++        ad=0.12  as=0.12  pd=1.42   ps=1.42
+
+*-----------------------------------------------------------------------
 * Wire loads
 *-----------------------------------------------------------------------
 
@@ -203,5 +224,6 @@ cw_sp3        sp3        vss  2f
 cw_sn1        sn1        vss  2f
 cw_sn2        sn2        vss  2f
 cw_sn3        sn3        vss  2f
+cw_pdb        pdb        vss  2f
 
 .ends ota2
