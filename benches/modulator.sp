@@ -6,8 +6,10 @@ duiquant modulator bench
 .include ../circuits/modulator.spice
 .include modulator_numerics.spice
 
-* chop_on = 0 runs ota1 unchopped
+* chop_on = 0 runs ota1 unchopped; input_fs is the differential DC input
+* in full scale
 .param chop_on    = 1
+.param input_fs   = 0.25
 .param pd_release = 15u
 
 *-----------------------------------------------------------------------
@@ -41,9 +43,10 @@ rchop       chop_source  chop  1k
 vclock      clk_source   0  pulse(0 {vdd} 12u 1n 1n 487.28n 976.5625n)
 rclock      clk_source   clk   1k
 
-* +0.3 V differential, a quarter of full scale, from 1 kOhm a side
-vinp        inp_source   0  pwl(0 0 10u {vcm+0.15})
-vinn        inn_source   0  pwl(0 0 10u {vcm-0.15})
+* +0.3 V differential by default, a quarter of full scale, from 1 kOhm
+* a side
+vinp        inp_source   0  pwl(0 0 10u {vcm+input_fs*vref/2})
+vinn        inn_source   0  pwl(0 0 10u {vcm-input_fs*vref/2})
 rinp        inp_source   inp   1k
 rinn        inn_source   inn   1k
 
