@@ -10,15 +10,17 @@ are time, v(clk), v(dout), v(xdut.q), v(xdut.qb), v(inp), v(inn), v(vdd),
 v(vref), v(pd), v(xdut.x1p), v(xdut.x1n), v(xdut.x2p), v(xdut.x2n),
 i(vsupply), i(vrefsource), i(vinp) and i(vinn).
 
-The run starts powered down and PD falls once. The power-down current is
-the average over the PD_WINDOW_US before that edge. Wake-up ends at the
-first period after which every period holds its supply current within
-WAKE_CURRENT_SHARE of the settled value and both integrator outputs, read at
-the period's falling clock edge, within the range that they span in the
-settled window. The settled window is the last WINDOW_PERIODS periods, which
-also give the mean and the power, and it must start after wake-up. The
-reading by sinc3 windows, the first window whose mean lies within
-WAKE_SINC3_PCT of the settled mean, is printed beside it.
+The run starts powered down and PD falls once. The power-down currents are
+averaged over the PD_WINDOW_US before that edge, within 5 us of the end of
+the supply ramp, while the stopped circuit still charges. They are printed
+as unsettled and judged by no row, because the powerdown bench reads the
+settled ones. Wake-up ends at the first period after which every period
+holds its supply current within WAKE_CURRENT_SHARE of the settled value and
+both integrator outputs, read at the period's falling clock edge, within the
+range that they span in the settled window. The settled window is the last
+WINDOW_PERIODS periods, which also give the mean and the power, and it must
+start after wake-up. The reading by sinc3 windows, the first window whose
+mean lies within WAKE_SINC3_PCT of the settled mean, is printed beside it.
 """
 
 import argparse
@@ -226,7 +228,11 @@ def release_time(table, vdd):
 
 
 def powerdown_figures(table, vdd, release):
-    """Supply and input-pin currents averaged over PD_WINDOW_US that end PD_EDGE_GAP_US before PD falls."""
+    """Supply and input-pin currents averaged over PD_WINDOW_US that end PD_EDGE_GAP_US before PD falls.
+
+    The window lies too close to the supply ramp for the floating nodes of
+    the stopped circuit to settle, so the names say unsettled.
+    """
     time = column(table, "time")
     stop = release - PD_EDGE_GAP_US * 1e-6
     start = stop - PD_WINDOW_US * 1e-6
@@ -237,9 +243,9 @@ def powerdown_figures(table, vdd, release):
         raise MeasurementError(f"the supply has not reached {SUPPLY_SETTLED:g} of {vdd:g} V "
                                f"in the power-down window from {start * 1e6:.3f} us")
     return {
-        "pd_current_ua": 1e6 * average(time, supply_current(table), start, stop),
-        "pd_inp_na": 1e9 * average(time, -column(table, "i(vinp)"), start, stop),
-        "pd_inn_na": 1e9 * average(time, -column(table, "i(vinn)"), start, stop),
+        "pd_unsettled_current_ua": 1e6 * average(time, supply_current(table), start, stop),
+        "pd_unsettled_inp_na": 1e9 * average(time, -column(table, "i(vinp)"), start, stop),
+        "pd_unsettled_inn_na": 1e9 * average(time, -column(table, "i(vinn)"), start, stop),
     }
 
 

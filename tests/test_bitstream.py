@@ -62,11 +62,11 @@ def test_power_counts_both_supplies_with_their_sign():
 # Power-down and wake-up
 # ---------------------------------------------------------------------------
 
-def test_power_down_current_adds_both_supplies_and_pins_keep_their_sign():
+def test_unsettled_power_down_current_adds_both_supplies_and_pins_keep_their_sign():
     values = bitstream.figures(case("ideal_loop_quarter.txt"), VREF, VDD)
-    assert values["pd_current_ua"] == pytest.approx(1e6 * (PD_SUPPLY_CURRENT + PD_REFERENCE_CURRENT), rel=1e-9)
-    assert values["pd_inp_na"] == pytest.approx(1e9 * PD_INP_CURRENT, rel=1e-9)
-    assert values["pd_inn_na"] == pytest.approx(1e9 * PD_INN_CURRENT, rel=1e-9)
+    assert values["pd_unsettled_current_ua"] == pytest.approx(1e6 * (PD_SUPPLY_CURRENT + PD_REFERENCE_CURRENT), rel=1e-9)
+    assert values["pd_unsettled_inp_na"] == pytest.approx(1e9 * PD_INP_CURRENT, rel=1e-9)
+    assert values["pd_unsettled_inn_na"] == pytest.approx(1e9 * PD_INN_CURRENT, rel=1e-9)
 
 
 def test_wake_up_ends_when_the_current_settles():
