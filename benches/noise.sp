@@ -114,22 +114,22 @@ foreach phase a b
   * integrator input. ngspice reads a dot as part of a variable name, so each
   * foreach word carries the whole tail of the vector name.
   let ota1_sq = 0
-  foreach dev xm1p.msky130_fd_pr__pfet_01v8_lvt xm1n.msky130_fd_pr__pfet_01v8_lvt xmbias.msky130_fd_pr__pfet_01v8_lvt xmfix.msky130_fd_pr__pfet_01v8_lvt xmref.msky130_fd_pr__pfet_01v8_lvt xmfa.msky130_fd_pr__nfet_01v8 xmfb.msky130_fd_pr__nfet_01v8 xmsp.msky130_fd_pr__nfet_01v8
+  foreach dev xm1p.msky130_fd_pr__pfet_01v8_lvt xm1n.msky130_fd_pr__pfet_01v8_lvt xmbias.msky130_fd_pr__pfet_01v8_lvt xmfix.msky130_fd_pr__pfet_01v8_lvt xmref.msky130_fd_pr__pfet_01v8_lvt xmx.msky130_fd_pr__nfet_01v8 xmsb.msky130_fd_pr__nfet_01v8 xmdb.msky130_fd_pr__pfet_01v8
     let contrib = 1e6*inoise_total.m.xint1.xota.$dev
     let ota1_sq = ota1_sq + contrib^2
     echo "contributor $phase $dev $&contrib"
   end
-  foreach dev xmsn.msky130_fd_pr__nfet_01v8 xmx.msky130_fd_pr__nfet_01v8 xmc.msky130_fd_pr__nfet_01v8 xmyd.msky130_fd_pr__pfet_01v8_lvt xmtail.msky130_fd_pr__pfet_01v8_lvt xm7p.msky130_fd_pr__nfet_01v8 xm7n.msky130_fd_pr__nfet_01v8 xm8p.msky130_fd_pr__pfet_01v8_lvt
+  foreach dev xmtail.msky130_fd_pr__pfet_01v8 xmtrim.msky130_fd_pr__pfet_01v8 xmda.msky130_fd_pr__pfet_01v8 xm9a.msky130_fd_pr__nfet_01v8_lvt xm9b.msky130_fd_pr__nfet_01v8_lvt xmt2.msky130_fd_pr__nfet_01v8 xm7p.msky130_fd_pr__nfet_01v8 xm7n.msky130_fd_pr__nfet_01v8
     let contrib = 1e6*inoise_total.m.xint1.xota.$dev
     let ota1_sq = ota1_sq + contrib^2
     echo "contributor $phase $dev $&contrib"
   end
-  foreach dev xm8n.msky130_fd_pr__pfet_01v8_lvt xm9a.msky130_fd_pr__nfet_01v8_lvt xm9b.msky130_fd_pr__nfet_01v8_lvt xmt2.msky130_fd_pr__nfet_01v8 xmda.msky130_fd_pr__pfet_01v8_lvt xmdb.msky130_fd_pr__pfet_01v8_lvt xmfc.msky130_fd_pr__nfet_01v8 xmfd.msky130_fd_pr__nfet_01v8
+  foreach dev xm8p.msky130_fd_pr__pfet_01v8 xm8n.msky130_fd_pr__pfet_01v8 xmfa.msky130_fd_pr__nfet_01v8 xmfb.msky130_fd_pr__nfet_01v8 xmfc.msky130_fd_pr__nfet_01v8 xmfd.msky130_fd_pr__nfet_01v8 xmfe.msky130_fd_pr__nfet_01v8 xmff.msky130_fd_pr__nfet_01v8
     let contrib = 1e6*inoise_total.m.xint1.xota.$dev
     let ota1_sq = ota1_sq + contrib^2
     echo "contributor $phase $dev $&contrib"
   end
-  foreach dev xmfe.msky130_fd_pr__nfet_01v8 xmff.msky130_fd_pr__nfet_01v8 xmfg.msky130_fd_pr__nfet_01v8 xmfh.msky130_fd_pr__nfet_01v8
+  foreach dev xmfg.msky130_fd_pr__nfet_01v8 xmfh.msky130_fd_pr__nfet_01v8
     let contrib = 1e6*inoise_total.m.xint1.xota.$dev
     let ota1_sq = ota1_sq + contrib^2
     echo "contributor $phase $dev $&contrib"

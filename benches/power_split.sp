@@ -98,9 +98,10 @@ cload    dout  0  20f
 .control
 set num_threads=1
 save i(vsupply) i(vrefsource) i(vbias) i(vota1) i(vota2) i(vquant) i(vdriver) i(vdivider)
-+    @m.xint1.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[id]
-+    @m.xint1.xota.xm8p.msky130_fd_pr__pfet_01v8_lvt[id]
-+    @m.xint1.xota.xm8n.msky130_fd_pr__pfet_01v8_lvt[id]
++    @m.xint1.xota.xmtail.msky130_fd_pr__pfet_01v8[id]
++    @m.xint1.xota.xmtrim.msky130_fd_pr__pfet_01v8[id]
++    @m.xint1.xota.xm8p.msky130_fd_pr__pfet_01v8[id]
++    @m.xint1.xota.xm8n.msky130_fd_pr__pfet_01v8[id]
 tran 1n 200u 0 $&max_step
 
 meas tran supply_a   avg i(vsupply)    from=75u to=200u
@@ -111,14 +112,15 @@ meas tran ota2_a     avg i(vota2)      from=75u to=200u
 meas tran quant_a    avg i(vquant)     from=75u to=200u
 meas tran driver_a   avg i(vdriver)    from=75u to=200u
 meas tran divider_a  avg i(vdivider)   from=75u to=200u
-meas tran tail_a     avg @m.xint1.xota.xmtail.msky130_fd_pr__pfet_01v8_lvt[id] from=75u to=200u
-meas tran outp_a     avg @m.xint1.xota.xm8p.msky130_fd_pr__pfet_01v8_lvt[id]   from=75u to=200u
-meas tran outn_a     avg @m.xint1.xota.xm8n.msky130_fd_pr__pfet_01v8_lvt[id]   from=75u to=200u
+meas tran tail_a     avg @m.xint1.xota.xmtail.msky130_fd_pr__pfet_01v8[id] from=75u to=200u
+meas tran trim_a     avg @m.xint1.xota.xmtrim.msky130_fd_pr__pfet_01v8[id] from=75u to=200u
+meas tran outp_a     avg @m.xint1.xota.xm8p.msky130_fd_pr__pfet_01v8[id]   from=75u to=200u
+meas tran outn_a     avg @m.xint1.xota.xm8n.msky130_fd_pr__pfet_01v8[id]   from=75u to=200u
 
 * A source's current flows into its + node, so the supplies read negative.
 let bias_ua        = 1e6*bias_a
 let ota1_ua        = 1e6*ota1_a
-let ota1_tail_ua   = 1e6*tail_a
+let ota1_tail_ua   = 1e6*(tail_a + trim_a)
 let ota1_output_ua = 1e6*(outp_a + outn_a)
 let ota1_other_ua  = ota1_ua - ota1_tail_ua - ota1_output_ua
 let ota2_ua        = 1e6*ota2_a

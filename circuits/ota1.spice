@@ -9,13 +9,19 @@
 * Bias mirror
 *-----------------------------------------------------------------------
 
-* unit finger w=4 l=2 at 36 nA
-xmbias   ibias  ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=28  l=2  nf=7
-+        ad=8.12  as=8.12  pd=60.06  ps=60.06
-xmfix    vfix   ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=28  l=2  nf=7
-+        ad=8.12  as=8.12  pd=60.06  ps=60.06
-xmref    csense ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=44  l=2  nf=11
-+        ad=12.76 as=12.76 pd=94.38  ps=94.38
+* unit finger w=8 l=4 at 38 nA. Every current in the amplifier is a
+* ratio to this one, and a finger of 32 um2 spreads half as much as the
+* 8 um2 one it replaces.
+xmbias   ibias  ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=56  l=4  nf=7
++        ad=16.24 as=16.24 pd=116.06 ps=116.06
+xmfix    vfix   ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=56  l=4  nf=7
++        ad=16.24 as=16.24 pd=116.06 ps=116.06
+xmref    nref   ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=56  l=4  nf=7
++        ad=16.24 as=16.24 pd=116.06 ps=116.06
+
+* NMOS reference, one finger at L = 8 um for matching
+xmx      nref   nref   vss    vss   sky130_fd_pr__nfet_01v8      w=8   l=8  nf=1
++        ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 *-----------------------------------------------------------------------
 * Input chopper
@@ -81,7 +87,7 @@ xm3nb2   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=
 xm3nb3   m3n    vfix   vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* reference, one finger of the loads eight high at 0.3 uA, so the loads
+* reference, one finger of the loads eight high at 0.28 uA, so the loads
 * run at twelve times its current
 xmfa     vfix   vfix   mf1    vss   sky130_fd_pr__nfet_01v8      w=4   l=20  nf=1
 +        ad=1.16  as=1.16  pd=8.58   ps=8.58
@@ -119,49 +125,22 @@ xmcnnb   n1n    chop_b d1p    vss   sky130_fd_pr__nfet_01v8_lvt  w=1   l=0.15  n
 +        ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 *-----------------------------------------------------------------------
-* First-stage common-mode loop
-*-----------------------------------------------------------------------
-
-* The loop sets the whole tail so that the two output devices together
-* draw a fixed current. A loop that held the first stage's mean voltage
-* would let that current rise as the outputs swing, because both devices
-* are near-exponential. Its noise reaches both sides alike.
-
-* one output finger a side, summed at csense against xmref
-xmsp     csense n1p    vss    vss   sky130_fd_pr__nfet_01v8      w=2   l=1  nf=1
-+        ad=0.58  as=0.58  pd=4.58   ps=4.58
-xmsn     csense n1n    vss    vss   sky130_fd_pr__nfet_01v8      w=2   l=1  nf=1
-+        ad=0.58  as=0.58  pd=4.58   ps=4.58
-
-* the rest of xmref, about 0.3 uA, sets the tail's diode at 0.44 uA
-xmx      csense csense vss    vss   sky130_fd_pr__nfet_01v8      w=4   l=1  nf=2
-+        ad=1.16  as=1.16  pd=9.16   ps=9.16
-xmc      cmfb1_out csense vss vss   sky130_fd_pr__nfet_01v8      w=6   l=1  nf=3
-+        ad=1.74  as=1.74  pd=13.74  ps=13.74
-xmyd     cmfb1_out cmfb1_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2   l=1  nf=1
-+        ad=0.58  as=0.58  pd=4.58   ps=4.58
-
-* tail, seventeen times the diode, weak inversion for headroom. The
-* sense current is xmref less the tail's share, so the ratio sets the
-* output stage's current, and 17 holds it at 7.3 uA with the load
-* reference's eight-high stack.
-xmtail   tail   cmfb1_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=34  l=1  nf=17
-+        ad=9.86  as=9.86  pd=77.86  ps=77.86
-
-*-----------------------------------------------------------------------
 * Output stage
 *-----------------------------------------------------------------------
 
-* twenty-eight fingers a side at 0.13 uA each, many and small so that
-* the sense fingers draw little
+* twenty-eight fingers a side in weak inversion, for gm at the current
 xm7p     outp   n1p    vss    vss   sky130_fd_pr__nfet_01v8      w=56  l=1  nf=28
 +        ad=16.24 as=16.24 pd=128.24 ps=128.24
 xm7n     outn   n1n    vss    vss   sky130_fd_pr__nfet_01v8      w=56  l=1  nf=28
 +        ad=16.24 as=16.24 pd=128.24 ps=128.24
-xm8p     outp   cmfb2_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=25.5 l=1  nf=17
-+        ad=7.395 as=7.395 pd=60.86  ps=60.86
-xm8n     outn   cmfb2_in vdd  vdd   sky130_fd_pr__pfet_01v8_lvt  w=25.5 l=1  nf=17
-+        ad=7.395 as=7.395 pd=60.86  ps=60.86
+
+* Fixed sources, twelve fingers a side of xmdb's size, 3.5 uA a side at
+* tt. No loop sets this current. Regular-VT PMOS, since low-VT fingers
+* spread about twice as much at the same area.
+xm8p     outp   pbias  vdd    vdd   sky130_fd_pr__pfet_01v8      w=48  l=2  nf=12
++        ad=13.92 as=13.92 pd=102.96 ps=102.96
+xm8n     outn   pbias  vdd    vdd   sky130_fd_pr__pfet_01v8      w=48  l=2  nf=12
++        ad=13.92 as=13.92 pd=102.96 ps=102.96
 
 * Miller capacitor 1.3 pF with a 25 kOhm zero resistor, above 1/gm of
 * the output device at every corner, which keeps the zero in the left
@@ -172,34 +151,60 @@ xccp     zp     outp          sky130_fd_pr__cap_mim_m3_1  w=25.5  l=25.5
 xccn     zn     outn          sky130_fd_pr__cap_mim_m3_1  w=25.5  l=25.5
 
 *-----------------------------------------------------------------------
-* Output common-mode loop
+* Output-stage bias
 *-----------------------------------------------------------------------
+
+* The sink copies xmx one to one and the diode is one finger of the
+* sources, so the output current is a product of mirror ratios.
+xmsb     pbias  nref   vss    vss   sky130_fd_pr__nfet_01v8      w=8   l=8  nf=1
++        ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmdb     pbias  pbias  vdd    vdd   sky130_fd_pr__pfet_01v8      w=4   l=2  nf=1
++        ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+*-----------------------------------------------------------------------
+* Common-mode loop
+*-----------------------------------------------------------------------
+
+* One loop holds the output common mode. It compares the outputs' mean
+* with vcmo and trims the first-stage tail, which moves n1 and with it
+* the output NMOS against the fixed sources. cmfb2 breaks the loop after
+* the sense resistors and cmfb1 at the trim's gate, so both probes read
+* this one loop.
 
 * 1.2 MOhm a side, four segments each, with 0.1 pF across for speed
 xrsp1    outp   sp1    vss    sky130_fd_pr__res_high_po_0p35  l=300
 xrsp2    sp1    sp2    vss    sky130_fd_pr__res_high_po_0p35  l=300
 xrsp3    sp2    sp3    vss    sky130_fd_pr__res_high_po_0p35  l=300
-xrsp4    sp3    vsc    vss    sky130_fd_pr__res_high_po_0p35  l=300
+xrsp4    sp3    cmfb2_out vss sky130_fd_pr__res_high_po_0p35  l=300
 xrsn1    outn   sn1    vss    sky130_fd_pr__res_high_po_0p35  l=300
 xrsn2    sn1    sn2    vss    sky130_fd_pr__res_high_po_0p35  l=300
 xrsn3    sn2    sn3    vss    sky130_fd_pr__res_high_po_0p35  l=300
-xrsn4    sn3    vsc    vss    sky130_fd_pr__res_high_po_0p35  l=300
-xcsp     vsc    outp          sky130_fd_pr__cap_mim_m3_1  w=6.9  l=6.9
-xcsn     vsc    outn          sky130_fd_pr__cap_mim_m3_1  w=6.9  l=6.9
+xrsn4    sn3    cmfb2_out vss sky130_fd_pr__res_high_po_0p35  l=300
+xcsp     cmfb2_out outp       sky130_fd_pr__cap_mim_m3_1  w=6.9  l=6.9
+xcsn     cmfb2_out outn       sky130_fd_pr__cap_mim_m3_1  w=6.9  l=6.9
 
-xm9a     dump   vsc    ct2    vss   sky130_fd_pr__nfet_01v8_lvt  w=2   l=3  nf=1
-+        ad=0.58  as=0.58  pd=4.58   ps=4.58
-xm9b     cmfb2_out vcmo ct2   vss   sky130_fd_pr__nfet_01v8_lvt  w=2   l=3  nf=1
-+        ad=0.58  as=0.58  pd=4.58   ps=4.58
-* pair tail from the sense node
-xmt2     ct2    csense vss    vss   sky130_fd_pr__nfet_01v8      w=6   l=1  nf=3
-+        ad=1.74  as=1.74  pd=13.74  ps=13.74
+* small gates on the sense node, in moderate inversion, which keeps the
+* loop's gain down
+xm9a     cmfb1_out cmfb2_in ct2 vss sky130_fd_pr__nfet_01v8_lvt  w=1   l=4  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xm9b     vdd    vcmo   ct2    vss   sky130_fd_pr__nfet_01v8_lvt  w=1   l=4  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+* pair tail at twice the reference
+xmt2     ct2    nref   vss    vss   sky130_fd_pr__nfet_01v8      w=16  l=8  nf=2
++        ad=4.64  as=4.64  pd=33.16  ps=33.16
 
-* one output finger each, 0.2 uA against 3.7 uA in the output
-xmda     dump   dump   vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=1.5 l=1  nf=1
-+        ad=0.435 as=0.435 pd=3.58   ps=3.58
-xmdb     cmfb2_out cmfb2_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1
-+        ad=0.435 as=0.435 pd=3.58   ps=3.58
+* The tail is split. xmtail copies xmdb and carries about 70 % of the
+* loads' current, and xmtrim carries the rest from the loop's diode
+* xmda, so the loop trims a difference instead of setting the whole
+* tail. Its range then covers xmtail's mismatch against the loads with
+* the pair near balance, and the trim's small gate keeps the diode's
+* pole clear of the crossover. Neither ratio needs to be exact.
+xmda     cmfb1_out cmfb1_out vdd vdd sky130_fd_pr__pfet_01v8     w=1   l=1  nf=1
++        ad=0.29  as=0.29  pd=2.58   ps=2.58
+xmtrim   tail   cmfb1_in vdd  vdd   sky130_fd_pr__pfet_01v8      w=14  l=1  nf=7
++        ad=4.06  as=4.06  pd=32.06  ps=32.06
+xmtail   tail   pbias  vdd    vdd   sky130_fd_pr__pfet_01v8      w=88  l=2  nf=11
++        ad=25.52 as=25.52 pd=182.38 ps=182.38
 
 *-----------------------------------------------------------------------
 * Power-down
@@ -208,7 +213,8 @@ xmdb     cmfb2_out cmfb2_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 nf=1
 * With the bias stopped, the tail leaks into the first stage, n1 floats up
 * to about 1 V and the output NMOS conducts, so each input pin sinks about
 * 120 nA through the loop's resistors. pd therefore holds the mirror
-* input, the tail and the output PMOS gates at vdd and n1 at vss. Every
+* input, the trim's gate and pbias, which feeds the output sources and
+* xmtail, at vdd and n1 at vss. Every
 * PMOS that is off with the full supply across it has L = 0.25 um, and the
 * n1 pull-downs have L = 0.5 um, since their leakage reaches the second
 * stage as an offset that chopping does not remove.
@@ -220,7 +226,7 @@ xoff_ib  ibias  pdb    vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 n
 +        ad=0.12  as=0.12  pd=1.42   ps=1.42
 xoff_tail cmfb1_out pdb vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 nf=1
 +        ad=0.12  as=0.12  pd=1.42   ps=1.42
-xoff_top cmfb2_out pdb vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 nf=1
+xoff_top pbias  pdb    vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 nf=1
 +        ad=0.12  as=0.12  pd=1.42   ps=1.42
 xoff_n1p n1p    pd     vss    vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  nf=1
 +        ad=0.12  as=0.12  pd=1.42   ps=1.42
@@ -239,14 +245,13 @@ cw_d1n        d1n        vss  2f
 cw_n1p        n1p        vss  2f
 cw_n1n        n1n        vss  2f
 cw_vfix       vfix       vss  2f
-cw_csense     csense     vss  2f
 cw_cmfb1_out  cmfb1_out  vss  2f
 cw_cmfb1_in   cmfb1_in   vss  2f
 cw_zp         zp         vss  2f
 cw_zn         zn         vss  2f
-cw_vsc        vsc        vss  2f
 cw_ct2        ct2        vss  2f
-cw_dump       dump       vss  2f
+cw_nref       nref       vss  2f
+cw_pbias      pbias      vss  2f
 cw_cmfb2_out  cmfb2_out  vss  2f
 cw_cmfb2_in   cmfb2_in   vss  2f
 cw_m3p        m3p        vss  2f
