@@ -10,8 +10,8 @@
 *-----------------------------------------------------------------------
 
 * unit finger w=8 l=4 at 38 nA. Every current in the amplifier is a
-* ratio to this one, and a finger of 32 um2 spreads half as much as the
-* 8 um2 one it replaces.
+* ratio to this one, so a finger is 32 um2, where its threshold spreads
+* 1.9 mV.
 xmbias   ibias  ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=56  l=4  nf=7
 +        ad=16.24 as=16.24 pd=116.06 ps=116.06
 xmfix    vfix   ibias  vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  w=56  l=4  nf=7
@@ -214,10 +214,10 @@ xmtail   tail   pbias  vdd    vdd   sky130_fd_pr__pfet_01v8      w=88  l=2  nf=1
 * to about 1 V and the output NMOS conducts, so each input pin sinks about
 * 120 nA through the loop's resistors. pd therefore holds the mirror
 * input, the trim's gate and pbias, which feeds the output sources and
-* xmtail, at vdd and n1 at vss. Every
-* PMOS that is off with the full supply across it has L = 0.25 um, and the
-* n1 pull-downs have L = 0.5 um, since their leakage reaches the second
-* stage as an offset that chopping does not remove.
+* xmtail, at vdd and n1 at vss. Every PMOS that is off with the full
+* supply across it has L = 0.25 um, and the n1 pull-downs have L = 0.5 um,
+* since their leakage reaches the second stage as an offset that chopping
+* does not remove.
 xpdb_p   pdb    pd     vdd    vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=0.25 nf=1
 +        ad=0.12  as=0.12  pd=1.42   ps=1.42
 xpdb_n   pdb    pd     vss    vss   sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 nf=1
