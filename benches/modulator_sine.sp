@@ -55,6 +55,7 @@ cload       dout         0     20f
 set num_threads=1
 save v(clk) v(dout) v(xdut.q) v(xdut.qb)
 tran 1n 8.07m 0 $&max_step
+rusage time
 set wr_singlescale
 set wr_vecnames
 
