@@ -11,6 +11,11 @@ bench's figures (post.log, where the bench was a deck with a post script),
 and the signed error mean_signed_error_pct is taken from it.
 Runs are grouped by the folder name less its sample number. A run whose log
 holds no such figure is counted as a failure of its group and listed.
+
+Where a run holds the same samples at a zero input (input_fs = 0) and at a
+nonzero one, each sample's error at zero input is its offset, and the
+change of its error per unit of input is its gain error, in percent of the
+reading.
 """
 
 import argparse
@@ -24,6 +29,7 @@ import numpy as np
 FIGURE = "mean_signed_error_pct"
 LOGS = ("command.log", "post.log")
 SAMPLE = re.compile(r"^(?P<group>.+)_sample_(?P<number>\d+)$")
+INPUT = re.compile(r"_input_fs_(?P<level>[-+0-9.eE]+?)(?=_|$)")
 
 
 class DriftError(Exception):
@@ -43,26 +49,79 @@ def read_figure(log, name=FIGURE):
     return value if value is not None and math.isfinite(value) else None
 
 
-def collect(root):
-    """{group: (sample values, failed run names)} of the sampled runs under root/spec/modulator."""
+def sampled_runs(root):
+    """(run name, group, sample number, figure or None) of each sampled run under root/spec/modulator."""
     folder = Path(root) / "spec" / "modulator"
     if not folder.is_dir():
         raise DriftError(f"{folder} holds no modulator runs")
-    groups = {}
+    runs = []
     for run in sorted(folder.iterdir()):
         match = SAMPLE.match(run.name)
         if not run.is_dir() or not match:
             continue
-        values, failed = groups.setdefault(match["group"], ([], []))
         logs = [run / name for name in LOGS if (run / name).is_file()]
         value = read_figure(logs[0].read_text()) if logs else None
+        runs.append((run.name, match["group"], int(match["number"]), value))
+    if not runs:
+        raise DriftError(f"{folder} holds no mismatch samples")
+    return runs
+
+
+def collect(root):
+    """{group: (sample values, failed run names)} of the sampled runs under root/spec/modulator."""
+    groups = {}
+    for name, group, _, value in sampled_runs(root):
+        values, failed = groups.setdefault(group, ([], []))
         if value is None:
-            failed.append(run.name)
+            failed.append(name)
         else:
             values.append(value)
-    if not groups:
-        raise DriftError(f"{folder} holds no mismatch samples")
     return groups
+
+
+def split_input(group):
+    """The group's name without its input setting, and that input in full scale, or None."""
+    match = INPUT.search(group)
+    if not match:
+        return group, None
+    try:
+        level = float(match["level"])
+    except ValueError:
+        raise DriftError(f"the run name {group} holds an input that is not a number") from None
+    return group[:match.start()] + group[match.end():], level
+
+
+def offset_and_gain(root):
+    """Rows of (group, input, samples, offset mean, sigma, worst, gain error mean, sigma, worst).
+
+    Offsets are in %FS, gain errors in percent of the reading. Only samples
+    with a figure at both inputs count.
+    """
+    errors = {}
+    for _, group, number, value in sampled_runs(root):
+        rest, level = split_input(group)
+        if level is not None and value is not None:
+            errors.setdefault(rest, {}).setdefault(level, {})[number] = value
+    rows = []
+    for rest, levels in sorted(errors.items()):
+        zero = levels.get(0.0, {})
+        for level, by_sample in sorted(levels.items()):
+            if level == 0.0:
+                continue
+            common = sorted(set(zero) & set(by_sample))
+            if not common:
+                continue
+            offset = np.array([zero[number] for number in common])
+            gain = np.array([(by_sample[number] - zero[number]) / level for number in common])
+            rows.append((rest, level, len(common), *statistics(offset), *statistics(gain)))
+    return rows
+
+
+def statistics(values):
+    """Mean, standard deviation and largest magnitude of a set of values."""
+    mean = float(np.mean(values))
+    sigma = float(np.std(values, ddof=1)) if len(values) > 1 else math.nan
+    return mean, sigma, float(np.max(np.abs(values)))
 
 
 def summary(groups):
@@ -89,6 +148,12 @@ def main(argv=None):
     print(f"{'Run':40s} {'Runs':>5s} {'Failed':>7s} {'Mean':>9s} {'Sigma':>9s} {'Worst':>9s}  (%FS)")
     for group, runs, failures, mean, sigma, worst in summary(groups):
         print(f"{group:40s} {runs:5d} {failures:7d} {mean:9.4f} {sigma:9.4f} {worst:9.4f}")
+    split = offset_and_gain(arguments.out)
+    if split:
+        print()
+        print(f"{'Run':40s} {'Input':>6s} {'Pairs':>5s} {'Offset (%FS)':>28s} {'Gain error (%)':>28s}")
+        for group, level, count, *values in split:
+            print(f"{group:40s} {level:6g} {count:5d} " + " ".join(f"{value:9.4f}" for value in values))
     for group, (_, failed) in sorted(groups.items()):
         for name in failed:
             print(f"failed: {name} gave no {FIGURE}")

@@ -65,3 +65,41 @@ def test_a_deck_bench_post_log_is_read(tmp_path):
     (row,) = drift.summary(drift.collect(tmp_path))
     assert row[:3] == ("tt_chop_on_1", 2, 0)
     assert row[3] == pytest.approx(0.03)
+
+
+def test_offset_and_gain_error_apart(tmp_path):
+    write_runs(tmp_path, {
+        "tt_input_fs_0.0_temp_85.0_sample_1": log(0.01), "tt_input_fs_0.25_temp_85.0_sample_1": log(0.06),
+        "tt_input_fs_0.0_temp_85.0_sample_2": log(-0.02), "tt_input_fs_0.25_temp_85.0_sample_2": log(-0.045),
+        "tt_input_fs_0.25_temp_85.0_sample_3": log(0.5),
+    })
+    ((group, level, count, offset, offset_sigma, offset_worst, gain, gain_sigma, gain_worst),) = \
+        drift.offset_and_gain(tmp_path)
+    assert (group, level, count) == ("tt_temp_85.0", 0.25, 2)
+    assert offset == pytest.approx(-0.005) and offset_worst == pytest.approx(0.02)
+    assert offset_sigma == pytest.approx(math.sqrt(2 * 0.015 ** 2))
+    assert gain == pytest.approx(0.05) and gain_worst == pytest.approx(0.2)
+    assert gain_sigma == pytest.approx(math.sqrt(2 * 0.15 ** 2))
+
+
+def test_offset_and_gain_error_in_both_orders_of_the_settings(tmp_path):
+    write_runs(tmp_path, {
+        "tt_temp_27.0_input_fs_0.25_sample_1": log(-0.03), "tt_temp_27.0_input_fs_0.0_sample_1": log(0.02),
+        "tt_temp_27.0_input_fs_0.25_sample_2": log(0.07), "tt_temp_27.0_input_fs_0.0_sample_2": log(0.01),
+    })
+    ((group, level, count, offset, _, offset_worst, gain, _, gain_worst),) = drift.offset_and_gain(tmp_path)
+    assert (group, level, count) == ("tt_temp_27.0", 0.25, 2)
+    assert offset == pytest.approx(0.015) and offset_worst == pytest.approx(0.02)
+    assert gain == pytest.approx(0.02) and gain_worst == pytest.approx(0.24)
+
+
+def test_offset_and_gain_error_need_both_inputs(tmp_path):
+    write_runs(tmp_path, {"tt_input_fs_0.25_sample_1": log(0.1), "tt_input_fs_0.25_sample_2": log(0.2),
+                          "tt_input_fs_0.0_sample_3": log(0.0)})
+    assert drift.offset_and_gain(tmp_path) == []
+
+
+def test_garbled_input_setting_fails(tmp_path):
+    write_runs(tmp_path, {"tt_input_fs_0.2.5_sample_1": log(0.1)})
+    with pytest.raises(DriftError, match="not a number"):
+        drift.offset_and_gain(tmp_path)
