@@ -151,14 +151,8 @@ crossing/%: $(VENV)/done $(LAYOUT)
 test: $(VENV)/done
 	python3 -m pytest -q tests
 
-# One job slot more than cores for the modulator's configuration: its model
-# job at ss and -40 C runs the block decks and then waits for the modulator
-# bench's whole circuit, so with one slot a core the model's own whole
-# circuit at ss and 85 C would start only when a whole circuit ends.
-SPEC_JOBS := $(shell echo $$(( $$(nproc) + 1 )))
-
 check: test layout
-	signoff run -j $(SPEC_JOBS) $(CONFIG)
+	signoff run -j $(shell nproc) $(CONFIG)
 	signoff run signoff/quantizer.toml
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -5,16 +5,16 @@
 """Block simulations at one corner, turned into the behavioural model's parameters.
 
 Each project deck is rebuilt to run on the corner's header and cell netlist,
-run with ngspice in the run folder, and read back from its printed figures.
-The whole modulator's DC run goes in the background while the block decks run
-one after another beside it; duiquant.store shares it with the modulator bench
-at the same corner, so the two benches simulate it once.
+run with ngspice in the run folder, one run at a time, and read back from its
+printed figures. ngspice stays in the bench's process group, so that it ends
+with the bench.
 """
 
 import json
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -22,14 +22,20 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from duiquant import bitstream, store
-from duiquant.bitstream import MeasurementError
-
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_PROCESS",
                "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_VREF")
+
+# run name, deck and the .param values that the run sets
+BLOCK_RUNS = (("amp1",         "amp1",         None),
+              ("amp2",         "amp2",         None),
+              ("noise",        "noise",        None),
+              ("quant_delay",  "quant_delay",  None),
+              ("quant_zero",   "quant_delay",  {"oneoff_uv": 0}),
+              ("quant_offset", "quant_offset", None),
+              ("dac_step",     "dac_step",     None))
 
 FIT_LOW = 1.0
 FIT_HIGH = 4e3
@@ -143,53 +149,59 @@ def deck_parameters(deck, environment):
     return values
 
 
+def parameter_value(deck, name, environment):
+    """A .param of the deck as the run sets it (SIGNOFF_<NAME>), or else as the deck sets it."""
+    if f"SIGNOFF_{name.upper()}" in environment:
+        word = environment[f"SIGNOFF_{name.upper()}"]
+    else:
+        pattern = re.compile(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", re.IGNORECASE)
+        found = [match.group(1) for match in map(pattern.match, read_text(deck, "the deck").splitlines()) if match]
+        if len(found) != 1:
+            raise BlockError(f"the deck {Path(deck).name} sets .param {name} {len(found)} times, not once")
+        word = found[0]
+    return number(word, f".param {name} of {Path(deck).name}")
+
+
+def stop_on_terminate():
+    """Turn SIGTERM into SystemExit, so that a bench stopped by hand kills its ngspice on the way out."""
+    def stop(signal_number, frame):
+        raise SystemExit(128 + signal_number)
+    signal.signal(signal.SIGTERM, stop)
+
+
+def simulate(name, text, folder, environment):
+    """Write the deck NAME.sp, run it in folder, and return its log once ngspice has ended without an error.
+
+    subprocess.run kills ngspice when anything interrupts the wait, and no
+    new session is started, so a kill of the bench's process group reaches it.
+    """
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as stream:
+        try:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, stdout=stream,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise BlockError(f"ngspice did not start for {name}: {error.strerror}") from None
+    output = read_text(log, "the log")
+    check_log(output, f"{name} ({log})")
+    if done.returncode != 0:
+        raise BlockError(f"ngspice exited with {done.returncode} on {name} ({log})")
+    return output
+
+
 def whole_circuit(setting, folder, simulator):
-    """The modulator deck's run at the corner, started, shared with any bench that composes the same deck."""
+    """Run benches/modulator.sp at the corner and return its log; modulator.txt is left in folder."""
     deck = BENCHES / "modulator.sp"
+    table = Path(folder) / "modulator.txt"
+    table.unlink(missing_ok=True)
     text = compose(deck, setting["SIGNOFF_HEADER"], setting["SIGNOFF_NETLIST"], folder,
                    deck_parameters(deck, setting["environment"]))
-    path = Path(folder) / "modulator.sp"
-    path.write_text(text)
-    try:
-        return store.SharedRun("modulator", path, folder, simulator, SPICE_INIT, ["modulator.txt"]).start()
-    except store.StoreError as error:
-        raise BlockError(str(error)) from None
-
-
-def finish_whole_circuit(run):
-    """The log of a run from whole_circuit, once it has ended without an error."""
-    try:
-        return run.finish(check_log)
-    except store.StoreError as error:
-        raise BlockError(str(error)) from None
-
-
-class Run:
-    """One ngspice run of a composed deck in the run folder."""
-
-    def __init__(self, name, text, folder, environment):
-        self.name = name
-        self.folder = Path(folder)
-        self.deck = self.folder / f"{name}.sp"
-        self.log = self.folder / f"{name}.log"
-        self.deck.write_text(text)
-        with open(self.log, "w") as log:
-            self.process = subprocess.Popen(["ngspice", "-b", str(self.deck)], cwd=self.folder, env=environment,
-                                            stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-
-    def finish(self):
-        """The run's log, once ngspice has ended without an error."""
-        code = self.process.wait()
-        text = read_text(self.log, "the log")
-        check_log(text, f"{self.name} ({self.log})")
-        if code != 0:
-            raise BlockError(f"ngspice exited with {code} on {self.name} ({self.log})")
-        return text
-
-    def stop(self):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
+    log = simulate("modulator", text, folder, simulator)
+    if not table.is_file():
+        raise BlockError(f"the modulator run wrote no {table}")
+    return log
 
 
 def check_log(text, source):
@@ -409,29 +421,23 @@ def settings(environment):
 
 
 def run(environment):
-    """Run every block deck at the corner, write params.json and amp1_loop.csv, and return the parameters."""
+    """Run every block deck at the corner of the environment, and return the parameters."""
     setting = settings(environment)
     folder = Path(setting["SIGNOFF_DIR"])
+    return block_parameters(setting, folder, simulator_setup(folder))
+
+
+def block_parameters(setting, folder, simulator):
+    """Run the block decks one after another, write params.json and amp1_loop.csv, and return the parameters."""
+    folder = Path(folder)
     header, netlist = setting["SIGNOFF_HEADER"], setting["SIGNOFF_NETLIST"]
-
-    def deck(name, parameters=None):
-        return compose(BENCHES / f"{name}.sp", header, netlist, folder, parameters)
-
-    for name in ("modulator.txt", "noise_density.txt", "amp1_loop.txt", "params.json", "amp1_loop.csv"):
+    for name in ("noise_density.txt", "amp1_loop.txt", "params.json", "amp1_loop.csv"):
         (folder / name).unlink(missing_ok=True)
 
-    simulator = simulator_setup(folder)
-    modulator = whole_circuit(setting, folder, simulator)
-    try:
-        logs = {}
-        for name, bench, parameters in (("amp1", "amp1", None), ("amp2", "amp2", None), ("noise", "noise", None),
-                                        ("quant_delay", "quant_delay", None),
-                                        ("quant_zero", "quant_delay", {"oneoff_uv": 0}),
-                                        ("quant_offset", "quant_offset", None), ("dac_step", "dac_step", None)):
-            logs[name] = Run(name, deck(bench, parameters), folder, simulator).finish()
-        logs["modulator"] = finish_whole_circuit(modulator)
-    finally:
-        modulator.stop()
+    logs = {}
+    for name, bench, parameters in BLOCK_RUNS:
+        text = compose(BENCHES / f"{bench}.sp", header, netlist, folder, parameters)
+        logs[name] = simulate(name, text, folder, simulator)
 
     def figures(name, names):
         return parse_figures(logs[name], names, name)
@@ -449,11 +455,6 @@ def run(environment):
     overdrives = pwl_overdrives(read_text(BENCHES / "quant_delay.sp", "the deck"))
     if not np.allclose(overdrives, OVERDRIVES, rtol=0, atol=1e-9):
         raise BlockError(f"the overdrives of quant_delay are {overdrives}, not {list(OVERDRIVES)}")
-
-    table = bitstream.read_table(folder / "modulator.txt")
-    transistor = bitstream.figures(table, setting["SIGNOFF_VREF"], setting["SIGNOFF_VDD"])
-    if transistor["late_edges"]:
-        raise BlockError(f"{transistor['late_edges']:.0f} DOUT edges of the modulator run fell late")
 
     frequency, gain, phase = loop_table(folder / "amp1_loop.txt")
     write_loop_csv(folder / "amp1_loop.csv", frequency, gain, phase)
@@ -490,13 +491,6 @@ def run(environment):
             "zero_input": zero_input(logs["quant_zero"], "quant_zero"),
         },
         "dac": {"rd1_delay_s": dac["rd1_delay_ns"] / 1e9, "rd2_delay_s": dac["rd2_delay_ns"] / 1e9},
-        "transistor": {
-            "input_fs": transistor["input_pct"] / 100,
-            "mean_fs": transistor["mean_pct"] / 100,
-            "mean_error_pct": transistor["mean_error_pct"],
-            "late_edges": int(transistor["late_edges"]),
-            "power_uw": transistor["power_uw"],
-        },
     }
     (folder / "params.json").write_text(json.dumps(parameters, indent=1) + "\n")
     return parameters
@@ -516,9 +510,10 @@ def flatten(parameters, prefix=""):
 
 
 def main():
+    stop_on_terminate()
     try:
         parameters = run(os.environ)
-    except (BlockError, MeasurementError) as error:
+    except BlockError as error:
         print(f"Error: {error}")
         return 1
     for name, value in flatten(parameters):

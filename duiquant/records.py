@@ -26,7 +26,7 @@ LOOP_COLUMNS = ["frequency_hz", "gain_db", "phase_deg"]
 MODEL_PREFIX = "model_"
 
 PARAMS_KEYS = ["corner", "process", "vdd", "temp", "vref", "passives", "amp1", "amp2",
-               "noise", "quantizer", "dac", "transistor"]
+               "noise", "quantizer", "dac"]
 AMPLIFIER_KEYS = {"amp1": ["dc_gain_db", "gbw_hz", "out_range_v", "offset_v", "pm_deg"],
                   "amp2": ["dc_gain_db", "gbw_hz", "out_range_v", "pm_deg"]}
 QUANTIZER_CURVES = ["overdrive_v", "comparator_delay_s", "latch_edge_s"]

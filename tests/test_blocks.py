@@ -3,6 +3,11 @@
 # ---------------------------------------------------------------------------
 
 import math
+import os
+import signal
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -80,6 +85,18 @@ def test_deck_parameters_are_those_that_the_run_sets(project):
     environment = {"SIGNOFF_TRIAL": "0.0", "SIGNOFF_VDD": "1.8"}
     assert blocks.deck_parameters(deck, environment) == {"trial": "0.0"}
     assert blocks.deck_parameters(deck, {"SIGNOFF_VDD": "1.8"}) == {}
+
+
+def test_parameter_value_from_the_run_or_else_the_deck(project):
+    deck = project / "benches" / "bench.sp"
+    assert blocks.parameter_value(deck, "trial", {"SIGNOFF_TRIAL": "0"}) == 0
+    assert blocks.parameter_value(deck, "trial", {}) == -1
+
+
+@pytest.mark.parametrize("name, environment", [("absent", {}), ("trial", {"SIGNOFF_TRIAL": "on"})])
+def test_parameter_value_missing_or_garbled_fails(project, name, environment):
+    with pytest.raises(BlockError, match=name):
+        blocks.parameter_value(project / "benches" / "bench.sp", name, environment)
 
 
 def test_missing_include_fails(project):
@@ -257,3 +274,69 @@ def test_loop_table_is_thinned_and_keeps_gain_and_phase(tmp_path):
     assert gain[0] == pytest.approx(60, abs=0.01)
     assert phase[np.argmin(abs(thinned - 100))] == pytest.approx(-45, abs=0.01)
     assert phase[-1] == pytest.approx(-90, abs=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Simulator runs
+# ---------------------------------------------------------------------------
+
+def simulator(tmp_path, script):
+    """An environment whose ngspice is the given Python script."""
+    folder = tmp_path / "bin"
+    folder.mkdir(exist_ok=True)
+    program = folder / "ngspice"
+    program.write_text(f"#!{sys.executable}\n{script}")
+    program.chmod(0o755)
+    return {**os.environ, "PATH": f"{folder}{os.pathsep}{os.environ['PATH']}"}
+
+
+def test_run_returns_its_log(tmp_path):
+    environment = simulator(tmp_path, "import sys\nprint(open(sys.argv[2]).read().splitlines()[0])\nprint('gain = 2')\n")
+    log = blocks.simulate("deck", "deck title\n.end\n", tmp_path, environment)
+    assert log.splitlines()[0] == "deck title"
+    assert blocks.parse_figures(log, ["gain"], "deck") == {"gain": 2}
+    assert (tmp_path / "deck.log").read_text() == log
+
+
+@pytest.mark.parametrize("script, message", [
+    ("print('Error: no such vector vout')\n", "no such vector"),
+    ("import sys\nprint('gain = 2')\nsys.exit(3)\n", "exited with 3"),
+])
+def test_run_with_an_error_line_or_exit_code_fails(tmp_path, script, message):
+    with pytest.raises(BlockError, match=message):
+        blocks.simulate("deck", "deck title\n.end\n", tmp_path, simulator(tmp_path, script))
+
+
+def test_run_stays_in_the_bench_process_group(tmp_path):
+    script = "import os\nprint(f'session = {os.getsid(0)}')\nprint(f'group = {os.getpgid(0)}')\n"
+    log = blocks.simulate("deck", "deck title\n", tmp_path, simulator(tmp_path, script))
+    assert blocks.parse_figures(log, ["session", "group"], "deck") == {"session": os.getsid(0), "group": os.getpgid(0)}
+
+
+def test_terminated_bench_kills_its_run(tmp_path):
+    environment = simulator(tmp_path, "import os, time\nopen('pid', 'w').write(str(os.getpid()))\ntime.sleep(60)\n")
+    code = ("import sys\nfrom duiquant import blocks\nblocks.stop_on_terminate()\n"
+            f"blocks.simulate('deck', 'deck title', {str(tmp_path)!r}, dict(__import__('os').environ))\n")
+    bench = subprocess.Popen([sys.executable, "-c", code], cwd=blocks.ROOT, env=environment)
+    pid = tmp_path / "pid"
+    for _ in range(200):
+        if pid.is_file() and pid.read_text():
+            break
+        time.sleep(0.05)
+    run = int(pid.read_text())
+    bench.send_signal(signal.SIGTERM)
+    assert bench.wait(30) == 128 + signal.SIGTERM
+    with pytest.raises(ProcessLookupError):
+        os.kill(run, 0)
+
+
+def test_whole_circuit_without_its_table_fails(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    setting = {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+               "environment": {}}
+    environment = simulator(tmp_path, "print('done')\n")
+    with pytest.raises(BlockError, match="modulator.txt"):
+        blocks.whole_circuit(setting, tmp_path, environment)
+    environment = simulator(tmp_path, "open('modulator.txt', 'w').write('time v(clk)')\n")
+    assert blocks.whole_circuit(setting, tmp_path, environment) == ""

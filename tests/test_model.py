@@ -229,7 +229,6 @@ def record():
                       "latch_edge_s": [15.5e-9] * 12,
                       "zero_input": {"complementary": True, "bit": 1}},
         "dac": {"rd1_delay_s": 8e-9, "rd2_delay_s": 8e-9},
-        "transistor": {"input_fs": 0.25, "mean_fs": 0.2503, "mean_error_pct": 0.03, "late_edges": 0, "power_uw": 64.7},
     }
 
 
@@ -285,6 +284,7 @@ def test_bench_prints_figures(tmp_path, capsys):
     assert model_bench.main(["--params", str(path), "--out", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["sndr_db"]) > 74
-    assert float(printed["agreement_pct"]) < 1
+    assert float(printed["model_mean_pct"]) == pytest.approx(25, abs=0.1)
+    assert "agreement_pct" not in printed and "transistor_mean_pct" not in printed
     assert (tmp_path / "spectrum.csv").read_text().startswith("# generated")
     assert len((tmp_path / "sweep.csv").read_text().splitlines()) == 2 + len(model.SWEEP_DBFS)
