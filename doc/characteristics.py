@@ -36,13 +36,16 @@ GROUPS = [
      "each from its own short bench at both ends of the temperature range, are listed below."),
     ("Whole circuit", ["modulator"],
      "The figures of the whole circuit are listed below. Each run starts powered down, leaves power-down "
-     "5 us after the supply ramp and then converts a quarter-scale DC input with the first amplifier chopped."),
+     "5 us after the supply ramp and then converts a quarter-scale DC input with the first amplifier chopped. "
+     "In each nominal run the block decks and the model's DC run follow at the same corner, and the model "
+     "agreement is the distance between the two bitstream means."),
     ("Model", ["model"],
      "The figures of the behavioural model, with parameters taken from block runs at the same corner, "
      "are listed below."),
 ]
 
 TRANSISTOR_BENCHES = {"quant_delay", "quant_offset", "modulator"}
+COMPARED_FIGURES = {"modulator.agreement_pct"}
 SCHEMATIC_BENCHES = {"amp1", "amp2", "amp1_offset", "noise", "startup", "chop_divider", "powerdown"}
 
 
@@ -66,12 +69,15 @@ def read_limits(name):
     return limits
 
 
-def source(configuration, bench):
+def source(configuration, figure):
     """Where a row's figure comes from.
 
     signoff marks every row of a configuration of kind models as schematic, so
     its netlist column is not used for the modulator's rows.
     """
+    bench = figure.split(".", 1)[0]
+    if figure in COMPARED_FIGURES:
+        return "model and transistors, extracted quantizer"
     if bench == "model":
         return "model"
     if configuration == "quantizer":
@@ -146,7 +152,7 @@ def table_rows(configuration, limits, values, corners):
         for condition, figures in by_condition.items():
             cells = [description(spec), condition_text(condition), limit_text(spec)]
             cells += [figures.get(corner, "") for corner in corners]
-            cells += [unit, source(configuration, bench)]
+            cells += [unit, source(configuration, spec["figure"])]
             found.setdefault(bench, []).append(cells)
     return found
 
