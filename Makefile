@@ -51,16 +51,21 @@ modulator-sine: $(VENV)/done $(LAYOUT)
 	signoff sim runs/modulator_sine.toml modulator_sine --corner tt --out build/make/modulator_sine
 
 # DC error of the whole circuit over 16 mismatch samples at -40, 27 and
-# 85 C, chopped and unchopped, 102 runs with the nominal ones, outside CI.
-# signoff judges the rows away from their own temperature and mode here,
-# so its exit status is not used. The summary lists every run that gave no
-# figure, and the target then fails.
+# 85 C, chopped and unchopped, at a quarter-scale input and at zero input,
+# 204 runs with the nominal ones, outside CI. The zero-input runs give each
+# sample's offset and, with the quarter-scale ones, its gain error. A subset
+# is chosen by the variables, for example DRIFT_TEMPS=85 DRIFT_CHOP=1.
+# signoff judges the rows away from their own temperature, mode and input
+# here, so its exit status is not used. The summary lists every run that
+# gave no figure, and the target then fails.
 DRIFT_SAMPLES ?= 16
 DRIFT_TEMPS   ?= -40,27,85
+DRIFT_CHOP    ?= 1,0
+DRIFT_INPUTS  ?= 0.25,0
 
 offset-drift: $(VENV)/done $(LAYOUT)
-	-signoff sim $(CONFIG) modulator --corner tt --at temp=$(DRIFT_TEMPS) --at chop_on=1,0 \
-	    --samples $(DRIFT_SAMPLES) --out build/make/offset_drift
+	-signoff sim $(CONFIG) modulator --corner tt --at temp=$(DRIFT_TEMPS) --at chop_on=$(DRIFT_CHOP) \
+	    --at input_fs=$(DRIFT_INPUTS) --samples $(DRIFT_SAMPLES) --out build/make/offset_drift
 	python3 -m duiquant.drift build/make/offset_drift
 
 #-----------------------------------------------------------------------

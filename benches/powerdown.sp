@@ -11,8 +11,10 @@ powerdown bench
 .include ../circuits/dac_driver.spice
 .include modulator_numerics.spice
 
-* KLU loses Newton convergence on the nodes that float in power-down and
-* takes over forty iterations a step there, so this bench solves with Sparse.
+* KLU loses Newton convergence on the nodes that float in power-down: on
+* this deck it stopped with "timestep too small", and on the smaller bench
+* before it took over forty iterations a step. This bench solves with
+* Sparse, which the option below sets after the include's KLU.
 .option sparse
 
 *-----------------------------------------------------------------------
