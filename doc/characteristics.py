@@ -22,9 +22,10 @@ GROUPS = [
     ("Quantizer", ["quant_delay", "quant_offset"],
      "The quantizer figures are listed below. The edge spread is held once on the extracted core "
      "alone and once inside the modulator's configuration."),
-    ("Amplifiers", ["amp1", "amp2", "amp1_offset"],
+    ("Amplifiers", ["amp1", "amp2", "amp1_offset", "amp1_mismatch"],
      "The figures of the two integrator amplifiers, each in its own integrator network, are listed below. "
-     "The first amplifier's rows hold in both static chopper phases, and each figure is the worse phase's."),
+     "The first amplifier's rows hold in both static chopper phases, and each figure is the worse phase's. "
+     "Its gain and phase margin over mismatch hold in each of 16 samples at ss and -40 C."),
     ("Noise", ["noise"],
      "The input-referred noise of the first integrator with its resistors is listed below. It is an "
      "estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent "
@@ -32,8 +33,10 @@ GROUPS = [
     ("Bias", ["startup"],
      "The settling time of the bias after a supply ramp is listed below."),
     ("Modes", ["chop_divider", "powerdown"],
-     "The chop divider's timing and the power-down current of the bias, amplifiers and DAC driver, "
-     "each from its own short bench at both ends of the temperature range, are listed below."),
+     "The chop divider's timing and the power-down currents, each from its own short bench at both ends "
+     "of the temperature range, are listed below. The power-down currents are those of the whole netlist "
+     "held 160 us in power-down after the supply ramp, with the clock held and a quarter-scale input, "
+     "read once the stopped circuit has settled."),
     ("Whole circuit", ["modulator"],
      "The figures of the whole circuit are listed below. Each run starts powered down, leaves power-down "
      "5 us after the supply ramp and then converts a quarter-scale DC input with the first amplifier chopped. "
@@ -44,9 +47,9 @@ GROUPS = [
      "are listed below."),
 ]
 
-TRANSISTOR_BENCHES = {"quant_delay", "quant_offset", "modulator"}
+TRANSISTOR_BENCHES = {"quant_delay", "quant_offset", "modulator", "powerdown"}
 COMPARED_FIGURES = {"modulator.agreement_pct"}
-SCHEMATIC_BENCHES = {"amp1", "amp2", "amp1_offset", "noise", "startup", "chop_divider", "powerdown"}
+SCHEMATIC_BENCHES = {"amp1", "amp2", "amp1_offset", "amp1_mismatch", "noise", "startup", "chop_divider"}
 
 
 # ---------------------------------------------------------------------------
