@@ -38,14 +38,18 @@ rclock      clk_source   clk   1k
 * Input with a proportional servo
 *-----------------------------------------------------------------------
 
-* The input takes back x1 itself, which closes a first-order loop with
-* R1 C1 / 1 as its time constant. Over whole chop periods the net
-* current into the virtual grounds is then zero, so the mean of x1 is the
-* first integrator's DC error referred to its input.
-.param servo = 1
+* The input takes back x1 less x1_hold, which closes a first-order loop
+* with R1 C1 / 1 as its time constant. Over whole chop periods the net
+* current into the virtual grounds is then zero, so the mean of x1 less
+* x1_hold is the first integrator's DC error referred to its input.
+* x1_hold = -0.19 V holds x1 where the loop holds it at a quarter-scale
+* input, -(R2 / Rd2) * 0.25 * vref, since x2's integrator balances x1
+* against its own DAC.
+.param servo   = 1
+.param x1_hold = 0
 vincm       incm         0  pwl(0 0 10u {vcm})
-binp        inp_source   0  v = v(incm) + {level*vref/2} - {servo/2}*(v(x1p) - v(x1n))
-binn        inn_source   0  v = v(incm) - {level*vref/2} + {servo/2}*(v(x1p) - v(x1n))
+binp        inp_source   0  v = v(incm) + {level*vref/2} - {servo/2}*(v(x1p) - v(x1n) - {x1_hold})
+binn        inn_source   0  v = v(incm) - {level*vref/2} + {servo/2}*(v(x1p) - v(x1n) - {x1_hold})
 rinp        inp_source   inp   1k
 rinn        inn_source   inn   1k
 
@@ -144,11 +148,12 @@ cload     dout   0  20f
 .csparam run_end     = 140u
 .csparam servo_gain  = {servo}
 .csparam full_scale  = {vref}
+.csparam x1_hold_v   = {x1_hold}
 .control
 set num_threads=1
 save x1p x1n x2p x2n chop_a
 tran 1n $&run_end 0 $&max_step
-let x1 = v(x1p) - v(x1n)
+let x1 = v(x1p) - v(x1n) - x1_hold_v
 let early_start = run_end - 4*chop_period
 let late_start  = run_end - 2*chop_period
 meas tran x1_early avg x1 from=$&early_start to=$&late_start
