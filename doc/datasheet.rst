@@ -12,7 +12,10 @@ scale is set by the reference pin.
 The loop filter is a chain of two active-RC integrators with distributed
 feedback (CIFB). Each integrator is built from res_high_po resistors,
 cap_mim_m3_1 capacitors and a two-stage Miller amplifier with a long-channel
-pfet_01v8_lvt input pair and common-mode feedback on each stage. A StrongARM
+pfet_01v8_lvt input pair. ota2 has common-mode feedback on each stage. ota1
+has one common-mode loop around both stages, which trims part of its
+first-stage tail, while its output stage runs on a fixed mirror of the bias
+current, so that its current holds over mismatch (section 9). A StrongARM
 comparator decides on the rising clock edge, and a retiming latch clocked from
 an inverter delay chain takes its decision about 15 ns later. The resistor DAC
 switches on that delayed edge, so its timing does not depend on how long the
@@ -120,15 +123,15 @@ PD     1.8 V from 1 kOhm, high through the ramp, low 5 us after it
 4. Electrical characteristics
 -----------------------------
 
-The figures below are those of the CI run of commit a7bab32 on 2026-12-24
+The figures below are those of the CI run of commit 8fc8c52 on 2026-12-24
 (``bash .ci/run`` on a fresh clone with an empty HOME), which ran ``signoff
 run`` whole on the modulator's configuration and on the quantizer core's
-configuration at every corner. Both ended SIGNOFF PASS, with the five
-planted faults of that commit caught. Each row
-gives its limit, the figure at each corner and where the figure comes from.
-Every limit is the specification's except the rows of the project's own:
-the low-power budget of 45 uW and the rows of the modes. The sources are
-listed below.
+configuration at every corner. Both ended SIGNOFF PASS, with the seven
+planted faults of that commit caught. Each row gives its limit, the figure
+at each corner and where the figure comes from. Every limit is the
+specification's except the rows of the project's own: the low-power budget
+of 45 uW, the first amplifier's gain and phase margin over mismatch, and
+the rows of the modes. The sources are listed below.
 
 =================================  ===================================================
 Source                             Meaning
@@ -144,10 +147,11 @@ model                              the behavioural model, with parameters from b
                                    runs at the same corner
 =================================  ===================================================
 
-Mismatch is simulated at the typical corner only, with fixed seeds. The
-comparator offset is the standard deviation over 16 samples and is reported
-without a limit. The typical bitstream-mean row must hold on each of its four
-samples.
+Mismatch is simulated with fixed seeds, at the typical corner, and for
+the first amplifier's gain and phase margin also at ss and -40 C, where
+each of 16 samples must hold. The comparator offset is the standard
+deviation over 16 samples and is reported without a limit. The typical
+bitstream-mean row must hold on each of its four samples.
 
 .. include:: characteristics.rst
 
@@ -170,8 +174,11 @@ Total                                          42.43 uW
 
 The split above was taken before the modes were added, and ``make power``
 was not run on the present circuits. The chop divider draws about 0.12 uA
-at tt on its own bench, and the DAC driver's gates add about 0.04 uA, while
-the whole circuit's supply power at tt is 42.70 uW in the CI run of commit a7bab32 on 2026-12-24.
+at tt on its own bench, and the DAC driver's gates add about 0.04 uA. ota1
+with its present output stage draws 15.98 uA at tt in the power split of
+commit fe717c9 (``signoff sim runs/power.toml power_split --corner tt``),
+and the whole circuit's supply power at tt is 41.49 uW in the CI run of
+commit 8fc8c52.
 
 VREF is the DAC's only supply. It carries a DC current through the DAC
 resistors and a charge at each DAC transition, listed below from the
@@ -209,7 +216,7 @@ while PD or the bias cell's start-up node is high, so a PD pin tied low
 through the supply ramp still starts it from a known state.
 
 The divider's timing is listed below, from the chop_divider bench of
-the CI run of commit a7bab32 on 2026-12-24, at the worse of -40 and 85 C.
+the CI run of commit 8fc8c52 on 2026-12-24, at the worse of -40 and 85 C.
 
 ======  ==============  ================  ==============  ==============  ===============
 Corner  Swap after CLK  Skew of chop_a    clk_quant       Current         Current in
@@ -274,39 +281,64 @@ Mean of the two phases              20.2 uV     16 at tt
 ~~~~~~~~~~~~~~
 
 With PD high the bias core is stopped, its start-up held off and its VCMO
-divider opened, so both amplifiers lose their bias, the quantizer's clock is
-held low, DOUT is held low and both DAC switches of each side are off, so DP
-and DN float. A current from the input pins remains through R1, Rd1 and Rd2
-into the first integrator's output, which the application's source must
-supply. When PD falls the bias restarts through its start-up, the chop
-divider leaves reset and the loop settles. Wake-up ends at the first clock
-period after which every period holds its supply current within 2 % of the
-settled value and both integrator outputs within the range that they span
-once settled. The DC figures are read after it.
+divider opened. Each amplifier ties its mirror input, its tail and output
+source gates to VDD and its second stage's gates to ground, so no node that
+sets a current floats. The quantizer's clock is held low, DOUT is held low
+and both DAC switches of each side are off, so DP and DN float. A current
+remains at each input pin through the loop's resistors: at a quarter-scale
+input about 20 nA, the differential input across R1, Rd1, Rd2 and R2 of both
+sides, which the application's source must supply. When PD falls the bias
+restarts through its start-up, the chop divider leaves reset and the loop
+settles. Wake-up ends at the first clock period after which every period
+holds its supply current within 2 % of the settled value and both
+integrator outputs within the range that they span once settled. The DC
+figures are read after it.
 
-The power-down current and the wake-up time are listed below, from the
-whole-circuit runs of the CI run of commit a7bab32 on 2026-12-24, which start powered down and release PD 5 us
-after the supply ramp.
+The settled power-down currents below come from the powerdown bench, which
+holds the whole netlist in power-down 160 us after the supply ramp with
+the clock held and a quarter-scale input, and reads each figure over its
+last 10 us; the change since a window 50 us earlier is under 6 nA of supply
+current and under 4.1 nA a pin at every corner. The figures at -40 and 85
+C are those of the CI run of commit 8fc8c52, and those at 27 C of
+``signoff sim signoff/duiquant.toml powerdown --at temp=27`` on commit
+67eba8b, the same circuits.
 
-======  ===========  ==========  ==========  ==========  ===============
-Corner  Current      INP (nA)    INN (nA)    Wake-up     Sinc3 reading
-        (uA)                                 (us)        (us)
-======  ===========  ==========  ==========  ==========  ===============
-tt      0.062        225         114         19.9        0.42
-ss      0.0013       183         83          26.8        0.42
-ff      0.923        297         218         50.2        0.42
-======  ===========  ==========  ==========  ==========  ===============
+======  ======  ===========  ==========  ==========  ==========
+Corner  Temp    Supply (nA)  Blocks      INP (nA)    INN (nA)
+                             (nA)
+======  ======  ===========  ==========  ==========  ==========
+tt      -40     0.29         0.11        20.57       -20.44
+tt      27      3.31         0.68        19.94       -19.92
+tt      85      73.3         21.6        15.77       -22.80
+ss      -40     0.23         0.08        18.81       -18.43
+ss      27      0.45         0.17        18.32       -17.87
+ss      85      9.76         3.23        17.28       -17.75
+ff      -40     0.90         0.16        23.28       -23.22
+ff      27      43.9         5.37        21.40       -23.78
+ff      85      534          70.3        21.52       -22.21
+======  ======  ===========  ==========  ==========  ==========
+
+Supply is VDD and VREF together, and blocks are the bias cell, both
+amplifiers and the DAC driver; the rest is mostly the quantizer core (452
+nA of the 534 nA at ff and 85 C). A pin current is positive into the pin.
+
+The wake-up time is listed below, from the whole-circuit runs of the same
+CI run, which start powered down and release PD 5 us after the supply
+ramp.
+
+======  ==========  ===============
+Corner  Wake-up     Sinc3 reading
+        (us)        (us)
+======  ==========  ===============
+tt      40.5        0.42
+ss      45.3        2.37
+ff      41.4        0.42
+======  ==========  ===============
 
 The sinc3 reading is the start of the first 382-period sinc3 window whose
-mean lies within 0.1 %FS of the settled mean. It is printed beside, because
-such a window weights its first periods too little to show the loop's own
-settling. At ff the wake-up reads 50.2 us, against 34.6 us in a run 10 us
-shorter. The supply current there is settled from 13 us after PD falls,
-and the later periods that fail are those in which x1 or x2 lies just
-outside the range that the 384 settled periods span, the last of them 1 us
-before the DC window. The figure is therefore an upper bound set by the
-rule's finite settled window, and it sits 0.0004 us inside the start of
-that window, which the bench requires.
+mean lies within 0.1 %FS of the settled mean. It is printed beside,
+because such a window weights its first periods too little to show the
+loop's own settling.
 
 6. Typical performance
 ----------------------
@@ -458,24 +490,25 @@ are listed below.
   three sigma. Chopped, the whole circuit's DC error has been run over four
   mismatch samples at tt and 27 C only (section 5.1). The 16-sample runs at
   -40, 27 and 85 C of ``make offset-drift`` were not run.
-- In power-down the block draws 0.92 uA at ff and 85 C, 8 % inside the
-  project's 1 uA row. Most of it is leakage of the amplifiers' low-threshold
-  PMOS, whose gates sit at their sources once the bias stops, and of the
-  quantizer core's minimum-length PMOS.
-- In power-down each input pin still carries 80 to 300 nA, which flows
-  through R1, Rd1 and Rd2 into the first integrator's output.
+- Settled in power-down the block draws 0.53 uA at ff and 85 C, inside the
+  project's 1 uA row. 452 nA of it is leakage of the quantizer core's
+  minimum-length PMOS, 12 nA the chop divider's, and the bias, amplifiers
+  and DAC driver draw 70 nA.
+- In power-down each input pin carries about 20 nA at a quarter-scale
+  input, through the loop's resistors from one input to the other.
 - The noise rows are read in each static chopper phase from .noise, so they
   keep the first stage's flicker noise that chopping moves out of the band,
   and the model takes its noise from them.
 - The static residual offset of the first amplifier leaves out the
   switches' charge injection and the settling after each swap, which only
   the whole circuit carries.
-- The first amplifier's output-stage current is the difference of two
-  mirrored currents, so a few percent on either moves it by several times
-  as much. Over 16 mismatch samples at tt it runs from 2.9 to 4.3 uA a side
-  and the differential phase margin from 78.7 to 96.3 degrees. No mismatch
-  run was made at ss or at the crossings.
-- The second amplifier's common-mode phase margin is 70.0 degrees at ff and
+- The first amplifier holds its common mode with one loop around both
+  stages, which trims part of its first-stage tail, where the
+  specification asks for common-mode feedback on each stage. Its output
+  stage runs on a fixed mirror of the bias current, 1.82 to 2.75 uA a side
+  over 16 mismatch samples at ss and -40 C. No mismatch run was made at the
+  crossings.
+- The second amplifier's common-mode phase margin is 69.9 degrees at ff and
   85 C, against 82.0 degrees before its current was halved.
 - The comparator offset also depends on the rise time of the clock, so the
   offset row is reported only. The extracted core and the schematic, which
@@ -483,10 +516,7 @@ are listed below.
   and 7.7 mV a sigma.
 - The delayed clock arrives 9.1 times the slowest 2 mV decision after CLK at
   ss, the least margin of every corner and crossing.
-- At ss_low_cold the first amplifier with its first-stage common-mode loop
-  broken has right-half-plane poles. The printed margin is read correctly,
-  but its stability rests on a closed-loop step run made on the earlier
-  first-stage loop.
+- The crossings were not run on the present first amplifier.
 - The first amplifier's bias follows the constant-gm reference, so its
   gain-bandwidth spans 5.0 to 9.6 MHz over the corners.
 - The model's SNDR at -6 dBFS is lowest at ss and 85 C, where the noise of
@@ -500,7 +530,8 @@ The following parts are not measured.
 
 - The whole circuit on transistors has one sine run, at tt only, made on the
   circuits before the power work of the design notes, section 12.
-- Mismatch is simulated at tt only, so its spread at ss and ff is not
-  known.
+- Mismatch is simulated at tt only, and for the first amplifier's gain and
+  phase margin at ss and -40 C, so the other figures' spread at ss and ff is
+  not known.
 - Only the quantizer core is drawn and extracted, with capacitance only.
   Antenna rules were not run on it.

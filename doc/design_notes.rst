@@ -422,33 +422,32 @@ gain-bandwidth margin at every corner, temperature and crossing (section
 moves from -26 % at ss and -40 C to +31 % at ff and 85 C and also with the
 resistor corner, so its gain-bandwidth spans 5.0 to 9.6 MHz.
 
-ota1's output stage runs in weak inversion, and its summed current is that
-of xmref less the tail's share, read by one sense finger a side against 28
-output fingers. A few percent on the load mirror or on xmref therefore
-moves it by several times as much (section 2.8), and mismatch of the sense
-fingers moves it too. Over 16 samples at tt the output current of one side
-runs from 2.89 to 4.31 uA (sigma 0.39 uA), the differential phase margin
-from 78.7 to 96.3 degrees and the output common mode by 19 mV a sigma
-(``signoff sim signoff/duiquant.toml amp1 --corner tt --samples 16 -j 2`` on
-commit 2ceea91). No mismatch run was made at ss or at the crossings, where
-the least nominal margins are 80.4 and 70.9 degrees, and the phase-margin
-rows are judged without mismatch.
+ota1's output sources are a fixed mirror of the bias current, so its
+output current spreads with the bias current's mismatch and the mirror
+ratios: 1.82 to 2.75 uA a side over 16 samples at ss and -40 C, with 74.9
+degrees of phase margin and 70.82 dB least (section 14.1). ota1 has one
+common-mode loop around both stages, where the specification asks for one
+on each stage; the pending list holds it. No mismatch run was made at the
+crossings.
 
-ota2's common-mode margin is 70.0 degrees at ff and 85 C, down from 82.0
+ota2's common-mode margin is 69.9 degrees at ff and 85 C, down from 82.0
 degrees before the current was halved (section 8).
 
 With ff transistors and high resistors at 85 C the noise is 24.00 uV, only
 1.00 uV inside the limit, and no CI corner covers that case (section 10).
 The resistors give most of it.
 
-At ss, 1.62 V and -40 C with the passives low, the first amplifier with its
-first-stage common-mode loop broken has right-half-plane poles. The margin
-that the bench prints there is read correctly, but on its own it does not
-prove stability, which rests on the closed-loop step of section 2.5, run on
-the earlier first-stage loop.
+At ss, 1.62 V and -40 C with the passives low, the first amplifier before
+section 14.1, with its first-stage common-mode loop broken, had
+right-half-plane poles, and its stability rested on the closed-loop step
+of section 2.5. The crossings were not run on the present ota1.
 
 The typical bitstream-mean row rests on ota1's untrimmed offset, 0.128 %FS
 a sigma with the resistors (section 9), 0.38 %FS at three sigma.
+Chopped, the DC error at quarter scale spreads more with the present ota1
+than before it, about 0.06 %FS a sigma at 27 C over 8 samples against 0.035
+%FS over 16 (section 14.6), inside the 0.15 %FS of the dc_mean_chopped row
+on its four samples but with less margin.
 
 The delayed clock arrives 9.1 times the slowest 2 mV decision after CLK at
 ss, the least margin of every corner and crossing, with the extracted core's
@@ -1577,6 +1576,8 @@ circuit read +0.062, +0.058 and +0.020 %FS chopped and +0.010, +0.012 and
 13.7 CI time
 ~~~~~~~~~~~~
 
+The store that this section describes was removed in section 14.3.
+
 The CI run of commit ded140d took 48 min 42 s, of which the modulator's
 specification rows took 2042 s and its planted faults 756 s, against 25 min
 29 s for commit c530990. Throughout it, one or two whole-circuit runs of
@@ -1664,3 +1665,235 @@ model record matched the CI run of 74113f8 except pd_current_blocks, which
 moved in its sixth digit with Sparse. The share of each change in the
 time saved against 93.5 minutes was not measured apart, and whether this
 session's machine differs from that run's was not checked.
+
+14. Mismatch, settled power-down and benches of their own
+---------------------------------------------------------
+
+This step mends the faults that the review of the modes found (design
+review, section 5): ota1's output stage over mismatch, the current that
+power-down left through the input pins, the runs that two benches shared,
+the model that no circuit fault reached and the chopped DC error at 85 C.
+
+14.1 ota1 over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: at ss and -40 C over 16 mismatch samples of amp1 on commit
+a39a94c, ota1's output stage carried 0.22 to 3.39 uA a side (sigma 0.69 uA),
+and sample 7 read 55.1 dB of DC gain and a phase margin of -78.9 degrees.
+
+Cause: the output current was the sense fingers' copy of I(xmref) - I(xmx),
+about 0.39 less 0.30 uA of weak-inversion current, so every mirror error
+reached the output stage about four times over.
+
+Fix: the output PMOS sources (xm8p, xm8n) are a fixed mirror of the bias
+current, through a sink xmsb that copies xmx and a diode xmdb of one
+source finger, so the output current is a product of mirror ratios. One
+common-mode loop compares the outputs' mean with vcmo and trims part of
+the first-stage tail (xmtrim beside the fixed xmtail, about 70 % of the
+loads' current), which moves n1 against the fixed sources. The bias group
+is drawn at L = 4 um and the output and tail mirrors in regular-VT PMOS,
+which spread about half as much as low-VT at the same area. The device
+count fell from 55 to 53 instances. The rows amp1_gain_mismatch and
+amp1_pm_mismatch hold 60 dB and 50 degrees in each of 16 samples at ss and
+-40 C, on amp1_mismatch, amp1's small-signal deck without its output sweep
+(both include ``benches/amp1_small_signal.spice``, so a sample is the same
+die in both).
+
+In the CI run of commit 8fc8c52, and with 32 samples on commit fe717c9
+(``signoff sim signoff/duiquant.toml amp1_mismatch --corner ss --samples
+32``, the same circuit):
+
+=========================  ==================  ==================
+Figure, ss and -40 C       16 samples (CI)     32 samples
+=========================  ==================  ==================
+Output current a side      1.82 to 2.75 uA     1.86 to 2.84 uA
+DC gain                    70.82 to 73.36 dB   70.82 to 73.69 dB
+Phase margin               74.9 to 89.0 deg    74.9 to 90.6 deg
+Common-mode phase margin   66.9 to 72.8 deg
+=========================  ==================  ==================
+
+Before the change, 16 samples at the same seeds gave 0.22 to 3.39 uA a
+side (sigma 0.69 uA), against a sigma of 0.25 uA after it on fe717c9.
+Every sample clears the aim of 63 dB and 60 degrees. The rest of the
+spread is the bias current's own mismatch (8.6 % a sigma) and the mirror
+ratios' (4.4 %). At the nominal corners in the same CI run ota1 keeps at
+least 72.17 dB, 5.03 MHz, 79.5 degrees and 70.2 degrees of common-mode
+margin (against 68.66 dB, 5.03 MHz, 77.6 and 85.7 degrees in the CI run of
+a7bab32), and the noise at ss and 85 C is 23.41 uV against 23.38 uV. Its
+output range is 0.739 V least, and it draws 15.98 uA at tt in the power
+split of fe717c9 (7.18 uA tail, 7.09 uA output stage, 1.71 uA bias and
+loop), against 16.65 uA on commit 2ceea91. amp2 over the same 16 seeds on
+fe717c9 keeps 70.4 to 109.1 degrees, 63.88 dB least and 2.70 to 4.57 uA of
+supply current.
+
+Attempts that failed on the way, on the same bench:
+
+- The whole tail from the loop's diode: common-mode margin 50.9 degrees
+  least, because the loop then set the whole first-stage current.
+- A fixed tail of w = 64 um left too much to the trim; w = 88 um, about
+  70 % of the loads' current, was kept.
+- 0.2 pF across the sense resistors, and xmref alone at L = 4 um, were
+  tried and not kept; their figures were not recorded.
+- Doubling the sink and the diode raised the overhead to 2.01 uA against
+  1.71 uA.
+
+The specification asks for common-mode feedback on each stage, and ota1
+now has one loop around both. Two second loops were tried on the circuit
+of fe717c9 and read by their return ratio with the first loop closed: a
+trim of the output sources from the sensing pair's other drain (one and
+two fingers a side) peaked at -26 dB and never crossed 0 dB, and a loop
+from sense fingers onto a second tail trim gave -31 dB at DC and -10 dB at
+its peak. With the first loop closed, a second loop sees the first one
+correct what it senses. The single loop stays, and the pending list holds
+``ota1_cmfb_each_stage`` with this reason.
+
+14.2 Settled power-down
+~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: held 300 us in power-down at tt, INP and INN carried 121 and
+118 nA, and at ff and 85 C the settled circuit drew 1.11 uA against the 1 uA
+row, which CI had read as 0.92 uA 1 to 5 us after the supply ramp.
+
+Cause: with the bias stopped, ota1's first-stage outputs floated to about
+1 V through the leaking tail, its output NMOS conducted, and each pin's
+current ran through R1, Rd1, the floating DAC node, Rd2 and R2 into x1. The
+floating nodes settle through megohms, with time constants of 20 to 26 us,
+so a reading within 5 us of the ramp was taken while capacitors charged.
+
+Fix: ota1 and ota2 take PD. A small inverter in each makes pdb, and in
+power-down PMOS ties pull the mirror input (ibias), the tail trim's gate
+and the gate of the fixed tail and output sources to VDD, and NMOS ties of
+L = 0.5 um pull the second stage's gates n1 to ground, so that no node that
+sets a current floats (xoff_* in each cell).
+``benches/powerdown.sp`` wires every block of the top level on its own 0 V
+source, as ``circuits/modulator.spice`` does (a test compares the two
+wirings), holds PD for 160 us after the ramp with the clock held, solves with
+Sparse, and reads every figure over 160 to 170 us, with each figure's
+change since 110 to 120 us printed as its drift. pd_current and
+pd_current_blocks are read from it now, and the new row pd_pin_current
+holds max(\|I(INP)\|, \|I(INN)\|) to 100 nA, at every corner at -40 and 85
+C. The whole-circuit runs keep their short power-down for wake-up, and
+their power-down figures are printed as pd_unsettled_* and judged by no
+row.
+
+At 27 C on commit 67eba8b (``signoff sim signoff/duiquant.toml powerdown
+--at temp=27``) the settled figures are:
+
+======  ===========  ==========  ==========  ==========
+Corner  Total (nA)   Blocks      INP (nA)    INN (nA)
+                                 (nA)
+======  ===========  ==========  ==========  ==========
+tt      3.31         0.68        19.94       -19.92
+ss      0.45         0.17        18.32       -17.87
+ff      43.9         5.37        21.40       -23.78
+======  ===========  ==========  ==========  ==========
+
+The 20 nA a pin is the network's own differential path at quarter scale,
+0.3 V across R1, Rd1, Rd2 and R2 of both sides, which no gating removes.
+Each pin's drift between the two windows is under 0.8 nA.
+
+14.3 Benches that share no run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: ``duiquant.store`` (section 13.7) kept each whole-circuit run
+under build/store by a hash of its deck, handed it from the modulator bench
+to the model bench and back, and served it to later commands on the same
+checkout, where benches are to share no result and nothing is to keep a
+run. A bench stopped at its limit also left its ngspice running.
+
+Fix: the store and its tests are removed. The modulator bench runs the
+whole circuit at its corner or sample. In its nominal runs (SIGNOFF_SEED
+empty) it then runs the block decks and the model's quarter-scale DC run at
+the same corner, one ngspice at a time, and prints agreement_pct and
+model_mean_pct beside mean_error_pct; in a mismatch run it does not, since
+the kit draws each device's mismatch in the order in which a deck expands
+its instances, so ota1 in amp1's deck and in the whole circuit are
+different dies at the same seed. The model bench runs the block decks and
+the model only. Every ngspice runs through ``subprocess.run`` in the
+bench's own process group, which signoff kills when the bench ends or
+passes its limit, and a SIGTERM handler stops a running one on the way out.
+CI holds seven whole-circuit runs (tt, ss, ff and four samples at tt)
+against eight, and the block decks run once more at each nominal corner.
+The modulator bench allows 60 minutes a run and the model bench 20.
+
+The CI run of commit 8fc8c52 (``bash .ci/run`` on a fresh clone with an
+empty HOME) took 38 min 15 s and ended SIGNOFF PASS in both
+configurations, with 263 tests passed in 50 s, the modulator's
+specification rows in 1727 s and its faults in 458 s. It did not have the
+machine to itself: the sine run of section 14.4 ran beside it at a higher
+priority and six runs of section 14.6 at a lower one, so its times are not
+comparable with the 21 min 55 s of the CI run of a7bab32, which had the
+machine alone, or the 22 min 40 s of the review's run of a39a94c. No CPU
+time was recorded for each bench; the wall time of each run folder, from
+its files' times, was:
+
+==================================  =====================  =====================
+Run                                 a7bab32 (alone)        8fc8c52 (loaded)
+==================================  =====================  =====================
+Whole circuit, tt, ss and ff        709 to 817 s, shared   1088 to 1210 s
+                                    with the model bench
+Block decks and model DC run after  (in the model bench)   247 to 301 s
+a nominal whole circuit
+Whole circuit, each of 4 samples    709 to 817 s           1123 to 1195 s
+Model bench, each of 5 runs         (shared runs)          269 to 420 s
+Faults                              53 s                   458 s
+==================================  =====================  =====================
+
+The faults take longer because second_integrator_capacitor_tenth reruns
+the model bench at ss, -40 and 85 C (456 s). A CI run with the machine to
+itself was not made on this commit.
+
+14.4 CPU time of the sine run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: ``make modulator-sine`` took 94 CPU-minutes at tt on commit
+c1b3723, and on commit a39a94c its 8192-bit run was stopped at its
+240-minute limit, beside five other simulations.
+
+The sine deck was stopped at 70 and at 270 us on both commits (tt, the
+same deck, ``rusage`` in the log) and the stretch between compared:
+
+==============================  ==============  ==============
+70 to 270 us at tt              c1b3723         a39a94c
+==============================  ==============  ==============
+MOSFETs                         148             286
+CPU                             182 s           390 s
+Time points                     125,000         149,000
+Newton iterations               405,000         490,000
+Iterations a time point         3.24            3.29
+CPU an iteration                0.31 ms         0.56 ms
+Time points a clock period      447             527
+==============================  ==============  ==============
+
+Cause: the cost follows the device count. The chop divider (90 MOSFETs),
+the DAC driver's gates and ota1's chopper doubled the devices and raised
+the cost of an iteration by 1.8 times; the divider's toggling in the
+falling-edge window added about 44 points a period (182 to 226 in that
+window), 20 % more points in all. About 27 % of steps were rejected on
+both commits, and no stretch around the chop edges stood out. KLU, which
+the decks use, took 101.8 s against 107.2 s with Sparse over the first 70
+us. The rest of the threefold was the load of the machine: five other
+simulations beside it. The numerics of section 7 were not loosened, and
+no mend short of fewer devices was found; the divider's leaner variants
+failed (section 13.2).
+
+Fix: the run writes its analysis time (``rusage time``) to its log, and
+``runs/modulator_sine.toml`` allows 480 minutes, about twice the estimate
+of 262 CPU-minutes for 8.07 ms from the stretch above.
+
+14.5 A circuit fault that the model catches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: every planted circuit fault failed a transistor row only,
+since the pair-area fault was aimed at the noise row.
+
+Fix: ``second_integrator_capacitor_tenth`` draws C2 a tenth of its width, a
+slipped decimal point. The second integrator's gain rises tenfold, and the
+model, which takes C2 from the DAC step deck and ota2's output range from
+the amp2 deck at the corner, reads 57.2 and 58.1 dB at ss, -40 and 85 C
+against the 74 dB sndr row, with x2 clamped in 9409 and 10844 of 65536
+periods. ota2's Miller capacitor was tried first, at three, ten, twenty and a
+hundred times its size; with ota2's gain-bandwidth at a tenth of its value
+the model still read 74.75 and 76.3 dB at ss, -40 and 85 C, so such a slip
+passes the row. The noise entry
+``ota1_pair_minimum_area`` stays.

@@ -174,29 +174,37 @@ R9   minor     ota1's output stage drew 3.9      The first-stage loop of ota1 ho
 The plan's later sections (power, modes, drawn blocks, decimator and the
 third-order loop) were reviewed by reading, with a few short runs of the
 kit's models and of the model. D1, D2, D4 and D6 are closed by the modes
-(design notes, section 13), and D3 stays open until the decimator is built.
+(design notes, section 13); D2 was reopened by R12 and closed again by the
+settled power-down of section 14.2 of the design notes. D3 stays open until
+the decimator is built.
 
 ===  ========  ================================  ===================================  ==========================================
 No.  Severity  Failing case                      Fix                                  Covered by
 ===  ========  ================================  ===================================  ==========================================
-D1   serious   In power-down the bias start-up   PD holds the start node low through  The pd_current row at every corner and the
-               fires, because nbias is low, and  its own NMOS and opens the pull-up   pd_current_blocks row at both ends of the
-               the bias cell draws 14.2 uA.      stack and the VCMO divider.          temperature range, in CI. The planted fault
-                                                                                      startup_armed_in_power_down reads 14.3 uA.
-D2   serious   In power-down the latch holds     Separate PMOS and NMOS gate drives   The pd_current row in CI, with the input
-               its bit, so VREF pushes 125 nA    in each DAC inverter, both off in    pins' currents printed beside it (design
-               into INN and INP sources 375 nA   power-down, so DP and DN float.      notes, section 13.3).
-               into the grounded side.
+D1   serious   In power-down the bias start-up   PD holds the start node low through  The pd_current and pd_current_blocks rows
+               fires, because nbias is low, and  its own NMOS and opens the pull-up   at every corner at both ends of the
+               the bias cell draws 14.2 uA.      stack and the VCMO divider.          temperature range, read settled from the
+                                                                                      powerdown bench, in CI. The planted fault
+                                                                                      startup_armed_in_power_down reads 23.1 uA
+                                                                                      (CI run of commit 8fc8c52).
+D2   serious   In power-down the latch holds     Separate PMOS and NMOS gate drives   Reopened by R12, since the pins still
+               its bit, so VREF pushes 125 nA    in each DAC inverter, both off in    carried about 120 nA through ota1's
+               into INN and INP sources 375 nA   power-down, so DP and DN float.      output stage. Closed on the
+               into the grounded side.                                                pd_pin_current row at every corner, -40
+                                                                                      and 85 C, in the CI run of commit
+                                                                                      8fc8c52: 23.3 nA worst (design notes,
+                                                                                      section 14.2).
 D3   serious   A half-band cannot correct the    A plain half-band, then a three-tap  Open. Covered by the decimator's bench,
                CIC's droop: lifting 4 kHz by     corrector at 16 kS/s, and a          when the decimator is built.
                0.67 dB forces H(12 kHz) to       fourth-order CIC for the
                -21.9 dB, and a -6 dBFS tone at   third-order loop.
                12.5 kHz aliases to -37 dBFS.
-D4   serious   The mode rows as first planned    Every whole-circuit run starts in    The modulator bench: pd_current and wake
-               add 66 to 242 CPU-minutes to CI.  power-down, so the mode rows come    come from its corner runs, and
-                                                 from runs CI makes now, and the      dc_mean_chopped from its four samples. The
-                                                 long mismatch runs are a make        CI run of commit a7bab32 took 21 min 55 s
-                                                 target.                              (design notes, section 13.7).
+D4   serious   The mode rows as first planned    Every whole-circuit run starts in    The modulator bench: wake comes from its
+               add 66 to 242 CPU-minutes to CI.  power-down, so the mode rows come    corner runs and dc_mean_chopped from its
+                                                 from runs CI makes now, and the      four samples; power-down is read settled
+                                                 long mismatch runs are a make        from the short powerdown bench since R12.
+                                                 target.                              The CI run of commit a7bab32 took 21 min
+                                                                                      55 s (design notes, section 13.7).
 D5   serious   The output-stage excess is not    The budget takes every current from  The power_split bench (``make power``)
                the replica's VDS: ota1's stage   a whole-circuit transient. ota1's    reads each block's current from the
                draws 3.3 uA a side at its        first-stage loop now holds the       running loop: 42.43 uW at tt on
