@@ -43,70 +43,65 @@ system, each through its own source impedance.
 
 ## 2. Results
 
-The figures below are those of the CI run of 2026-12-24 on commit a7bab32
-(`bash .ci/run` on a fresh clone with an empty HOME, 21 min 55 s, with
-nothing else running on the machine), copied from the `spec/table.md` files that `signoff run
-signoff/duiquant.toml` and `signoff run signoff/quantizer.toml` left in
-`build/signoff/`. Both runs ended SIGNOFF PASS, with every planted fault of
-that commit caught. The pending list of that commit held only the project's
-own item on the time of a CI run, which that run met, and it was taken off
-after the run. The quantizer core is
-drawn, and every bench that holds it simulates its extracted netlist
-(capacitance only). The other blocks are schematics with junction areas and
-estimated wire loads, and signoff marks every row of
-`signoff/duiquant.toml` "on the schematic", including those whose bench
-holds the extracted quantizer or whose figure comes from the model. The
-first row is the quantizer configuration's, judged on the extracted core
-alone. The rows from the low-power budget on are the project's own, and
-every other limit is the specification's.
+The figures below are those of the CI run of 2026-12-24 on commit 8fc8c52
+(`bash .ci/run` on a fresh clone with an empty HOME, 38 min 15 s, with the
+sine run and six DC-error runs beside it on the machine), copied from the
+`spec/table.md` files that `signoff run signoff/duiquant.toml` and `signoff
+run signoff/quantizer.toml` left in `build/signoff/`. Both runs ended
+SIGNOFF PASS, with every planted fault of that commit caught. The pending
+list holds the parts not built yet (the drawn amplifiers and bias, the
+decimator and the third-order loop) and ota1's single common-mode loop,
+none of them a failed check. The quantizer core is drawn, and every bench
+that holds it simulates its extracted netlist (capacitance only). The
+other blocks are schematics with junction areas and estimated wire loads,
+and signoff marks every row of `signoff/duiquant.toml` "on the schematic",
+including those whose bench holds the extracted quantizer or whose figure
+comes from the model. The first row is the quantizer configuration's,
+judged on the extracted core alone. The rows from the low-power budget on
+are the project's own, and every other limit is the specification's.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Retiming latch output edge spread, overdrive 2 to 300 mV past the trip point, both signs (extracted) | at most 100 | 10 | ps | ss | 3 | 10 | met |
 | Retiming latch output edge spread, overdrive 2 to 300 mV past the trip point, both signs (extracted once drawn) | at most 100 | 10 | ps | ss | 3 | 10 | met on the schematic |
 | Comparator input offset, untrimmed, standard deviation over mismatch (reported) | no limit | 6.0331 | mV | tt, sigma of 16 samples | 6.0331 | 6.0331 | measured on the schematic (stretch) |
-| First amplifier DC gain in its integrator network (transistors, drawn cells extracted) | at least 60 | 68.657 | dB | ss temp=-40 | 68.657 | 71.198 | met on the schematic |
-| First amplifier gain-bandwidth in its integrator network (transistors, drawn cells extracted) | at least 3 | 5.0326 | MHz | ss temp=-40 | 5.0326 | 9.6137 | met on the schematic |
-| First integrator differential loop phase margin (transistors, drawn cells extracted) | at least 50 | 77.605 | deg | ss temp=-40 | 77.605 | 85.74 | met on the schematic |
-| First amplifier, lower phase margin of its two common-mode loops (transistors, drawn cells extracted) | at least 45 | 85.718 | deg | ss temp=-40 | 85.718 | 94.231 | met on the schematic |
-| Second integrator differential loop phase margin (transistors, drawn cells extracted) | at least 45 | 90.625 | deg | ff temp=-40 | 90.625 | 99.583 | met on the schematic |
-| Second amplifier, lower phase margin of its two common-mode loops (transistors, drawn cells extracted) | at least 45 | 69.979 | deg | ff temp=85 | 69.979 | 83.284 | met on the schematic |
-| First integrator with its resistors, input-referred noise 1 Hz to 4 kHz, estimated from .noise (transistors, drawn cells extracted) | at most 25 | 23.379 | uV | ss temp=85 | 20.981 | 23.379 | met on the schematic |
-| Bias settling after a 100 us supply ramp from 0 V (transistors, drawn cells extracted) | at most 20 | 0.72384 | us | ss temp=-40 | 0.07 | 0.72384 | met on the schematic |
-| Bitstream mean against a quarter-scale DC input, typical corner over mismatch (transistors) | at most 1 | 0.029604 | %FS | tt sample 4 | 0.0064146 | 0.029604 | met on the schematic |
-| Bitstream mean against a quarter-scale DC input (transistors) | at most 2 | 0.057662 | %FS | tt | 0.024585 | 0.057662 | met on the schematic |
-| Supply power with reference current, typical (transistors) | at most 160 | 42.698 | uW | tt | 42.698 | 42.698 | met on the schematic |
-| Supply power with reference current, typical, stretch goal (transistors) | at most 100 | 42.698 | uW | tt | 42.698 | 42.698 | met on the schematic (stretch) |
-| SNDR at -6 dBFS and 1 kHz in 4 kHz (model) | at least 74 | 80.676 | dB | ss temp=-40 | 80.676 | 80.994 | met on the schematic |
-| Model against transistors, bitstream mean for a quarter-scale DC input (model and transistors) | at most 1 | 0.064087 | %FS | tt | 0.034046 | 0.064087 | met on the schematic |
-| Dynamic range in 4 kHz, stretch goal (model) | at least 82 | 85.734 | dB | ss | 85.734 | 87.194 | met on the schematic (stretch) |
-| Supply power with reference current, typical, low-power budget (transistors) | at most 45 | 42.698 | uW | tt | 42.698 | 42.698 | met on the schematic |
-| Bitstream mean against a quarter-scale DC input, first amplifier chopped, typical corner over mismatch (transistors) | at most 0.15 | 0.029604 | %FS | tt sample 4 | 0.0064146 | 0.029604 | met on the schematic |
-| Supply current from VDD and VREF together in power-down (transistors) | at most 1 | 0.92275 | uA | ff | 0.0012656 | 0.92275 | met on the schematic |
-| Wake-up from PD falling until the supply current and both integrators hold their settled values (transistors) | at most 100 | 50.223 | us | ff | 19.949 | 50.223 | met on the schematic |
+| First amplifier DC gain in its integrator network (transistors, drawn cells extracted) | at least 60 | 72.174 | dB | ff temp=85 | 72.174 | 74.038 | met on the schematic |
+| First amplifier gain-bandwidth in its integrator network (transistors, drawn cells extracted) | at least 3 | 5.0338 | MHz | ss temp=-40 | 5.0338 | 9.091 | met on the schematic |
+| First integrator differential loop phase margin (transistors, drawn cells extracted) | at least 50 | 79.54 | deg | ff temp=85 | 79.54 | 85.845 | met on the schematic |
+| First amplifier, lower phase margin of its two common-mode loops (transistors, drawn cells extracted) | at least 45 | 70.222 | deg | ff temp=85 | 70.222 | 73.23 | met on the schematic |
+| Second integrator differential loop phase margin (transistors, drawn cells extracted) | at least 45 | 90.591 | deg | ff temp=-40 | 90.591 | 99.541 | met on the schematic |
+| Second amplifier, lower phase margin of its two common-mode loops (transistors, drawn cells extracted) | at least 45 | 69.922 | deg | ff temp=85 | 69.922 | 83.227 | met on the schematic |
+| First integrator with its resistors, input-referred noise 1 Hz to 4 kHz, estimated from .noise (transistors, drawn cells extracted) | at most 25 | 23.405 | uV | ss temp=85 | 21.027 | 23.405 | met on the schematic |
+| Bias settling after a 100 us supply ramp from 0 V (transistors, drawn cells extracted) | at most 20 | 0.75 | us | ss temp=-40 | 0.07 | 0.75 | met on the schematic |
+| Bitstream mean against a quarter-scale DC input, typical corner over mismatch (transistors) | at most 1 | 0.0918 | %FS | tt sample 4 | 0.032629 | 0.0918 | met on the schematic |
+| Bitstream mean against a quarter-scale DC input (transistors) | at most 2 | 0.085418 | %FS | ss | 0.013084 | 0.085418 | met on the schematic |
+| Supply power with reference current, typical (transistors) | at most 160 | 41.494 | uW | tt | 41.494 | 41.494 | met on the schematic |
+| Supply power with reference current, typical, stretch goal (transistors) | at most 100 | 41.494 | uW | tt | 41.494 | 41.494 | met on the schematic (stretch) |
+| SNDR at -6 dBFS and 1 kHz in 4 kHz (model) | at least 74 | 80.596 | dB | ss temp=85 | 80.596 | 80.691 | met on the schematic |
+| Model against transistors, bitstream mean for a quarter-scale DC input (model and transistors) | at most 1 | 0.07906 | %FS | ss | 0.0061035 | 0.07906 | met on the schematic |
+| Dynamic range in 4 kHz, stretch goal (model) | at least 82 | 85.114 | dB | tt | 85.114 | 85.894 | met on the schematic (stretch) |
+| Supply power with reference current, typical, low-power budget (transistors) | at most 45 | 41.494 | uW | tt | 41.494 | 41.494 | met on the schematic |
+| Bitstream mean against a quarter-scale DC input, first amplifier chopped, typical corner over mismatch (transistors) | at most 0.15 | 0.0918 | %FS | tt sample 4 | 0.032629 | 0.0918 | met on the schematic |
+| Wake-up from PD falling until the supply current and both integrators hold their settled values (transistors) | at most 100 | 45.34 | us | ss | 40.457 | 45.34 | met on the schematic |
 | Chopper phase edges after CLK falls, the later of the two phases (transistors) | at most 100 | 2.6225 | ns | ss temp=-40 | 0.96168 | 2.6225 | met on the schematic |
 | Chopper period in clock periods (transistors) | at least 16, at most 16 | 16 | clocks | tt temp=-40 | 16 | 16 | met on the schematic |
-| First amplifier input offset, unchopped, standard deviation over mismatch (reported) | no limit | 1.0977 | mV | tt, sigma of 16 samples | 1.0977 | 1.0977 | measured on the schematic (stretch) |
-| First amplifier residual offset, mean of the two static chopper phases, standard deviation over mismatch (reported) | no limit | 20.181 | uV | tt, sigma of 16 samples | 20.181 | 20.181 | measured on the schematic (stretch) |
-| Supply current of bias, amplifiers and DAC driver in power-down, VDD and VREF together (transistors) | at most 1000 | 393.12 | nA | ff temp=85 | 0.18349 | 393.12 | met on the schematic |
+| First amplifier input offset, unchopped, standard deviation over mismatch (reported) | no limit | 0.89997 | mV | tt, sigma of 16 samples | 0.89997 | 0.89997 | measured on the schematic (stretch) |
+| First amplifier residual offset, mean of the two static chopper phases, standard deviation over mismatch (reported) | no limit | 8.1456 | uV | tt, sigma of 16 samples | 8.1456 | 8.1456 | measured on the schematic (stretch) |
+| First amplifier DC gain in its integrator network, slow and cold, every mismatch sample (transistors) | at least 60 | 70.818 | dB | ss sample 13 | 70.818 | 73.365 | met on the schematic |
+| First integrator differential loop phase margin, slow and cold, every mismatch sample (transistors) | at least 50 | 74.884 | deg | ss sample 13 | 74.884 | 88.958 | met on the schematic |
+| Supply current from VDD and VREF together in power-down, settled (transistors) | at most 1 | 0.53442 | uA | ff temp=85 | 0.00022635 | 0.53442 | met on the schematic |
+| Supply current of bias, amplifiers and DAC driver in power-down, VDD and VREF together, settled (transistors) | at most 1000 | 70.336 | nA | ff temp=85 | 0.080176 | 70.336 | met on the schematic |
+| Larger input pin current in power-down at a quarter-scale input, settled (transistors) | at most 100 | 23.276 | nA | ff temp=-40 | 17.748 | 23.276 | met on the schematic |
 
 The specification's rows run with ota1 chopped, the default mode. The
 modes, their figures and the chop divider's timing are described in the
 datasheet, `doc/datasheet.rst`, section 5, which also gives the figures by
 corner, the supply current of each block, the VREF current, the typical
-performance plots and the layout. The CI run of commit a7bab32 took 21 min
-55 s, within its 30-minute aim. It holds eight whole-circuit runs, one for
-each corner and mismatch sample that the modulator and model benches share,
-and in that run each took 12 to 14 minutes with eight side by side (design
-notes, section 13.7).
+performance plots and the layout. CI holds seven whole-circuit runs, the
+modulator bench's at tt, ss and ff and at four mismatch samples at tt, and
+no bench shares a run with another (design notes, section 14.3).
 
-Outside CI, `make modulator-sine` on commit c1b3723, on the circuits before
-the power work and the modes, ran the whole circuit on transistors at tt
-with a -6 dBFS, 1 kHz sine over 8192 bits and read 83.4 dB SNDR in 4 kHz
-with the spectral rule of that day (design notes, section 11.4). The
-crossings were run with `make -k crossings` on commit 2ceea91, before the
-modes, and every row held at each of them (design notes, sections 10 and
-11). Neither was repeated on the present circuits.
+@SINE@
 
 ## 3. Use
 
@@ -131,8 +126,8 @@ items of `signoff/pending`. The other targets are listed below.
 | `layout-quant`   | the drawing, then its DRC, LVS and extraction through signoff     |
 | `layout-png`     | `doc/quantizer_layout.png` from the drawn core                    |
 | `power`          | the supply current of each block in the running loop, and the VREF current, at tt |
-| `modulator-sine` | the whole circuit at tt, -6 dBFS and 1 kHz, 8192 bits (about 90 CPU-minutes) |
-| `offset-drift`   | the whole circuit's DC error over 16 mismatch samples at -40, 27 and 85 C, chopped and unchopped (102 runs with the nominal ones, 2 h 51 min eight side by side on commit a7bab32); `DRIFT_SAMPLES` and `DRIFT_TEMPS` narrow it |
+| `modulator-sine` | the whole circuit at tt, chopped, -6 dBFS and 1 kHz, 8192 bits (about 4.5 CPU-hours, allowed 8) |
+| `offset-drift`   | the whole circuit's DC error over 16 mismatch samples at -40, 27 and 85 C, chopped and unchopped, at zero and quarter-scale input, for offset and gain error apart (204 runs with the nominal ones); `DRIFT_SAMPLES`, `DRIFT_TEMPS`, `DRIFT_CHOP` and `DRIFT_INPUTS` narrow it |
 | `model-sndr`     | the model bench at ss, -40 and 85 C, with its block runs          |
 | `crossings`      | each block's shortest bench at the three crossings (`runs/crossings.toml`); run it with `make -k`, because the modulator at ff_low_hot reads over the tt-only power_low row |
 | `records`        | the datasheet's records from a whole sign-off run (`RUN="..."` names it) |
@@ -150,12 +145,12 @@ PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/duiquant.toml model --corner 
 
 Without it the model bench stops with "No module named 'scipy'".
 
-The modulator and model benches both simulate the whole circuit at a corner
-from the same deck, and `duiquant.store` runs it once for both. A run is kept
-in `build/store/`, under a hash of the deck with every included file read in
-place, the simulator's start-up file and ngspice's version, so a later
-command on the same checkout takes a kept run whose inputs are unchanged.
-Removing `build/store/` makes every run simulate anew.
+Each bench makes its own runs in its own folder, and no run is kept for a
+later command. The modulator bench runs the whole circuit at its corner or
+mismatch sample; in its nominal runs it then runs the block decks and the
+model's quarter-scale DC run at the same corner, one ngspice at a time, and
+prints the model agreement. The model bench runs the block decks and the
+model only.
 
 The project needs the following tools of the machine, which it does not build:
 `signoff` (the sign-off command, which runs the benches at every corner and
