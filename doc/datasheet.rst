@@ -229,52 +229,67 @@ ff      1.02            43                0.24            169             12.3
 
 The period is exactly 16 clock periods at every corner and temperature.
 
-The DC error of the whole circuit for a quarter-scale input, chopped and
-unchopped, is listed below. The chopped samples are the four of the
-typical bitstream-mean rows in the CI run of commit a7bab32 on 2026-12-24. The unchopped samples are the same
-four seeds run by hand on the same circuits (``signoff sim signoff/duiquant.toml modulator --corner tt --at chop_on=0 --samples 4``, outside CI). The residual with
-chopping comes from the mismatch of R1 and Rd1 and from the switches' charge
-injection.
+The DC error of the whole circuit for a quarter-scale input, chopped, is
+listed below for the four samples of the typical bitstream-mean rows in the
+CI run of commit 8fc8c52. Without mismatch it is -0.055 %FS at tt, -0.085
+%FS at ss and -0.013 %FS at ff in the same run.
 
-======  ==============  ==============
-Sample  Chopped (%FS)   Unchopped (%FS)
-======  ==============  ==============
-1       -0.008          -0.072
-2       -0.006          -0.046
-3       +0.027          +0.198
-4       -0.030          +0.168
-Mean    -0.004          +0.062
-Sigma   0.024           0.141
-======  ==============  ==============
+======  ==============
+Sample  Chopped (%FS)
+======  ==============
+1       +0.091
+2       -0.048
+3       +0.033
+4       +0.092
+======  ==============
 
-Without mismatch the chopped error is +0.058 %FS at tt, 0.051 %FS at ss and
-0.025 %FS at ff.
+Each figure is the sinc3 mean of one 384-period window, and it carries a
+part that depends on the state of the loop as well as the circuit's own
+error: released from power-down 0.5 us later, the same dies read +0.052
+(nominal), +0.122 (sample 1) and +0.012 %FS (sample 2) instead (duiquant
+design notes, section 14.6). A figure here is therefore the circuit's DC
+error within about 0.1 %FS.
 
-Sixteen mismatch samples at -40, 27 and 85 C in both modes (``make
-offset-drift`` on commit a7bab32, outside CI) give the mean, the standard
-deviation and the largest magnitude below, in %FS. Every one of the 102
-runs, the nominal circuit's included, gave a figure.
+Offset and gain error are given apart below, from the same eight mismatch
+samples and the nominal circuit run at zero and at quarter-scale input at
+-40, 27 and 85 C, chopped (``signoff sim signoff/duiquant.toml modulator
+--corner tt --at temp=-40,27,85 --at chop_on=1 --at input_fs=0.25,0
+--samples 8`` on commit 8fc8c52, outside CI; ``make offset-drift`` runs
+the same with its variables set). The offset is the error at zero input,
+and the gain error is the change of the error from zero to quarter-scale
+input, in percent of the reading. Each cell gives the nominal circuit's
+figure, then the mean and standard deviation of the samples. At -40 C
+three samples' quarter-scale runs were refused by the bench's wake-up
+rule, so the gain error there has five samples.
 
-=====  ========================  ========================
-Temp   Chopped                   Unchopped
-=====  ========================  ========================
--40 C  +0.000, 0.039, 0.095      -0.060, 0.193, 0.348
-27 C   +0.013, 0.035, 0.063      -0.056, 0.194, 0.341
-85 C   +0.035, 0.066, 0.122      -0.055, 0.193, 0.338
-=====  ========================  ========================
+=====  ==========================  ==========================
+Temp   Offset (%FS)                Gain error (% of reading)
+=====  ==========================  ==========================
+-40 C  -0.039; +0.024, 0.038       +0.08; +0.02, 0.08
+27 C   -0.065; -0.009, 0.069       +0.04; +0.02, 0.44
+85 C   +0.029; -0.038, 0.061       -0.32; +0.18, 0.26
+=====  ==========================  ==========================
+
+Neither figure follows a sample from one temperature to the next, since
+each reading carries the loop's part above; the spread is alike at the
+three temperatures. Unchopped, the first amplifier's input offset, 0.90 mV
+a sigma over 16 samples at tt, sets the DC error (the amp1_offset row of
+section 4); the 16-sample unchopped runs of ``make offset-drift`` on commit
+a7bab32, before the present first amplifier, read a sigma of 0.193 %FS at
+each of the three temperatures.
 
 The first amplifier's own offsets over 16 mismatch samples at tt, from its
 operating point in each static chopper phase, are listed below (the
-amp1_offset rows of section 4). The mean of the two phases leaves only the
-second stage's offset over the first stage's gain, since no DC flows in the
-switches, so that figure is a lower bound of the residual and the whole
-circuit's figures above are the ones to use.
+amp1_offset rows of section 4, CI run of commit 8fc8c52). The mean of the
+two phases leaves only the second stage's offset over the first stage's
+gain, since no DC flows in the switches, so that figure is a lower bound of
+the residual and the whole circuit's figures above are the ones to use.
 
 ==================================  ==========  ==============
 Figure                              Sigma       Samples
 ==================================  ==========  ==============
-Input offset, straight phase        1.10 mV     16 at tt
-Mean of the two phases              20.2 uV     16 at tt
+Input offset, straight phase        0.90 mV     16 at tt
+Mean of the two phases              8.1 uV      16 at tt
 ==================================  ==========  ==============
 
 5.2 Power-down
@@ -487,9 +502,14 @@ are listed below.
   give most of it.
 - Unchopped, the typical bitstream-mean row rests on the first amplifier's
   untrimmed offset, 0.128 %FS a sigma with the input resistors, 0.38 %FS at
-  three sigma. Chopped, the whole circuit's DC error has been run over four
-  mismatch samples at tt and 27 C only (section 5.1). The 16-sample runs at
-  -40, 27 and 85 C of ``make offset-drift`` were not run.
+  three sigma. Chopped, one 384-period window's reading at quarter scale
+  carries a part of up to about 0.1 %FS that follows the state of the loop,
+  beside the first integrator's chopped residual of about 0.036 %FS a sigma
+  (section 5.1), so the dc_mean_chopped row's four readings, 0.092 %FS
+  worst against 0.15, have less margin than they show.
+- At tt and -40 C the wake-up rule refused 3 of 8 mismatch samples,
+  because a period with a DAC transition draws about 2 % more supply
+  current there than one without; no CI row runs at that condition.
 - Settled in power-down the block draws 0.53 uA at ff and 85 C, inside the
   project's 1 uA row. 452 nA of it is leakage of the quantizer core's
   minimum-length PMOS, 12 nA the chop divider's, and the bias, amplifiers

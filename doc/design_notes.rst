@@ -1897,3 +1897,91 @@ hundred times its size; with ota2's gain-bandwidth at a tenth of its value
 the model still read 74.75 and 76.3 dB at ss, -40 and 85 C, so such a slip
 passes the row. The noise entry
 ``ota1_pair_minimum_area`` stays.
+
+14.6 Chopped DC error over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What was seen: ``make offset-drift`` on commit a7bab32 gave the chopped
+error a sigma of 0.066 %FS at 85 C against 0.035 %FS at 27 C over 16
+samples, with a sign that followed the sample (section 13.6).
+
+Each hypothesis had a run of its own:
+
+- The second stage's offset over a first-stage gain that falls when hot:
+  the mean of the two static chopper phases, amp1_offset over 16 samples
+  at tt on commit a39a94c, has a sigma of 21.1, 20.2 and 23.2 uV at -40,
+  27 and 85 C, about 0.002 %FS. Refuted.
+- The R1 to Rd1 ratio's gain error at quarter scale: the two resistors are
+  the same material at the same temperature, so their ratio does not move
+  with it, and sample 1 of a39a94c read -0.072 %FS unchopped at 27 C and
+  -0.071 at 85 C. It cannot make the error grow when hot. Refuted.
+- Junction leakage at the virtual grounds and the switches' charge: the
+  chop_residual bench (``runs/chop_residual.toml``) holds integrator1 with
+  its chopper, the chop divider and the DAC driver, drives the DAC with the
+  loop's 16-period quarter-scale pattern, and servoes the input so that x1
+  holds; the mean of x1 over whole chop periods is the first integrator's
+  DC error. Over 16 samples on commit a39a94c it read the same figure at 27
+  and 85 C in every sample, within 0.004 %FS (sigma about 0.035 %FS). No
+  part of integrator1 grows when hot. Refuted.
+- A chopped offset turned into a DC error by the loop itself: the model,
+  with a +-2 mV offset swapped at fs/16, gave the same mean as without it.
+  Refuted for the ideal loop.
+- The measurement window: in 1.3 ms runs of samples 1 and 2 at 85 C
+  (commit 67eba8b, ``signoff sim signoff/duiquant.toml modulator --corner
+  tt --at temp=85 --samples 2`` with the run lengthened in a copy), the
+  sinc3 mean of successive 384-period windows moved from -0.007 to +0.020
+  and from +0.028 to +0.011 %FS, so one window's reading carries a part
+  that depends on where the loop's pattern stands.
+
+On the present circuits (commit 8fc8c52) two more runs decided it.
+``signoff sim signoff/duiquant.toml modulator --corner tt --at
+temp=-40,27,85 --at chop_on=1 --at input_fs=0.25,0 --samples 8`` (the
+offset-drift target narrowed) gave the signed chopped errors below, in
+%FS. Three runs at -40 C and quarter scale were refused by the bench's
+wake-up rule (pending list, wake_settled_band); their sinc3 means, read
+from their tables by hand, are given in brackets.
+
+=====  ====  ========  ========  ========  ========  ========  ========  ========  ========
+Input  Temp  1         2         3         4         5         6         7         8
+=====  ====  ========  ========  ========  ========  ========  ========  ========  ========
+0      -40   -0.035    +0.041    +0.052    +0.041    -0.030    +0.073    +0.014    +0.034
+0      27    +0.051    +0.032    -0.085    -0.089    +0.070    -0.016    -0.089    +0.051
+0      85    -0.058    +0.049    -0.049    -0.112    +0.049    -0.027    -0.045    -0.110
+0.25   -40   -0.014    (-0.014)  (-0.113)  (+0.062)  -0.001    +0.073    -0.009    +0.030
+0.25   27    +0.091    -0.048    +0.033    +0.092    -0.060    -0.028    -0.056    -0.064
+0.25   85    -0.006    +0.026    -0.014    -0.003    +0.044    +0.091    -0.087    +0.005
+=====  ====  ========  ========  ========  ========  ========  ========  ========  ========
+
+At quarter scale the sigma is 0.058, 0.067 and 0.051 %FS at -40, 27 and
+85 C, and at zero input 0.038, 0.069 and 0.061 %FS: with the present ota1
+the spread no longer grows when hot, but it is larger at 27 C than the
+0.035 %FS of a7bab32. A sample's figure does not follow it from one
+temperature to the next (correlation -0.12 to +0.41 at quarter scale),
+nor from zero input to quarter scale at the same temperature (-0.32 to
++0.36), so it is not a property of the die. The same bench, with PD
+released 0.5 us later (``--at pd_release=15.5e-6 --samples 2`` on the same
+commit), read +0.052 instead of -0.055 %FS for the nominal circuit, +0.122
+instead of +0.091 for sample 1 and +0.012 instead of -0.048 for sample 2,
+the same dies at the same temperature.
+
+The chop_residual bench over 16 samples at tt on commit 8fc8c52 reads a
+mean of -0.039 and a sigma of 0.036 %FS, as on a39a94c, and holding x1 at
+the loop's -0.19 V instead of 0 V moves every sample by +0.009 %FS (sigma
+0.002 over 14 samples), so ota1's DC output adds a small fixed part and
+no spread.
+
+Cause: one 384-period sinc3 window of the whole loop at a quarter-scale
+input carries a part that depends on the state of the loop, up to about
+0.1 %FS, beside the first integrator's chopped residual of about 0.036 %FS
+a sigma. The input sits 0.0002 of full scale from the rational 1/4, and
+the loop's pattern drifts slowly against it, so the window's reading
+depends on where the run stands. The 85 C figure of a7bab32 was such a
+draw, not a mechanism of the circuit that grows when hot, and nothing of
+the design was mended for it.
+
+Not mended: the reading itself. A window several times longer, or an
+estimate that takes the change of the integrators' state into account,
+would separate the circuit's DC error from the loop's state, but needs
+run time that CI does not have; the pending list holds it as
+dc_mean_window. The offset and gain error that the datasheet gives apart
+are therefore each within about 0.1 %FS of the circuit's own.

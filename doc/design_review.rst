@@ -224,3 +224,96 @@ D9   serious   A sinc3 window puts 0.07 % of     Wake-up ends at the first perio
                windows near the settled mean     integrators inside their settled     notes, section 13.5). The bench fails if
                misses the loop's settling.       range. The DC window starts after.   the DC window starts before wake-up ends.
 ===  ========  ================================  ===================================  ==========================================
+
+5. Review of the two modes
+--------------------------
+
+The modes as landed were read again as a design review on a fresh clone of
+commit a39a94c: CI, the netlists, a power-down run held 300 us, and 16
+mismatch samples of amp1 and amp2 at ss and -40 C. The findings and what
+covers each are listed below. No limit was eased.
+
+===  ========  ================================  ===================================  ==========================================
+No.  Severity  Failing case                      Fix                                  Covered by
+===  ========  ================================  ===================================  ==========================================
+R10  serious   Again on the chopped ota1: at ss  The output sources are a fixed       Rows amp1_gain_mismatch and
+               and -40 C, 16 samples of amp1     mirror of the bias current, and one  amp1_pm_mismatch in the CI run of commit
+               gave the output stage 0.22 to     common-mode loop trims part of the   8fc8c52: 70.82 to 73.36 dB and 74.9 to
+               3.39 uA a side; sample 7 read     first-stage tail. Rows               89.0 degrees, output current 1.82 to 2.75
+               55.1 dB and -78.9 degrees of      amp1_gain_mismatch and               uA a side (design notes, section 14.1).
+               phase margin.                     amp1_pm_mismatch: 60 dB and 50
+                                                 degrees in each of 16 samples at ss
+                                                 and -40 C, on amp1's deck without
+                                                 its output sweep.
+R12  serious   Held 300 us in power-down at tt,  PD ties every amplifier's mirror     pd_current, pd_current_blocks and
+               INP and INN carried 121 and 118   input, tail and output-source gates  pd_pin_current at every corner, -40 and 85
+               nA through ota1's output NMOS,    to VDD and its n1 to ground. A deck  C, in the CI run of commit 8fc8c52: 0.534
+               whose gate floated near 1 V. At   of the whole netlist holds PD 160    uA, 70.3 nA and 23.3 nA worst; 19.9 nA a
+               ff and 85 C the settled circuit   us with the clock held, solves with  pin at tt and 27 C. The planted fault
+               drew 1.11 uA, which CI read as    Sparse and reads two windows 50 us   ota1_output_gates_floating_in_power_down
+               0.92 uA within 5 us of the ramp.  apart. New row pd_pin_current, the   reads 181.9 nA (design notes, section
+                                                 larger magnitude of I(INP) and       14.2).
+                                                 I(INN), at most 100 nA.
+R13  serious   duiquant.store kept               The store is removed. The modulator  tests/test_modulator_bench.py; no file
+               whole-circuit runs under          bench runs the whole circuit, and    reads build/store. The CI run of commit
+               build/store by a hash of their    in nominal runs the block decks and  8fc8c52 holds seven whole-circuit runs,
+               deck, handed them between the     the model's DC run, one ngspice at   with the agreement at 0.079 %FS worst
+               modulator and model benches and   a time in its own process group;     (design notes, section 14.3).
+               served them to later commands.    the model bench runs no whole
+                                                 circuit.
+R14  serious   Every planted circuit fault       Planted fault                        The fault run of the CI run of commit
+               failed a transistor row only.     second_integrator_capacitor_tenth:   8fc8c52: the model reads 56.4 and 57.5 dB
+                                                 C2 drawn a tenth of its width. The   at ss, -40 and 85 C (design notes, section
+                                                 model takes C2 and ota2's output     14.5).
+                                                 range from block decks at the
+                                                 corner.
+R15  minor     The chopped DC error had a sigma  One run per hypothesis, each in the  make offset-drift over 8 samples at -40,
+               of 0.066 %FS at 85 C against      design notes, section 14.6. The      27 and 85 C, zero and quarter-scale input,
+               0.035 at 27 C over 16 samples,    growth at 85 C is not the            on commit 8fc8c52; the chop_residual bench
+               its cause not looked into; the    circuit's: with the present ota1     over 16 samples; signoff/pending
+               pending list lacked the parts     the spread is alike at -40, 27 and   (dc_mean_window) (design notes, section
+               still to be built.                85 C, and one die's reading moves    14.6).
+                                                 by up to 0.11 %FS when PD falls 0.5
+                                                 us later. The pending list names
+                                                 the parts still to be built and the
+                                                 single-window reading.
+===  ========  ================================  ===================================  ==========================================
+
+6. Review of the repair plan
+----------------------------
+
+The plan for the findings of section 5 was read against the netlists, the
+benches and their code, with hand estimates and no circuit simulation. Its
+findings were fixed in the plan before the work, and what covers each is
+listed below.
+
+===  ========  ================================  ===================================  ==========================================
+No.  Severity  Failing case                      Fix                                  Covered by
+===  ========  ================================  ===================================  ==========================================
+D12  serious   In power-down x1's common mode    Power-down is held 160 us after the  The powerdown bench in the CI run of
+               settles through about 6.3 MOhm a  ramp and read over 160 to 170 us,    commit 8fc8c52: drift under 6 nA of supply
+               side into C1 and the Miller       with each figure's change since 110  current and 4.1 nA a pin at every corner
+               capacitors, 21 to 26 us, so a 4   to 120 us printed as its drift.      (design notes, section 14.2).
+               us window hides part of the
+               current still to come.
+D13  serious   Holding power-down in the         A short deck of the whole netlist    The powerdown bench: 18 to 27 s a run in
+               whole-circuit runs, under KLU,    with Sparse and the clock held, at   the CI run of commit 8fc8c52. Under KLU
+               would take CI past 30 minutes.    every corner at -40 and 85 C; the    the same deck stopped with "timestep too
+                                                 whole-circuit runs keep their short  small".
+                                                 power-down for wake-up.
+D14  serious   Block decks and the model in      Block decks and the model's DC run   tests/test_modulator_bench.py. In the CI
+               every whole-circuit run would     in nominal runs only, one ngspice    run of commit 8fc8c52 the block decks and
+               add seven block chains, four of   at a time; the mismatch rows on      model ran after each nominal run in 247 to
+               them in mismatch runs that        amp1's network without the output    301 s, and the 16 amp1_mismatch samples in
+               compare different dies; 16 amp1   sweep.                               6 to 8 s each (design notes, section
+               samples with the output sweep                                          14.3).
+               cost 35 to 40 CPU-minutes.
+D15  serious   The pin currents change sign, so  The figure is the larger magnitude   tests/test_powerdown.py
+               the larger of the two could read  of the two, tested with unequal      (test_pin_figure_is_the_larger_magnitude).
+               -38 nA and hide 82 nA.            values in both orders and both
+                                                 signs.
+D16  serious   An ngspice started in a session   Every ngspice stays in the bench's   tests/test_blocks.py
+               of its own survives signoff's     process group, and SIGTERM stops a   (test_run_stays_in_the_bench_process_group).
+               kill of the bench's process       running one on the way out.
+               group.
+===  ========  ================================  ===================================  ==========================================
