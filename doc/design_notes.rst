@@ -444,10 +444,13 @@ of section 2.5. The crossings were not run on the present ota1.
 
 The typical bitstream-mean row rests on ota1's untrimmed offset, 0.128 %FS
 a sigma with the resistors (section 9), 0.38 %FS at three sigma.
-Chopped, the DC error at quarter scale spreads more with the present ota1
-than before it, about 0.06 %FS a sigma at 27 C over 8 samples against 0.035
-%FS over 16 (section 14.6), inside the 0.15 %FS of the dc_mean_chopped row
-on its four samples but with less margin.
+Chopped, one 384-period window's DC reading at quarter scale carries a
+part of up to about 0.1 %FS that follows the state of the loop, and the
+readings spread by about 0.06 %FS a sigma at each temperature over 8
+samples (section 14.6). The dc_mean_chopped row's four readings, 0.092 %FS
+worst against 0.15, have less margin than they show; the pending list
+holds the reading as dc_mean_window. At tt and -40 C the wake-up rule
+refused 3 of 8 samples (wake_settled_band).
 
 The delayed clock arrives 9.1 times the slowest 2 mV decision after CLK at
 ss, the least margin of every corner and crossing, with the extracted core's
