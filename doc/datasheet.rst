@@ -385,24 +385,28 @@ in a footnote.
    Differential return ratio of the first integrator at ss, both
    temperatures.
 
-The whole circuit on transistors, with the extracted quantizer core, was run
-once at tt with a -6 dBFS, 1 kHz sine over 8192 bits, outside CI
-(``make modulator-sine`` on commit c1b3723), on the circuits before the
-power work of the design notes, section 12, and read with the spectral rule
-of that day. Its figures are listed below
-(duiquant design notes, section 7). The specification takes its SNDR row
-from the model at the slow corner, not from this run.
+The whole circuit on transistors, with the extracted quantizer core and
+the first amplifier chopped, was run at tt with a -6 dBFS, 1 kHz sine over
+8192 bits, outside CI (``make modulator-sine`` on commit 67eba8b, the
+circuits of commit 8fc8c52, 184 CPU-minutes). Its figures are listed below
+beside those of the unchopped run on commit c1b3723, before the power work
+and the modes (duiquant design notes, sections 7.4 and 14.4). The
+specification takes its SNDR row from the model at the slow corner, 80.6
+dB, not from this run; on transistors, chopped, the circuit misses the
+specification's 74 dB, and the cause was not separated (section 9).
 
-================================  ==========
-Figure                            Value
-================================  ==========
-SNDR in 4 kHz                     83.4 dB
-SNR in 4 kHz                      83.4 dB
-Signal                            -6.02 dBFS
-In-band noise                     -89.4 dBFS
-Late DOUT edges                   0
-Q and QB crossing spread          6.1 ps
-================================  ==========
+================================  ================  ================
+Figure                            Chopped, present  Unchopped,
+                                  circuits          c1b3723
+================================  ================  ================
+SNDR in 4 kHz                     66.35 dB          83.4 dB
+SNR in 4 kHz                      68.97 dB          83.4 dB
+Signal                            -6.02 dBFS        -6.02 dBFS
+In-band noise                     -74.99 dBFS       -89.4 dBFS
+Third harmonic                    -69.8 dBc         under the floor
+Late DOUT edges                   0                 0
+Q and QB crossing spread          3.2 ps            6.1 ps
+================================  ================  ================
 
 7. Quantizer layout
 -------------------
@@ -546,10 +550,15 @@ are listed below.
   shapes, and its noise fit reads 2 to 3 % under the noise deck (``make
   model-sndr`` on commit 2ceea91, duiquant design notes, section 11).
 
+- On transistors at tt, chopped, the sine run reads 66.35 dB SNDR, against
+  the specification's 74 dB that the model meets (section 6). Its in-band
+  noise is 14.4 dB above that of the unchopped run before the power work,
+  and odd harmonics appear; which change lost it was not separated.
+
 The following parts are not measured.
 
-- The whole circuit on transistors has one sine run, at tt only, made on the
-  circuits before the power work of the design notes, section 12.
+- The whole circuit on transistors has one chopped sine run, at tt only;
+  no unchopped sine run was made on the present circuits.
 - Mismatch is simulated at tt only, and for the first amplifier's gain and
   phase margin at ss and -40 C, so the other figures' spread at ss and ff is
   not known.

@@ -1884,6 +1884,40 @@ Fix: the run writes its analysis time (``rusage time``) to its log, and
 ``runs/modulator_sine.toml`` allows 480 minutes, about twice the estimate
 of 262 CPU-minutes for 8.07 ms from the stretch above.
 
+``make modulator-sine`` on commit 67eba8b (the circuits of 8fc8c52) then
+finished in 11021 s of analysis time, 184 CPU-minutes, 1.96 times the 94
+minutes of c1b3723, about the ratio of the device counts. It ran at a
+higher priority than everything else on the machine, with CI and up to
+eight other whole-circuit runs beside it.
+
+The same run measured the chopped transistor SNDR for the first time, and
+it fails the specification's number:
+
+=========================  =================  =====================
+Figure                     c1b3723,           67eba8b,
+                           unchopped          chopped
+=========================  =================  =====================
+SNDR in 4 kHz              83.4 dB            66.35 dB
+SNR in 4 kHz               83.4 dB            68.97 dB
+Signal                     -6.02 dBFS         -6.02 dBFS
+In-band noise              -89.4 dBFS         -74.99 dBFS
+Third harmonic             under the floor    -69.8 dBc
+Late DOUT edges            0                  0
+Q and QB crossing spread   6.1 ps             3.2 ps
+=========================  =================  =====================
+
+The in-band noise is 14.4 dB higher and odd harmonics appear (a plain
+Blackman transform of the same 8192 bits puts the fifth near -68 dBc as
+well). The noise from 4 to 8 kHz, where the loop's shaped noise should
+stand well above the band's, is as large as the band's own, so a floor
+that the loop does not shape sets the band. The specification's sndr row
+reads the model (80.6 dB at ss) and is met, and the model agrees with the
+transistors at DC, but not here. Which change lost the 17 dB, chopping at
+fs/16 (which can fold the shaped noise around 64 kHz and its harmonics
+into the band), the lower-power amplifiers of section 12 or ota1's
+present output stage, was not separated: each 8192-bit run takes about
+three hours. The pending list holds it as transistor_sndr.
+
 14.5 A circuit fault that the model catches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
