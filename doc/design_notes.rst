@@ -1908,9 +1908,15 @@ Q and QB crossing spread   6.1 ps             3.2 ps
 
 The in-band noise is 14.4 dB higher and odd harmonics appear (a plain
 Blackman transform of the same 8192 bits puts the fifth near -68 dBc as
-well). The noise from 4 to 8 kHz, where the loop's shaped noise should
-stand well above the band's, is as large as the band's own, so a floor
-that the loop does not shape sets the band. The specification's sndr row
+well). In that transform the noise is flat from 0 to 8 kHz, at -91 dB a
+125 Hz bin, and rises at about 40 dB a decade above it (-81 dB from 8 to
+16 kHz, -68 dB from 16 to 32 kHz), so a white floor that the loop does not
+shape sets the band. A transient carries no device noise, so the floor is
+the circuit's own deterministic behaviour. A chopper whose two phases
+differ slightly would fold the shaped noise around 64 kHz and its odd
+harmonics (-52 dB a bin from 60 to 68 kHz, about -30 dB near 192 kHz)
+into the band as such a floor; this is the leading candidate, not a
+proven cause. The specification's sndr row
 reads the model (80.6 dB at ss) and is met, and the model agrees with the
 transistors at DC, but not here. Which change lost the 17 dB, chopping at
 fs/16 (which can fold the shaped noise around 64 kHz and its harmonics
