@@ -2005,7 +2005,13 @@ nor from zero input to quarter scale at the same temperature (-0.32 to
 released 0.5 us later (``--at pd_release=15.5e-6 --samples 2`` on the same
 commit), read +0.052 instead of -0.055 %FS for the nominal circuit, +0.122
 instead of +0.091 for sample 1 and +0.012 instead of -0.048 for sample 2,
-the same dies at the same temperature.
+the same dies at the same temperature. The nominal circuit at tt and 27 C
+run for 1.3 ms (``signoff sim signoff/duiquant.toml modulator --corner tt
+--samples 0`` with the run lengthened in a copy, commit 67eba8b) read
+-0.053 %FS in its first 384-period window, where CI reads -0.055, then
+successive windows every 64 periods moved to -0.078 and back up to +0.013
+%FS, and the whole 1270-bit record, with the change of x1 and x2 taken out
+by a fit, gives -0.036 %FS.
 
 The chop_residual bench over 16 samples at tt on commit 8fc8c52 reads a
 mean of -0.039 and a sigma of 0.036 %FS, as on a39a94c, and holding x1 at
