@@ -553,7 +553,9 @@ are listed below.
 - On transistors at tt, chopped, the sine run reads 66.35 dB SNDR, against
   the specification's 74 dB that the model meets (section 6). Its in-band
   noise is 14.4 dB above that of the unchopped run before the power work,
-  and odd harmonics appear; which change lost it was not separated.
+  and odd harmonics appear. A short unchopped run on the same circuits is
+  worse still, so chopping is not the cause; which earlier change lost it
+  was not separated.
 
 The following parts are not measured.
 

@@ -1912,17 +1912,22 @@ well). In that transform the noise is flat from 0 to 8 kHz, at -91 dB a
 125 Hz bin, and rises at about 40 dB a decade above it (-81 dB from 8 to
 16 kHz, -68 dB from 16 to 32 kHz), so a white floor that the loop does not
 shape sets the band. A transient carries no device noise, so the floor is
-the circuit's own deterministic behaviour. A chopper whose two phases
-differ slightly would fold the shaped noise around 64 kHz and its odd
-harmonics (-52 dB a bin from 60 to 68 kHz, about -30 dB near 192 kHz)
-into the band as such a floor; this is the leading candidate, not a
-proven cause. The specification's sndr row
-reads the model (80.6 dB at ss) and is met, and the model agrees with the
-transistors at DC, but not here. Which change lost the 17 dB, chopping at
-fs/16 (which can fold the shaped noise around 64 kHz and its harmonics
-into the band), the lower-power amplifiers of section 12 or ota1's
-present output stage, was not separated: each 8192-bit run takes about
-three hours. The pending list holds it as transistor_sndr.
+the circuit's own deterministic behaviour.
+
+One short pair of runs tested chopping as the cause: the same deck cut to
+2.12 ms, chopped and unchopped, at tt on the circuits of 8fc8c52
+(``signoff sim runs/modulator_sine.toml modulator_sine --corner tt --at
+chop_on=1,0`` in a copy with the run and the record shortened to 2048
+bits, which the spectral code refuses as too short, so the last 2048 bits
+were read by a least-squares fit of the sine and its harmonics). Chopped,
+the residual floor is about -86 dB a 125 Hz bin (about -74 dBFS in 4 kHz)
+with the third harmonic at -70 dBc, as in the long run; unchopped, about
+-64 dB a bin (about -51 dBFS in 4 kHz) with the third and fifth harmonics
+at -48 dBc. Chopping is therefore not the cause: the loop is far worse
+without it on the present circuits, and chopping recovers part of it. The
+loss came with a change between c1b3723 and now, the lower-power
+amplifiers of section 12, the modes' devices or ota1's present output
+stage, whose runs were not separated. The pending list holds it as transistor_sndr.
 
 14.5 A circuit fault that the model catches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
