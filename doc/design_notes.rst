@@ -1843,8 +1843,18 @@ Faults                              53 s                   458 s
 ==================================  =====================  =====================
 
 The faults take longer because second_integrator_capacitor_tenth reruns
-the model bench at ss, -40 and 85 C (456 s). A CI run with the machine to
-itself was not made on this commit.
+the model bench at ss, -40 and 85 C (456 s).
+
+The CI run of commit 3925a9c (the same circuits and benches, with the
+documents of this section), with the machine to itself, took 28 min 30 s
+and ended SIGNOFF PASS in both configurations with every figure as in the
+run of 8fc8c52: 263 tests in 35 s, the specification rows in 1163 s and the
+faults in 454 s. Its seven whole-circuit runs took 693 to 755 s each
+(against 709 to 817 s for eight at a7bab32), and the block decks and model
+after each nominal run 201 to 226 s. The 30-minute aim holds with 1.5
+minutes to spare, against 21 min 55 s before, the difference being the
+model fault's rerun and the block decks that now run after each nominal
+whole circuit instead of sharing its run.
 
 14.4 CPU time of the sine run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

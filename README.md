@@ -97,7 +97,10 @@ The specification's rows run with ota1 chopped, the default mode. The
 modes, their figures and the chop divider's timing are described in the
 datasheet, `doc/datasheet.rst`, section 5, which also gives the figures by
 corner, the supply current of each block, the VREF current, the typical
-performance plots and the layout. CI holds seven whole-circuit runs, the
+performance plots and the layout. The CI run of commit 3925a9c, with the
+same circuits and benches and the machine to itself, ended SIGNOFF PASS in
+both configurations with the same figures in 28 min 30 s. CI holds seven
+whole-circuit runs, the
 modulator bench's at tt, ss and ff and at four mismatch samples at tt, and
 no bench shares a run with another (design notes, section 14.3).
 
