@@ -50,8 +50,9 @@ sine run and six DC-error runs beside it on the machine), copied from the
 run signoff/quantizer.toml` left in `build/signoff/`. Both runs ended
 SIGNOFF PASS, with every planted fault of that commit caught. The pending
 list holds the parts not built yet (the drawn amplifiers and bias, the
-decimator and the third-order loop) and ota1's single common-mode loop,
-none of them a failed check. The quantizer core is drawn, and every bench
+decimator and the third-order loop), ota1's single common-mode loop, the
+wake-up rule's refusals at -40 C, the single-window DC reading and the
+transistor sine run's SNDR, none of them a check that CI fails. The quantizer core is drawn, and every bench
 that holds it simulates its extracted netlist (capacitance only). The
 other blocks are schematics with junction areas and estimated wire loads,
 and signoff marks every row of `signoff/duiquant.toml` "on the schematic",
@@ -140,7 +141,7 @@ items of `signoff/pending`. The other targets are listed below.
 | `layout-quant`   | the drawing, then its DRC, LVS and extraction through signoff     |
 | `layout-png`     | `doc/quantizer_layout.png` from the drawn core                    |
 | `power`          | the supply current of each block in the running loop, and the VREF current, at tt |
-| `modulator-sine` | the whole circuit at tt, chopped, -6 dBFS and 1 kHz, 8192 bits (about 4.5 CPU-hours, allowed 8) |
+| `modulator-sine` | the whole circuit at tt, chopped, -6 dBFS and 1 kHz, 8192 bits (184 CPU-minutes on commit 67eba8b, allowed 480) |
 | `offset-drift`   | the whole circuit's DC error over 16 mismatch samples at -40, 27 and 85 C, chopped and unchopped, at zero and quarter-scale input, for offset and gain error apart (204 runs with the nominal ones); `DRIFT_SAMPLES`, `DRIFT_TEMPS`, `DRIFT_CHOP` and `DRIFT_INPUTS` narrow it |
 | `model-sndr`     | the model bench at ss, -40 and 85 C, with its block runs          |
 | `crossings`      | each block's shortest bench at the three crossings (`runs/crossings.toml`); run it with `make -k`, because the modulator at ff_low_hot reads over the tt-only power_low row |
