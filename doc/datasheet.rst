@@ -359,7 +359,7 @@ loop's own settling.
 ----------------------
 
 The plots below are drawn by ``doc/plots.py`` (``make datasheet``) from the
-records of the CI run of commit a7bab32 in ``doc/records/``, which ``make
+records of the CI run of commit 8fc8c52 in ``doc/records/``, which ``make
 records`` copied from that run's model bench folders, and each names its run
 in a footnote.
 
