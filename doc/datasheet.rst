@@ -372,7 +372,7 @@ in a footnote.
 
    Model SNDR against input amplitude at ss, with the specification's 74 dB
    limit at -6 dBFS. The dynamic range, full scale over the level at which
-   SNDR reaches 0 dB, is 85.7 dB at ss.
+   SNDR reaches 0 dB, is 85.6 dB at ss.
 
 .. figure:: plots/quantizer_overdrive.png
 
