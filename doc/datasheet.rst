@@ -553,14 +553,13 @@ are listed below.
 - On transistors at tt, chopped, the sine run reads 66.35 dB SNDR, against
   the specification's 74 dB that the model meets (section 6). Its in-band
   noise is 14.4 dB above that of the unchopped run before the power work,
-  and odd harmonics appear. A short unchopped run on the same circuits is
-  worse still, so chopping is not the cause; which earlier change lost it
-  was not separated.
+  and odd harmonics appear. On transistors the chopped circuit misses 74 dB
+  at ss as well. The cause of the loss was not separated, and chopping is
+  not excluded.
 
 The following parts are not measured.
 
-- The whole circuit on transistors has one chopped sine run, at tt only;
-  no unchopped sine run was made on the present circuits.
+- The unchopped mode's SNDR on the present circuits is not measured.
 - Mismatch is simulated at tt only, and for the first amplifier's gain and
   phase margin at ss and -40 C, so the other figures' spread at ss and ff is
   not known.

@@ -1924,20 +1924,12 @@ well). In that transform the noise is flat from 0 to 8 kHz, at -91 dB a
 shape sets the band. A transient carries no device noise, so the floor is
 the circuit's own deterministic behaviour.
 
-One short pair of runs tested chopping as the cause: the same deck cut to
-2.12 ms, chopped and unchopped, at tt on the circuits of 8fc8c52
-(``signoff sim runs/modulator_sine.toml modulator_sine --corner tt --at
-chop_on=1,0`` in a copy with the run and the record shortened to 2048
-bits, which the spectral code refuses as too short, so the last 2048 bits
-were read by a least-squares fit of the sine and its harmonics). Chopped,
-the residual floor is about -86 dB a 125 Hz bin (about -74 dBFS in 4 kHz)
-with the third harmonic at -70 dBc, as in the long run; unchopped, about
--64 dB a bin (about -51 dBFS in 4 kHz) with the third and fifth harmonics
-at -48 dBc. Chopping is therefore not the cause: the loop is far worse
-without it on the present circuits, and chopping recovers part of it. The
-loss came with a change between c1b3723 and now, the lower-power
-amplifiers of section 12, the modes' devices or ota1's present output
-stage, whose runs were not separated. The pending list holds it as transistor_sndr.
+The cause of the loss was not separated, and chopping is not excluded.
+The unchopped mode's SNDR on the present circuits is not measured, and the
+changes between c1b3723 and now, chopping, the lower-power amplifiers of
+section 12, the modes' devices and ota1's present output stage, were not
+run apart. On transistors the chopped circuit misses 74 dB at ss as well
+(section 14.7). The pending list holds it as transistor_sndr.
 
 14.5 A circuit fault that the model catches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2049,3 +2041,27 @@ would separate the circuit's DC error from the loop's state, but needs
 run time that CI does not have; the pending list holds it as
 dc_mean_window. The offset and gain error that the datasheet gives apart
 are therefore each within about 0.1 %FS of the circuit's own.
+
+14.7 A withdrawn unchopped pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+What failed: a short pair of sine runs at tt on the circuits of 8fc8c52,
+chopped and unchopped, cut to 2048 bits and read by a least-squares fit,
+was taken to show the loop worse unchopped than chopped, and the pending
+list, the README, the datasheet and section 14.4 concluded that chopping
+was not the cause of the transistor SNDR loss. A later pair of the whole
+circuit on the same circuits, with CHOP held high and held low from the
+start, read the unchopped loop better than the chopped one, and a chopped
+run at ss read short of 74 dB. Those runs were made outside the project's
+benches and not repeated here, so their figures are not given.
+
+Cause: not found. ``benches/modulator_sine.sp`` has no ``chop_on``
+parameter and holds its CHOP source high, so ``--at chop_on=1,0`` alone
+switches nothing in that deck, and what the shortened copy changed to run
+unchopped is not in the project's records.
+
+Fix: the short pair's figures and its conclusion are withdrawn. The
+pending list, the README, the datasheet and section 14.4 say that the
+cause was not separated and that chopping is not excluded, and that the
+unchopped mode's SNDR on the present circuits is not measured. No circuit
+was changed and no run was made for this note.

@@ -317,3 +317,15 @@ D16  serious   An ngspice started in a session   Every ngspice stays in the benc
                kill of the bench's process       running one on the way out.
                group.
 ===  ========  ================================  ===================================  ==========================================
+
+7. Review of the transistor SNDR documents
+------------------------------------------
+
+===  ========  ================================  ===================================  ==========================================
+No.  Severity  Failing case                      Fix                                  Covered by
+===  ========  ================================  ===================================  ==========================================
+R16  serious   The documents took a short        Pair withdrawn; cause not            Design notes, section 14.7; pending
+               unchopped pair as showing that    separated, chopping not excluded.    list (transistor_sndr).
+               chopping does not cause the
+               transistor SNDR loss.
+===  ========  ================================  ===================================  ==========================================

@@ -110,10 +110,11 @@ Outside CI, `make modulator-sine` on commit 67eba8b (the circuits of
 dBFS, 1 kHz sine over 8192 bits in 184 CPU-minutes, and read 66.35 dB SNDR
 in 4 kHz (SNR 68.97 dB, in-band noise -74.99 dBFS, third harmonic -69.8
 dBc), short of the specification's 74 dB, which the specification takes
-from the model (80.6 dB at ss, met). The unchopped run on commit c1b3723,
-before the power work and the modes, read 83.4 dB. A short unchopped run
-on the present circuits is worse still, so chopping is not the cause;
-which earlier change lost the difference was not separated, and the pending list holds it as
+from the model (80.6 dB at ss, met). On transistors the chopped circuit
+misses 74 dB at ss as well. The unchopped run on commit c1b3723, before the
+power work and the modes, read 83.4 dB; the unchopped mode's SNDR on the
+present circuits is not measured. The cause of the loss was not separated,
+and chopping is not excluded; the pending list holds it as
 `transistor_sndr` (design notes, section 14.4). The crossings were run with
 `make -k crossings` on commit 2ceea91, before the modes, and not on the
 present circuits.
