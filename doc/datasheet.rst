@@ -554,8 +554,8 @@ are listed below.
   the specification's 74 dB that the model meets (section 6). Its in-band
   noise is 14.4 dB above that of the unchopped run before the power work,
   and odd harmonics appear. On transistors the chopped circuit misses 74 dB
-  at ss as well. The cause of the loss was not separated, and chopping is
-  not excluded.
+  at ss as well (duiquant design notes, section 14.7). The cause of the loss
+  was not separated, and chopping is not excluded.
 
 The following parts are not measured.
 

@@ -2060,8 +2060,6 @@ parameter and holds its CHOP source high, so ``--at chop_on=1,0`` alone
 switches nothing in that deck, and what the shortened copy changed to run
 unchopped is not in the project's records.
 
-Fix: the short pair's figures and its conclusion are withdrawn. The
-pending list, the README, the datasheet and section 14.4 say that the
-cause was not separated and that chopping is not excluded, and that the
-unchopped mode's SNDR on the present circuits is not measured. No circuit
-was changed and no run was made for this note.
+Fix: the short pair's figures and its conclusion are withdrawn from the
+four places, which now read as section 14.4 does. No circuit was changed
+and no run was made for this note.
